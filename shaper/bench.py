@@ -1,0 +1,189 @@
+import argparse
+import os
+import sys
+from dataclasses import dataclass
+from functools import partial
+from pathlib import Path
+
+# one BLAS thread, because the tool runs benches side by side and idle OpenBLAS threads spin at import
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+from . import spice, trim  # noqa: E402
+from .band import find_band, magnitude_at  # noqa: E402
+from .sweep import read_sweep  # noqa: E402
+from .waveform import peak_to_peak, thd_percent  # noqa: E402
+
+NOMINAL = (".temp 27", ".param vdd=1.2")
+THD_TONE_HZ = 5e6
+OUT_AMPLITUDE = 0.1
+
+
+def code_bits(code, bits=trim.BITS):
+    return {f"b{bit}": (code >> bit) & 1 for bit in range(bits)}
+
+
+def smallest_step_pct(centres):
+    """Smallest relative step between neighbouring codes, negative where the map goes backwards."""
+    if len(centres) < 2:
+        raise ValueError("at least two codes are needed")
+    return min((upper / lower - 1) * 100 for lower, upper in zip(centres, centres[1:]))
+
+
+@dataclass
+class Setting:
+    header: Path
+    netlist: Path
+    folder: Path
+    corner: str
+    benches: Path
+    overrides: tuple = ()
+
+    @classmethod
+    def from_environment(cls, benches):
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
+        if missing:
+            raise ValueError(f"{', '.join(missing)} not set")
+
+        # corner temperature and supply, restated after the header
+        overrides = []
+        if os.environ.get("SIGNOFF_TEMP"):
+            overrides.append(f".temp {float(os.environ['SIGNOFF_TEMP']):g}")
+        if os.environ.get("SIGNOFF_VDD"):
+            overrides.append(f".param vdd={float(os.environ['SIGNOFF_VDD']):g}")
+        return cls(
+            header=Path(os.environ["SIGNOFF_HEADER"]),
+            netlist=Path(os.environ["SIGNOFF_NETLIST"]),
+            folder=Path(os.environ["SIGNOFF_DIR"]),
+            corner=os.environ.get("SIGNOFF_CORNER", ""),
+            benches=Path(benches),
+            overrides=tuple(overrides),
+        )
+
+    def simulate(self, deck, label, params=None, nominal=False, output=None):
+        """Run benches/DECK.sp in its own subfolder; returns the figures and the folder."""
+        path = self.benches / f"{deck}.sp"
+        if not path.is_file():
+            raise ValueError(f"{path}: no such deck")
+        folder = self.folder / label
+        if output is not None:
+            (folder / output).unlink(missing_ok=True)
+        text = spice.compose(
+            path,
+            header=self.header,
+            netlist=self.netlist,
+            overrides=NOMINAL if nominal else self.overrides,
+            params=params,
+        )
+        return spice.run(text, folder), folder
+
+    def levels(self, code):
+        found, folder = self.simulate("trim", f"search/code_{code:02d}", code_bits(code), nominal=True)
+        missing = [name for name in ("a_low", "a_high") if name not in found]
+        if missing:
+            raise spice.SpiceError(f"{folder}: trim.sp printed no {' or '.join(missing)}")
+        return found["a_low"], found["a_high"]
+
+    def search(self):
+        result = trim.search(self.levels)
+        steps = ", ".join(f"{code}: {difference:+.3f} dB" for code, difference in result.steps)
+        print(f"trim search ({self.corner or 'no corner'}): {steps}; code {result.code}", file=sys.stderr)
+        return result.code
+
+    def response(self, code, label, nominal=False):
+        _, folder = self.simulate("ac", label, code_bits(code), nominal=nominal, output="ac.txt")
+        sweep = read_sweep(folder / "ac.txt", "vm(out)", scale="frequency")
+        return sweep.scale, sweep.values
+
+    def drive(self, code, label):
+        """Input amplitude for 200 mVpp at the output, from the small-signal gain at the tone."""
+        freq, magnitude = self.response(code, label)
+        return OUT_AMPLITUDE / magnitude_at(freq, magnitude, THD_TONE_HZ)
+
+
+# benches
+
+def bench_trim(setting):
+    code = setting.search()
+    band = find_band(*setting.response(code, "ac_nominal", nominal=True))
+    return {"code": code, "fc_mhz": band.fc / 1e6}
+
+
+def bench_ac(setting):
+    code = setting.search()
+    band = find_band(*setting.response(code, "ac"))
+    return {
+        "code": code,
+        "fc_mhz": band.fc / 1e6,
+        "bw_mhz": band.bw / 1e6,
+        "ripple_db": band.ripple_db,
+        "zt_dbohm": band.zt_dbohm,
+    }
+
+
+def bench_codes(setting):
+    top = (1 << trim.BITS) - 1
+    centres = [find_band(*setting.response(code, f"codes/code_{code:02d}")).fc for code in range(top + 1)]
+    return {"span_ratio": centres[top] / centres[0], "min_step_pct": smallest_step_pct(centres)}
+
+
+def bench_thd(setting):
+    code = setting.search()
+    iin = setting.drive(code, "ac")
+    _, folder = setting.simulate("thd", "thd", {**code_bits(code), "iin": iin}, output="thd.txt")
+    record = read_sweep(folder / "thd.txt", "v(out)", scale="time")
+    distortion = thd_percent(record.scale, record.values, THD_TONE_HZ)
+    vpp = peak_to_peak(record.scale, record.values, THD_TONE_HZ)
+    return {"code": code, "thd_pct": distortion.thd_pct, "out_vpp_mv": vpp * 1e3}
+
+
+def bench_deck(name, setting, drive=False):
+    code = setting.search()
+    params = code_bits(code)
+    if drive:
+        params["iin"] = setting.drive(code, "ac")
+    found, folder = setting.simulate(name, name, params)
+    if not found:
+        raise spice.SpiceError(f"{folder}: {name}.sp printed no figures")
+    return {"code": code, **found}
+
+
+BENCHES = {
+    "trim": bench_trim,
+    "ac": bench_ac,
+    "codes": bench_codes,
+    "thd": bench_thd,
+    "noise": partial(bench_deck, "noise"),
+    "supply": partial(bench_deck, "supply"),
+    "function": partial(bench_deck, "function"),
+    "headroom": partial(bench_deck, "headroom", drive=True),
+}
+
+
+def _number_text(value):
+    return str(value) if isinstance(value, int) else f"{value:.10g}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m shaper.bench", description="Command benches of the sign-off tool.")
+    parser.add_argument("name", choices=sorted(BENCHES))
+    parser.add_argument(
+        "--benches",
+        default=os.environ.get("SHAPER_BENCHES", str(spice.ROOT / "benches")),
+        help="folder of the bench decks (default $SHAPER_BENCHES, else benches/ of the project)",
+    )
+    arguments = parser.parse_args(argv)
+
+    try:
+        setting = Setting.from_environment(arguments.benches)
+        found = BENCHES[arguments.name](setting)
+    except (ValueError, RuntimeError, OSError) as error:
+        print(f"{arguments.name}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in found.items():
+        print(f"{name} = {_number_text(value)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

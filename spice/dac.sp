@@ -1,0 +1,55 @@
+.subckt dac CODE4 CODE3 CODE2 CODE1 CODE0 VPT STD STX PL NB PB VDD VSS
+
+* code inverters: a high bit pulls its switch gate low
+xin0 g0 CODE0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xip0 g0 CODE0 VDD VDD sg13_lv_pmos w=1u l=0.13u
+xin1 g1 CODE1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xip1 g1 CODE1 VDD VDD sg13_lv_pmos w=1u l=0.13u
+xin2 g2 CODE2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xip2 g2 CODE2 VDD VDD sg13_lv_pmos w=1u l=0.13u
+xin3 g3 CODE3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xip3 g3 CODE3 VDD VDD sg13_lv_pmos w=1u l=0.13u
+xin4 g4 CODE4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xip4 g4 CODE4 VDD VDD sg13_lv_pmos w=1u l=0.13u
+
+* binary cells of 1u/1u unit fingers on PB, base of 20 units always on
+xcb sb PB VDD VDD sg13_lv_pmos w=20u l=1u ng=20
+xc0 s0 PB VDD VDD sg13_lv_pmos w=1u l=1u ng=1
+xc1 s1 PB VDD VDD sg13_lv_pmos w=2u l=1u ng=2
+xc2 s2 PB VDD VDD sg13_lv_pmos w=4u l=1u ng=4
+xc3 s3 PB VDD VDD sg13_lv_pmos w=8u l=1u ng=8
+xc4 s4 PB VDD VDD sg13_lv_pmos w=16u l=1u ng=16
+xsb STX VSS sb VDD sg13_lv_pmos w=4u l=0.13u
+xs0 STX g0 s0 VDD sg13_lv_pmos w=4u l=0.13u
+xs1 STX g1 s1 VDD sg13_lv_pmos w=4u l=0.13u
+xs2 STX g2 s2 VDD sg13_lv_pmos w=4u l=0.13u
+xs3 STX g3 s3 VDD sg13_lv_pmos w=4u l=0.13u
+xs4 STX g4 s4 VDD sg13_lv_pmos w=4u l=0.13u
+
+* steering replica: the diode carries I_DAC of the 100 uA tail, so STX - STD sets the steered fraction
+xrx STX STX sr VSS sg13_lv_nmos w=200u l=2u ng=40
+xrd VDD STD sr VSS sg13_lv_nmos w=200u l=2u ng=40
+xrt sr NB VSS VSS sg13_lv_nmos w=20u l=1u ng=10
+
+* load replica: a 40 uA half circuit steered as in the vdta, its x current sets PL
+xlt sl NB VSS VSS sg13_lv_nmos w=8u l=1u ng=4
+xlx PL STX sl VSS sg13_lv_nmos w=80u l=2u ng=16
+xld VDD STD sl VSS sg13_lv_nmos w=80u l=2u ng=16
+xlp PL PL VDD VDD sg13_lv_pmos w=32u l=1u ng=4
+
+* steering line at 0.73 VDD and port reference at 0.6 VDD
+* the port reference feeds the gmS pairs directly, so its pole sits near 100 kHz
+xstu VDD STD VSS rppd w=0.5u l=62u
+xstm STD VPT VSS rppd w=0.5u l=29.7u
+xstd VPT VSS VSS rppd w=0.5u l=138u
+xcstd STD VSS cap_cmim w=60u l=60u
+xcvpt VPT VSS cap_cmim w=100u l=100u
+xcvpt2 VPT VSS cap_cmim w=100u l=100u
+xcvpt3 VPT VSS cap_cmim w=100u l=100u
+
+* wire loads
+cwstx STX VSS 50f
+cwpl PL VSS 50f
+cwsr sr VSS 10f
+cwsl sl VSS 10f
+.ends dac

@@ -1,0 +1,33 @@
+.subckt shaper IN OUT CODE4 CODE3 CODE2 CODE1 CODE0 VDD VSS
+
+* references
+xbias VDD VSS NB PB bias
+xvref VDD VSS REF vref
+
+* front end, its feedback tap tied to the output
+xtia IN TIA TIA REF NB PB VDD VSS tia
+
+* primary tank: Rp sets Q_p = 2.5 against Cp
+xrp TIA PORT1 VSS rppd w=2u l=30.5u
+xcp PORT1 VSS cap_cmim w=115.5u l=115.5u
+
+* secondary tank: Cs with 16 kOhm to 0.6 VDD as its damping, made as rail legs like the coupling resistor
+xcs PORT2 VSS cap_cmim w=81.6u l=81.6u
+xrsu VDD PORT2 VSS rppd w=1u l=102.6u
+xrsd PORT2 VSS VSS rppd w=1u l=153.8u
+
+* synthetic transformer and its trim
+xmcc PORT1 PORT2 VPT STD STX PL NB PB VDD VSS mcc
+xdac CODE4 CODE3 CODE2 CODE1 CODE0 VPT STD STX PL NB PB VDD VSS dac
+
+* output
+xbuf PORT2 OUT NB VDD VSS buffer
+
+* wire loads
+cwtia TIA VSS 30f
+cwp1 PORT1 VSS 30f
+cwp2 PORT2 VSS 30f
+cwnb NB VSS 100f
+cwpb PB VSS 100f
+cwref REF VSS 50f
+.ends shaper

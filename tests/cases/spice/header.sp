@@ -1,0 +1,3 @@
+* ideal corner
+.temp 50
+.param vdd=1.08

@@ -1,0 +1,191 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from shaper.bench import BENCHES, code_bits, smallest_step_pct
+
+ROOT = Path(__file__).resolve().parents[1]
+STANDIN = ROOT / "tests" / "cases" / "standin"
+
+TT = {"header": "header_tt.sp", "corner": "tt", "vdd": "1.2", "temp": "27"}
+FAST = {"header": "header_fast.sp", "corner": "fast", "vdd": "1.32", "temp": "85"}
+
+# stand-in answers: the tank capacitance goes as (51 - code) / 35, so code 16 sits on the trim centre
+CENTRE_MHZ = math.sqrt(4.167 * 6.0)
+FAST_CODE = 12
+FAST_TRIM_MHZ = CENTRE_MHZ * math.sqrt(35 / (0.9 * 39))
+FAST_AC_MHZ = FAST_TRIM_MHZ / math.sqrt((1 + 5e-4 * 58) * (1 - 0.1 * 0.12))
+ZT_DBOHM = 20 * math.log10(math.sqrt(10e3 * 10e3 / 1.9841) / 2) - 0.5
+
+
+def signoff(name, folder, corner=TT, benches=STANDIN, argument=False, environment=None):
+    """Run a bench the way the sign-off tool does and return the process and its figures."""
+    env = {key: value for key, value in os.environ.items() if not key.startswith(("SIGNOFF_", "SHAPER_"))}
+    env.update(
+        SIGNOFF_HEADER=str(STANDIN / corner["header"]),
+        SIGNOFF_NETLIST=str(STANDIN / "cells.sp"),
+        SIGNOFF_DIR=str(folder),
+        SIGNOFF_CORNER=corner["corner"],
+        SIGNOFF_VDD=corner["vdd"],
+        SIGNOFF_TEMP=corner["temp"],
+        PYTHONDONTWRITEBYTECODE="1",
+    )
+    command = [sys.executable, "-m", "shaper.bench", name]
+    if argument:
+        command += ["--benches", str(benches)]
+    else:
+        env["SHAPER_BENCHES"] = str(benches)
+    env.update(environment or {})
+    process = subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    found = {}
+    for line in process.stdout.splitlines():
+        key, value = line.split(" = ")
+        found[key] = float(value)
+    return process, found
+
+
+def test_code_bits():
+    assert code_bits(19) == {"b0": 1, "b1": 1, "b2": 0, "b3": 0, "b4": 1}
+    assert code_bits(0) == {f"b{bit}": 0 for bit in range(5)}
+    assert code_bits(31) == {f"b{bit}": 1 for bit in range(5)}
+
+
+@pytest.mark.parametrize("centres, step", [
+    ([1.0, 1.1, 1.15, 1.3], (1.15 / 1.1 - 1) * 100),
+    ([1.0, 1.02, 1.2, 1.3], 2.0),
+    ([1.0, 1.1, 1.09, 1.3], (1.09 / 1.1 - 1) * 100),
+])
+def test_smallest_step(centres, step):
+    assert smallest_step_pct(centres) == pytest.approx(step, rel=1e-9)
+
+
+def test_table_lists_every_bench():
+    assert sorted(BENCHES) == ["ac", "codes", "function", "headroom", "noise", "supply", "thd", "trim"]
+
+
+def test_trim_typical(tmp_path):
+    process, found = signoff("trim", tmp_path)
+    assert process.returncode == 0, process.stderr
+    assert found == {"code": 16, "fc_mhz": pytest.approx(CENTRE_MHZ, rel=5e-4)}
+
+
+def test_trim_fast_is_searched_at_nominal(tmp_path):
+    process, found = signoff("trim", tmp_path, FAST)
+    assert process.returncode == 0, process.stderr
+    assert found["code"] == FAST_CODE
+    assert found["fc_mhz"] == pytest.approx(FAST_TRIM_MHZ, rel=5e-4)
+    searched = (tmp_path / "search" / f"code_{FAST_CODE:02d}" / "deck.sp").read_text().splitlines()
+    assert searched[1] == f".include {STANDIN / 'header_fast.sp'}"
+    assert searched[2:4] == [".temp 27", ".param vdd=1.2"]
+    assert searched[-6:-1] == [".param b0=0", ".param b1=0", ".param b2=1", ".param b3=1", ".param b4=0"]
+
+
+def test_trim_takes_the_bench_folder_as_argument(tmp_path):
+    process, found = signoff("trim", tmp_path, argument=True)
+    assert process.returncode == 0, process.stderr
+    assert found["code"] == 16
+
+
+def test_ac_typical(tmp_path):
+    process, found = signoff("ac", tmp_path)
+    assert process.returncode == 0, process.stderr
+    assert found["code"] == 16
+    assert found["fc_mhz"] == pytest.approx(CENTRE_MHZ, rel=5e-4)
+    assert found["bw_mhz"] == pytest.approx(3.016, rel=2e-3)
+    assert found["ripple_db"] == pytest.approx(0.5, abs=0.01)
+    assert found["zt_dbohm"] == pytest.approx(ZT_DBOHM, abs=0.02)
+
+
+def test_ac_fast_runs_at_the_corner(tmp_path):
+    process, found = signoff("ac", tmp_path, FAST)
+    assert process.returncode == 0, process.stderr
+    assert found["code"] == FAST_CODE
+    assert found["fc_mhz"] == pytest.approx(FAST_AC_MHZ, rel=5e-4)
+    assert (tmp_path / "ac" / "ac.txt").is_file()
+    assert len(list((tmp_path / "search").iterdir())) == 7
+
+
+def test_codes_typical(tmp_path):
+    process, found = signoff("codes", tmp_path)
+    assert process.returncode == 0, process.stderr
+    assert found["span_ratio"] == pytest.approx(math.sqrt(51 / 20), rel=1e-3)
+    assert found["min_step_pct"] == pytest.approx((math.sqrt(51 / 50) - 1) * 100, abs=0.01)
+    assert len(list((tmp_path / "codes").iterdir())) == 32
+
+
+def test_codes_with_a_weak_dac_bit(tmp_path):
+    corner = {**TT, "header": "header_dac_fault.sp"}
+    process, found = signoff("codes", tmp_path, corner)
+    assert process.returncode == 0, process.stderr
+    # code 23 to 24 trades 7 units for 6.5, the worst of the backward steps
+    assert found["min_step_pct"] == pytest.approx((math.sqrt(28 / 28.5) - 1) * 100, abs=0.01)
+    assert found["span_ratio"] == pytest.approx(math.sqrt(51 / 21.5), rel=1e-3)
+
+
+def test_thd_typical(tmp_path):
+    process, found = signoff("thd", tmp_path)
+    assert process.returncode == 0, process.stderr
+
+    # 0.1 V at the cubic stage input: fundamental 0.1 + 0.75 * 4 * 0.1^3, third harmonic 4 * 0.1^3 / 4
+    assert found["thd_pct"] == pytest.approx(100 * 0.001 / 0.103, rel=2e-3)
+    assert found["out_vpp_mv"] == pytest.approx(2 * (0.1 + 4 * 0.1**3) * 1e3, abs=0.1)
+    assert "iin=" in (tmp_path / "thd" / "deck.sp").read_text().splitlines()[-2]
+
+
+def test_headroom_gets_the_code_and_the_drive(tmp_path):
+    process, found = signoff("headroom", tmp_path)
+    assert process.returncode == 0, process.stderr
+    assert found["code"] == 16
+    assert found["dac_code"] == 16
+    assert found["drive_ua"] == pytest.approx(0.1 / 10 ** (ZT_DBOHM / 20) * 1e6, rel=3e-3)
+
+
+def test_noise_passes_the_deck_figures_through(tmp_path):
+    process, found = signoff("noise", tmp_path)
+    assert process.returncode == 0, process.stderr
+    assert set(found) == {"code", "in_pa"}
+
+    # the source resistor alone gives sqrt(4 k T / 10 kohm) = 1.29 pA/rtHz
+    assert 1.29 < found["in_pa"] < 3
+
+
+def test_out_of_range_fails(tmp_path):
+    corner = {**TT, "header": "header_out_of_range.sp"}
+    process, found = signoff("ac", tmp_path, corner)
+    assert process.returncode != 0
+    assert found == {}
+    assert "stopped at code 31: the centre is still below the target" in process.stderr
+
+
+def test_broken_deck_fails(tmp_path):
+    benches = tmp_path / "benches"
+    benches.mkdir()
+    for deck in STANDIN.glob("*.sp"):
+        (benches / deck.name).write_text(deck.read_text())
+    ac = (benches / "ac.sp").read_text().replace("ac dec 200", "ac dex 200")
+    (benches / "ac.sp").write_text(ac)
+    process, found = signoff("ac", tmp_path / "run", benches=benches)
+    assert process.returncode != 0
+    assert found == {}
+    assert "run.log" in process.stderr
+
+
+def test_missing_deck_fails(tmp_path):
+    process, found = signoff("supply", tmp_path)
+    assert process.returncode != 0
+    assert "supply.sp: no such deck" in process.stderr
+
+
+def test_missing_environment_fails(tmp_path):
+    process, found = signoff("trim", tmp_path, environment={"SIGNOFF_NETLIST": ""})
+    assert process.returncode != 0
+    assert "SIGNOFF_NETLIST not set" in process.stderr
+
+
+def test_unknown_bench(tmp_path):
+    process, found = signoff("gain", tmp_path)
+    assert process.returncode == 2
