@@ -8,7 +8,7 @@ from pathlib import Path
 # one BLAS thread, because the tool runs benches side by side and idle OpenBLAS threads spin at import
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
-from . import spice, trim  # noqa: E402
+from . import ports, spice, trim  # noqa: E402
 from .band import find_band, magnitude_at  # noqa: E402
 from .sweep import read_sweep  # noqa: E402
 from .waveform import peak_to_peak, thd_percent  # noqa: E402
@@ -147,6 +147,19 @@ def bench_deck(name, setting, drive=False):
     return {"code": code, **found}
 
 
+def bench_model(setting):
+    """Parasitic design criteria of the mcc from block runs of its two VDTAs at the corner's code."""
+    code = setting.search()
+    band = find_band(*setting.response(code, "ac"))
+    folder = setting.folder / "ports"
+    folder.mkdir(parents=True, exist_ok=True)
+    deck_path = folder / "ports_deck.sp"
+    deck_path.write_text(ports.deck(spice.ROOT / "spice" / "mcc.sp"))
+    text = spice.compose(deck_path, header=setting.header, netlist=setting.netlist, overrides=setting.overrides, params=code_bits(code))
+    found = spice.run(text, folder)
+    return {"code": code, **ports.criteria(found, band.f_high)}
+
+
 BENCHES = {
     "trim": bench_trim,
     "ac": bench_ac,
@@ -156,6 +169,7 @@ BENCHES = {
     "supply": partial(bench_deck, "supply"),
     "function": partial(bench_deck, "function"),
     "headroom": partial(bench_deck, "headroom", drive=True),
+    "model": bench_model,
 }
 
 

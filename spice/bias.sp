@@ -5,7 +5,7 @@ xn1 NB NB VSS VSS sg13_lv_nmos w=6u l=1u ng=3 $ three copies of the 2u/1u consum
 xn2 PB NB rb VSS sg13_lv_nmos w=24u l=1u ng=12 $ k = 4
 xp3 PB PB VDD VDD sg13_lv_pmos w=24u l=1u ng=3 $ three copies of the 8u/1u consumer
 xp4 NB PB VDD VDD sg13_lv_pmos w=22.4u l=1u ng=3 $ 7% narrower than xp3 so that both lines give 10 uA with the consumer drain at mid-supply
-xrb rb VSS VSS rppd w=2u l=24.5u $ about 3.3 kohm, 28 uA per branch at tt
+xrb rb VSS VSS rppd w=2u l=24.5u $ about 3.2 kohm, 28 uA per branch at tt
 
 * leakage sink
 * the off device sinks about five times the leakage of xn2. without it the core starts

@@ -12,8 +12,8 @@ xip3 g3 CODE3 VDD VDD sg13_lv_pmos w=1u l=0.13u
 xin4 g4 CODE4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xip4 g4 CODE4 VDD VDD sg13_lv_pmos w=1u l=0.13u
 
-* binary cells of 1u/1u unit fingers on PB, base of 20 units always on
-xcb sb PB VDD VDD sg13_lv_pmos w=20u l=1u ng=20
+* binary cells of 1u/1u unit fingers on PB, base of 14 units always on
+xcb sb PB VDD VDD sg13_lv_pmos w=14u l=1u ng=14
 xc0 s0 PB VDD VDD sg13_lv_pmos w=1u l=1u ng=1
 xc1 s1 PB VDD VDD sg13_lv_pmos w=2u l=1u ng=2
 xc2 s2 PB VDD VDD sg13_lv_pmos w=4u l=1u ng=4
@@ -37,11 +37,11 @@ xlx PL STX sl VSS sg13_lv_nmos w=80u l=2u ng=16
 xld VDD STD sl VSS sg13_lv_nmos w=80u l=2u ng=16
 xlp PL PL VDD VDD sg13_lv_pmos w=32u l=1u ng=4
 
-* steering line at 0.73 VDD and port reference at 0.6 VDD
+* steering line at 0.77 VDD and port reference at 0.65 VDD
 * the port reference feeds the gmS pairs directly, so its pole sits near 100 kHz
-xstu VDD STD VSS rppd w=0.5u l=62u
-xstm STD VPT VSS rppd w=0.5u l=29.7u
-xstd VPT VSS VSS rppd w=0.5u l=138u
+xstu VDD STD VSS rppd w=0.5u l=53.1u
+xstm STD VPT VSS rppd w=0.5u l=27.7u
+xstd VPT VSS VSS rppd w=0.5u l=150u
 xcstd STD VSS cap_cmim w=60u l=60u
 xcvpt VPT VSS cap_cmim w=100u l=100u
 xcvpt2 VPT VSS cap_cmim w=100u l=100u

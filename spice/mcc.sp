@@ -2,7 +2,7 @@
 
 * primary: gmF1 1.45 mS, gmS1 0.314 mS at the typical code, tails 2.5x the peak signal current
 xv1 CPL CN1 PORT1 CPL CN1 VDD VPT STD STX PL NB PB VDD VSS vdta
-+ wf=86u lf=0.8u ntf=25 nlf=25 rdf=0.3u ws=40u nts=15 rds=0.6u wst=300u nlx=15
++ wf=86u lf=0.8u ntf=25 nlf=25 rdf=0.3u ws=60u nts=25 rds=2.9u wst=500u nlx=25
 
 * secondary: gmF2 0.44 mS, gmS2 0.126 mS
 * x-2 goes to VDD as on the primary: with its gmS2 on PORT2 the secondary was overdamped by the ports' own output conductance
@@ -13,9 +13,10 @@ xv2 CPL CN2 PORT2 CPL CN2 VDD VPT STD STX PL NB PB VDD VSS vdta
 xc1 CN1 VSS cap_cmim w=81.6u l=81.6u
 xc2 CN2 VSS cap_cmim w=51.6u l=51.6u
 
-* coupling resistor as its thevenin equivalent: 0.90 kOhm at 0.72 VDD
-xrup VDD CPL VSS rppd w=4u l=18.96u
-xrdn CPL VSS VSS rppd w=4u l=48.96u
+* coupling resistor as its thevenin equivalent: 0.75 kOhm at 0.72 VDD
+* lowered from the 0.90 kOhm of the ideal design: the ports' own losses widen the band, and the trim point moves up with less coupling
+xrup VDD CPL VSS rppd w=4u l=15.8u
+xrdn CPL VSS VSS rppd w=4u l=40.8u
 
 * wire loads
 cwcpl CPL VSS 30f
