@@ -20,11 +20,11 @@ xmtsa ssa NB VSS VSS sg13_lv_nmos w={2u*nts} l=1u ng={nts}
 xmtsb ssb NB VSS VSS sg13_lv_nmos w={2u*nts} l=1u ng={nts}
 
 * steering quad, STX against STD: passes I_DAC / I_REF of each drain current to the x outputs
-* wst follows the pair current, 2 um per uA as in the dac replica; l=2u because lv nmos in weak inversion has an early voltage near 1 V per um
-xmxa XM STX da VSS sg13_lv_nmos w={wst} l=2u ng={floor(wst/5u+0.5)}
-xmda VDD STD da VSS sg13_lv_nmos w={wst} l=2u ng={floor(wst/5u+0.5)}
-xmxb XP STX db VSS sg13_lv_nmos w={wst} l=2u ng={floor(wst/5u+0.5)}
-xmdb VDD STD db VSS sg13_lv_nmos w={wst} l=2u ng={floor(wst/5u+0.5)}
+* wst follows the pair current, 1 um per uA as in the dac replica
+xmxa XM STX da VSS sg13_lv_nmos w={wst} l=1u ng={floor(wst/5u+0.5)}
+xmda VDD STD da VSS sg13_lv_nmos w={wst} l=1u ng={floor(wst/5u+0.5)}
+xmxb XP STX db VSS sg13_lv_nmos w={wst} l=1u ng={floor(wst/5u+0.5)}
+xmdb VDD STD db VSS sg13_lv_nmos w={wst} l=1u ng={floor(wst/5u+0.5)}
 
 * x loads, 8u fingers on the dac's steered replica line
 xmlxp XP PL VDD VDD sg13_lv_pmos w={8u*nlx} l=1u ng={nlx}

@@ -1,0 +1,45 @@
+# Design failures
+
+Each entry gives what failed, its cause and the fix. Figures are from schematic runs at tt unless a corner is named.
+
+## Wide single-finger devices carry the wrong current
+A PMOS of w=80u l=1u with one finger, on the gate of an 8u/1u reference at 10 uA, carried 1.5 uA instead of 100 uA. The kit's model misbehaves for single fingers far beyond the reference width, and even at 20u the NMOS current per micron differs from a 2u finger by about 20%. Every mirror device is now built from fingers of its reference's own width (2u for NB copies, 8u for PB copies), with ng equal to the finger count.
+
+## Coupling node 100 mV low
+The gmF tails (NB) and loads (PB) of both VDTAs differed by about 20%, and the split-tail pair passes the whole difference of both sides into ZN, so the coupling node sat at 0.77 V instead of 0.86 V. The cause was the finger widths above. With matched fingers the residual is under 5 uA per VDTA.
+
+## gmS pair in triode
+With the pair's reference gate and the steering gates both at VREF, the pair's drain sat 0.09 V above its source (vdsat 0.15 V) and gmS was a third below target. The steering quad now has its own line STD and the pair compares ZP with a lower port reference VPT, both made by one divider in the dac (0.77 VDD and 0.65 VDD). VPT is decoupled with 30 pF because it is a signal reference of the gmS pairs.
+
+## Steering replica in triode
+A PMOS follower from the replica's drain to STX was meant to give the DAC cells more headroom, but its Vsg exceeds the replica device's Vgs, so the replica ran at 12 mV of Vds. The replica device is diode-connected instead.
+
+## Secondary overdamped
+With X-2 on PORT2 as the planned damping, the ports' own output conductance (about 50 uS at PORT2, 140 uS at PORT1) added to gmS2 and the band came out 3.6 MHz wide with 80 dBOhm. X-2 now goes to VDD and the secondary is damped by 16 kOhm of rppd legs to 0.65 VDD. Note that Q_p and Q_s now depend on transistor output conductance, so the bandwidth follows the process (open at slow).
+
+## Trim point 2.8% low
+The equal-amplitude search left the centre at 4.86 MHz. Moving the RF CF pole either way changed it by less than 0.3%, because the tilt also moves the upper edge. Less coupling moves the trim point up: the coupling resistor went from 0.90 to 0.75 kOhm, which gives 4.92 MHz at a bandwidth of 2.64 MHz.
+
+## Slow corner out of trim range
+At slow the search ended at code 31 with the low tone still 4.1 dB above the high one, because the typical code sat at 20 of 31. Lowering the replica tail and the DAC base then pushed the fast corner off code 0. The process spread of gmS is wider than the ideal model said (fast needs about 0.45 times the typical fraction, slow 1.4 times), so the range was widened: the replica tail is 60 uA and the base 9 units, which trims tt at code 9, slow at 22 and fast at 1. The price is coarse steps near code 0 (about 5% in centre frequency at the fast corner).
+
+## Bias started by leakage
+Without its start-up the constant-gm core still started from subthreshold leakage at ff and 85 C, so a dead start-up would have passed unnoticed. A wide off NMOS on NB sinks about five times the core's leakage. It costs about 11% of the bias current at fast.
+
+## NB and PB lines 7% apart
+Channel-length modulation made the PB copies differ from the NB copies. The core's xp4 is 7% narrower than xp3, which equalises both lines with the consumer drain at mid-supply.
+
+## TIA output device and distortion at slow
+At 424 mVpp and slow the output PMOS entered triode at the positive peak and THD was 0.77%. A wider device at lower quiescent current gave 0.39%. The kit's PMOS vdss stays near 0.1 V at 0 C, so the margin Vsd - vdss is still -20 mV there.
+
+## Buffer replica offset
+OUT came out 6 mV low at tt and 14 mV low at slow because the replica amplifier's NMOS have an intrinsic gain of 25 to 48. Cascodes biased from a 0.7 VDD tap brought it to about 1 mV.
+
+## Buffer noise from NB
+The NB line gave 7.5 nV/rtHz at OUT. An RC filter (200 kOhm, 4 pF) on NB inside the buffer brought the total to about 5 nV/rtHz.
+
+## Open: noise
+The input-referred noise is 9.7 pA/rtHz at 5 MHz at tt and 11.8 at fast against 4. The VDTA loads, tails and steering devices inject their noise straight into the tank and C nodes, and the steering lines STX and STD carry the DAC cells' and replicas' noise into every steered current. Listed on signoff/pending.
+
+## Open: distortion and headroom
+THD is 2.3% at tt and 3.0% at slow, almost all second harmonic, which comes from the gmS2 pair and the X-side steering devices of VDTA2 running within a few mV of vdsat at the signal peaks (the headroom row is met at slow by 0.14 mV only). A larger, more degenerated gmS1 stage did not change it and cost 200 uA and C1's parasitic ratio, so it was taken back. The port node is both the gmF drain and the gmS gate, so raising or lowering VPT moves the deficit from one stack to the other. Listed on signoff/pending.
