@@ -26,184 +26,35 @@ cadc out 0 2p
 .option method=gear reltol=1e-4
 .control
 * x- of both cells goes to VDD, so their x- loads are shorted and left out
-save @n.xdut.xmcc.xv1.xmfp.nsg13_lv_nmos[vds] @n.xdut.xmcc.xv1.xmfp.nsg13_lv_nmos[vdss]
-save @n.xdut.xmcc.xv1.xmfn.nsg13_lv_nmos[vds] @n.xdut.xmcc.xv1.xmfn.nsg13_lv_nmos[vdss]
-save @n.xdut.xmcc.xv1.xmtfp.nsg13_lv_nmos[vds] @n.xdut.xmcc.xv1.xmtfp.nsg13_lv_nmos[vdss]
-save @n.xdut.xmcc.xv1.xmtfn.nsg13_lv_nmos[vds] @n.xdut.xmcc.xv1.xmtfn.nsg13_lv_nmos[vdss]
-save @n.xdut.xmcc.xv1.xmlzp.nsg13_lv_pmos[vds] @n.xdut.xmcc.xv1.xmlzp.nsg13_lv_pmos[vdss]
-save @n.xdut.xmcc.xv1.xmlzn.nsg13_lv_pmos[vds] @n.xdut.xmcc.xv1.xmlzn.nsg13_lv_pmos[vdss]
-save @n.xdut.xmcc.xv1.xmsa.nsg13_lv_nmos[vds] @n.xdut.xmcc.xv1.xmsa.nsg13_lv_nmos[vdss]
-save @n.xdut.xmcc.xv1.xmsb.nsg13_lv_nmos[vds] @n.xdut.xmcc.xv1.xmsb.nsg13_lv_nmos[vdss]
-save @n.xdut.xmcc.xv1.xmtsa.nsg13_lv_nmos[vds] @n.xdut.xmcc.xv1.xmtsa.nsg13_lv_nmos[vdss]
-save @n.xdut.xmcc.xv1.xmtsb.nsg13_lv_nmos[vds] @n.xdut.xmcc.xv1.xmtsb.nsg13_lv_nmos[vdss]
-save @n.xdut.xmcc.xv1.xmxa.nsg13_lv_nmos[vds] @n.xdut.xmcc.xv1.xmxa.nsg13_lv_nmos[vdss]
-save @n.xdut.xmcc.xv1.xmda.nsg13_lv_nmos[vds] @n.xdut.xmcc.xv1.xmda.nsg13_lv_nmos[vdss]
-save @n.xdut.xmcc.xv1.xmxb.nsg13_lv_nmos[vds] @n.xdut.xmcc.xv1.xmxb.nsg13_lv_nmos[vdss]
-save @n.xdut.xmcc.xv1.xmdb.nsg13_lv_nmos[vds] @n.xdut.xmcc.xv1.xmdb.nsg13_lv_nmos[vdss]
-save @n.xdut.xmcc.xv1.xmlxp.nsg13_lv_pmos[vds] @n.xdut.xmcc.xv1.xmlxp.nsg13_lv_pmos[vdss]
-save @n.xdut.xmcc.xv2.xmfp.nsg13_lv_nmos[vds] @n.xdut.xmcc.xv2.xmfp.nsg13_lv_nmos[vdss]
-save @n.xdut.xmcc.xv2.xmfn.nsg13_lv_nmos[vds] @n.xdut.xmcc.xv2.xmfn.nsg13_lv_nmos[vdss]
-save @n.xdut.xmcc.xv2.xmtfp.nsg13_lv_nmos[vds] @n.xdut.xmcc.xv2.xmtfp.nsg13_lv_nmos[vdss]
-save @n.xdut.xmcc.xv2.xmtfn.nsg13_lv_nmos[vds] @n.xdut.xmcc.xv2.xmtfn.nsg13_lv_nmos[vdss]
-save @n.xdut.xmcc.xv2.xmlzp.nsg13_lv_pmos[vds] @n.xdut.xmcc.xv2.xmlzp.nsg13_lv_pmos[vdss]
-save @n.xdut.xmcc.xv2.xmlzn.nsg13_lv_pmos[vds] @n.xdut.xmcc.xv2.xmlzn.nsg13_lv_pmos[vdss]
-save @n.xdut.xmcc.xv2.xmsa.nsg13_lv_nmos[vds] @n.xdut.xmcc.xv2.xmsa.nsg13_lv_nmos[vdss]
-save @n.xdut.xmcc.xv2.xmsb.nsg13_lv_nmos[vds] @n.xdut.xmcc.xv2.xmsb.nsg13_lv_nmos[vdss]
-save @n.xdut.xmcc.xv2.xmtsa.nsg13_lv_nmos[vds] @n.xdut.xmcc.xv2.xmtsa.nsg13_lv_nmos[vdss]
-save @n.xdut.xmcc.xv2.xmtsb.nsg13_lv_nmos[vds] @n.xdut.xmcc.xv2.xmtsb.nsg13_lv_nmos[vdss]
-save @n.xdut.xmcc.xv2.xmxa.nsg13_lv_nmos[vds] @n.xdut.xmcc.xv2.xmxa.nsg13_lv_nmos[vdss]
-save @n.xdut.xmcc.xv2.xmda.nsg13_lv_nmos[vds] @n.xdut.xmcc.xv2.xmda.nsg13_lv_nmos[vdss]
-save @n.xdut.xmcc.xv2.xmxb.nsg13_lv_nmos[vds] @n.xdut.xmcc.xv2.xmxb.nsg13_lv_nmos[vdss]
-save @n.xdut.xmcc.xv2.xmdb.nsg13_lv_nmos[vds] @n.xdut.xmcc.xv2.xmdb.nsg13_lv_nmos[vdss]
-save @n.xdut.xmcc.xv2.xmlxp.nsg13_lv_pmos[vds] @n.xdut.xmcc.xv2.xmlxp.nsg13_lv_pmos[vdss]
+set nmos = ( xmfp xmfn xmtfp xmtfn xmsa xmsb xmtsa xmtsb xmxa xmda xmxb xmdb )
+set pmos = ( xmlzp xmlzn xmlxp )
+foreach cell xv1 xv2
+  foreach dev $nmos
+    save @n.xdut.xmcc.{$cell}.{$dev}.nsg13_lv_nmos[vds] @n.xdut.xmcc.{$cell}.{$dev}.nsg13_lv_nmos[vdss]
+  end
+  foreach dev $pmos
+    save @n.xdut.xmcc.{$cell}.{$dev}.nsg13_lv_pmos[vds] @n.xdut.xmcc.{$cell}.{$dev}.nsg13_lv_pmos[vdss]
+  end
+end
 tran 0.5n 3u 0 0.5n
-let m0 = abs(@n.xdut.xmcc.xv1.xmfp.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmcc.xv1.xmfp.nsg13_lv_nmos[vdss])
-meas tran d0 min m0 from=1.6u to=3u
-let m1 = abs(@n.xdut.xmcc.xv1.xmfn.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmcc.xv1.xmfn.nsg13_lv_nmos[vdss])
-meas tran d1 min m1 from=1.6u to=3u
-let m2 = abs(@n.xdut.xmcc.xv1.xmtfp.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmcc.xv1.xmtfp.nsg13_lv_nmos[vdss])
-meas tran d2 min m2 from=1.6u to=3u
-let m3 = abs(@n.xdut.xmcc.xv1.xmtfn.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmcc.xv1.xmtfn.nsg13_lv_nmos[vdss])
-meas tran d3 min m3 from=1.6u to=3u
-let m4 = abs(@n.xdut.xmcc.xv1.xmlzp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmcc.xv1.xmlzp.nsg13_lv_pmos[vdss])
-meas tran d4 min m4 from=1.6u to=3u
-let m5 = abs(@n.xdut.xmcc.xv1.xmlzn.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmcc.xv1.xmlzn.nsg13_lv_pmos[vdss])
-meas tran d5 min m5 from=1.6u to=3u
-let m6 = abs(@n.xdut.xmcc.xv1.xmsa.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmcc.xv1.xmsa.nsg13_lv_nmos[vdss])
-meas tran d6 min m6 from=1.6u to=3u
-let m7 = abs(@n.xdut.xmcc.xv1.xmsb.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmcc.xv1.xmsb.nsg13_lv_nmos[vdss])
-meas tran d7 min m7 from=1.6u to=3u
-let m8 = abs(@n.xdut.xmcc.xv1.xmtsa.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmcc.xv1.xmtsa.nsg13_lv_nmos[vdss])
-meas tran d8 min m8 from=1.6u to=3u
-let m9 = abs(@n.xdut.xmcc.xv1.xmtsb.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmcc.xv1.xmtsb.nsg13_lv_nmos[vdss])
-meas tran d9 min m9 from=1.6u to=3u
-let m10 = abs(@n.xdut.xmcc.xv1.xmxa.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmcc.xv1.xmxa.nsg13_lv_nmos[vdss])
-meas tran d10 min m10 from=1.6u to=3u
-let m11 = abs(@n.xdut.xmcc.xv1.xmda.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmcc.xv1.xmda.nsg13_lv_nmos[vdss])
-meas tran d11 min m11 from=1.6u to=3u
-let m12 = abs(@n.xdut.xmcc.xv1.xmxb.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmcc.xv1.xmxb.nsg13_lv_nmos[vdss])
-meas tran d12 min m12 from=1.6u to=3u
-let m13 = abs(@n.xdut.xmcc.xv1.xmdb.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmcc.xv1.xmdb.nsg13_lv_nmos[vdss])
-meas tran d13 min m13 from=1.6u to=3u
-let m14 = abs(@n.xdut.xmcc.xv1.xmlxp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmcc.xv1.xmlxp.nsg13_lv_pmos[vdss])
-meas tran d14 min m14 from=1.6u to=3u
-let m15 = abs(@n.xdut.xmcc.xv2.xmfp.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmcc.xv2.xmfp.nsg13_lv_nmos[vdss])
-meas tran d15 min m15 from=1.6u to=3u
-let m16 = abs(@n.xdut.xmcc.xv2.xmfn.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmcc.xv2.xmfn.nsg13_lv_nmos[vdss])
-meas tran d16 min m16 from=1.6u to=3u
-let m17 = abs(@n.xdut.xmcc.xv2.xmtfp.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmcc.xv2.xmtfp.nsg13_lv_nmos[vdss])
-meas tran d17 min m17 from=1.6u to=3u
-let m18 = abs(@n.xdut.xmcc.xv2.xmtfn.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmcc.xv2.xmtfn.nsg13_lv_nmos[vdss])
-meas tran d18 min m18 from=1.6u to=3u
-let m19 = abs(@n.xdut.xmcc.xv2.xmlzp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmcc.xv2.xmlzp.nsg13_lv_pmos[vdss])
-meas tran d19 min m19 from=1.6u to=3u
-let m20 = abs(@n.xdut.xmcc.xv2.xmlzn.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmcc.xv2.xmlzn.nsg13_lv_pmos[vdss])
-meas tran d20 min m20 from=1.6u to=3u
-let m21 = abs(@n.xdut.xmcc.xv2.xmsa.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmcc.xv2.xmsa.nsg13_lv_nmos[vdss])
-meas tran d21 min m21 from=1.6u to=3u
-let m22 = abs(@n.xdut.xmcc.xv2.xmsb.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmcc.xv2.xmsb.nsg13_lv_nmos[vdss])
-meas tran d22 min m22 from=1.6u to=3u
-let m23 = abs(@n.xdut.xmcc.xv2.xmtsa.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmcc.xv2.xmtsa.nsg13_lv_nmos[vdss])
-meas tran d23 min m23 from=1.6u to=3u
-let m24 = abs(@n.xdut.xmcc.xv2.xmtsb.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmcc.xv2.xmtsb.nsg13_lv_nmos[vdss])
-meas tran d24 min m24 from=1.6u to=3u
-let m25 = abs(@n.xdut.xmcc.xv2.xmxa.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmcc.xv2.xmxa.nsg13_lv_nmos[vdss])
-meas tran d25 min m25 from=1.6u to=3u
-let m26 = abs(@n.xdut.xmcc.xv2.xmda.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmcc.xv2.xmda.nsg13_lv_nmos[vdss])
-meas tran d26 min m26 from=1.6u to=3u
-let m27 = abs(@n.xdut.xmcc.xv2.xmxb.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmcc.xv2.xmxb.nsg13_lv_nmos[vdss])
-meas tran d27 min m27 from=1.6u to=3u
-let m28 = abs(@n.xdut.xmcc.xv2.xmdb.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmcc.xv2.xmdb.nsg13_lv_nmos[vdss])
-meas tran d28 min m28 from=1.6u to=3u
-let m29 = abs(@n.xdut.xmcc.xv2.xmlxp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmcc.xv2.xmlxp.nsg13_lv_pmos[vdss])
-meas tran d29 min m29 from=1.6u to=3u
-let least = d0
-if d1 < least
-  let least = d1
-end
-if d2 < least
-  let least = d2
-end
-if d3 < least
-  let least = d3
-end
-if d4 < least
-  let least = d4
-end
-if d5 < least
-  let least = d5
-end
-if d6 < least
-  let least = d6
-end
-if d7 < least
-  let least = d7
-end
-if d8 < least
-  let least = d8
-end
-if d9 < least
-  let least = d9
-end
-if d10 < least
-  let least = d10
-end
-if d11 < least
-  let least = d11
-end
-if d12 < least
-  let least = d12
-end
-if d13 < least
-  let least = d13
-end
-if d14 < least
-  let least = d14
-end
-if d15 < least
-  let least = d15
-end
-if d16 < least
-  let least = d16
-end
-if d17 < least
-  let least = d17
-end
-if d18 < least
-  let least = d18
-end
-if d19 < least
-  let least = d19
-end
-if d20 < least
-  let least = d20
-end
-if d21 < least
-  let least = d21
-end
-if d22 < least
-  let least = d22
-end
-if d23 < least
-  let least = d23
-end
-if d24 < least
-  let least = d24
-end
-if d25 < least
-  let least = d25
-end
-if d26 < least
-  let least = d26
-end
-if d27 < least
-  let least = d27
-end
-if d28 < least
-  let least = d28
-end
-if d29 < least
-  let least = d29
+
+* least vds - vdsat after the start-up of the tone
+let least = 1
+foreach cell xv1 xv2
+  foreach dev $nmos
+    let margin = @n.xdut.xmcc.{$cell}.{$dev}.nsg13_lv_nmos[vds] - @n.xdut.xmcc.{$cell}.{$dev}.nsg13_lv_nmos[vdss]
+    meas tran worst min margin from=1.6u to=3u
+    if worst < least
+      let least = worst
+    end
+  end
+  foreach dev $pmos
+    let margin = abs(@n.xdut.xmcc.{$cell}.{$dev}.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmcc.{$cell}.{$dev}.nsg13_lv_pmos[vdss])
+    meas tran worst min margin from=1.6u to=3u
+    if worst < least
+      let least = worst
+    end
+  end
 end
 let margin_mv = least*1e3
 print margin_mv

@@ -55,7 +55,6 @@ def deck(mcc_path):
         ".param b0=0 b1=0 b2=0 b3=0 b4=0",
         "vdd vdd 0 {vdd}",
         "xbias vdd 0 nb pb bias",
-        "xvref vdd 0 ref vref",
     ]
     for bit in range(5):
         lines.append(f"vc{bit} code{bit} 0 {{b{bit}*vdd}}")
