@@ -1,4 +1,4 @@
-tia loop stability with the 5 pf element
+tia loop stability against the element capacitance, and the buffer's replica loop
 vdd vdd 0 {vdd}
 xbias vdd 0 nb pb bias
 xref vdd 0 ref vref
@@ -6,7 +6,8 @@ xref vdd 0 ref vref
 xtia in out fb ref nb pb vdd 0 tia
 
 * element and primary tank load
-celement in 0 5p
+.param cel=5p
+celement in 0 {cel}
 xrp out port 0 rppd w=1u l=15.3u
 xcp port 0 cap_cmim w=115.4u l=115.4u
 
@@ -14,34 +15,60 @@ xcp port 0 cap_cmim w=115.4u l=115.4u
 vprobe out fb dc 0 ac 0
 iprobe 0 out dc 0 ac 0
 
+* buffer with its input on the reference and the adc load, opened between amp and bias
+xbuf ref bout nb amp bias vdd 0 buffer_stage
+cadc bout 0 2p
+vbprobe amp bias dc 0 ac 0
+ibprobe 0 amp dc 0 ac 0
+
+* the sign-off tool takes the cells from the instances it finds, so the closed buffer sits beside the opened one
+xclosed ref closed_out nb vdd 0 buffer
+cclosed closed_out 0 2p
+
 .control
-let ugf = -1
-let phase_ugf = 1000
+* tia loop first, then the buffer's replica loop
+foreach index 1 2
+  if $index = 1
+    set loop = tia
+    set probe = vprobe
+    set source = iprobe
+    set node = out
+  else
+    set loop = buffer
+    set probe = vbprobe
+    set source = ibprobe
+    set node = amp
+  end
+  let ugf = -1
+  let phase_ugf = 1000
 
-alter vprobe acmag=1
-alter iprobe acmag=0
-ac dec 40 100k 2g
-set voltage_run = $curplot
-let vx = v(out)
-let iv = i(vprobe)
+  alter $probe acmag=1
+  alter $source acmag=0
+  ac dec 40 1k 2g
+  set voltage_run = $curplot
+  let vx = v($node)
+  let iv = i($probe)
 
-alter vprobe acmag=0
-alter iprobe acmag=1
-ac dec 40 100k 2g
-let loop = -1/(1-1/(2*({$voltage_run}.iv*v(out) - {$voltage_run}.vx*i(vprobe)) + {$voltage_run}.vx + i(vprobe)))
-let loop_db = db(loop)
-let loop_phase = 180/pi*cph(loop)
+  alter $probe acmag=0
+  alter $source acmag=1
+  ac dec 40 1k 2g
+  let loop = -1/(1-1/(2*({$voltage_run}.iv*v($node) - {$voltage_run}.vx*i($probe)) + {$voltage_run}.vx + i($probe)))
+  let loop_db = db(loop)
+  let loop_phase = 180/pi*cph(loop)
+  alter $source acmag=0
 
-if loop_db[0] > 0
-  meas ac ugf when loop_db=0 cross=1
-  meas ac phase_ugf find loop_phase when loop_db=0 cross=1
-end
-if ugf > 0
-  if phase_ugf < 1000
-    let pm_deg = 180 + phase_ugf
-    let ugf_mhz = ugf/1e6
-    print pm_deg
-    print ugf_mhz
+  if loop_db[0] > 0
+    meas ac ugf when loop_db=0 cross=1
+    meas ac phase_ugf find loop_phase when loop_db=0 cross=1
+  end
+  if ugf > 0
+    if phase_ugf < 1000
+      let pm_deg = 180 + phase_ugf
+      let ugf_mhz = ugf/1e6
+      echo loop $loop
+      print pm_deg
+      print ugf_mhz
+    end
   end
 end
 .endc

@@ -17,7 +17,9 @@ xrsu VDD PORT2 VSS rppd w=1u l=175.8u
 xrsd PORT2 VSS VSS rppd w=1u l=94.7u
 
 * synthetic transformer and its trim
-xmcc PORT1 PORT2 VPT STD STX PL NB PB VDD VSS mcc
+* the mcc takes its gate lines through the line filters
+xlines NB PB PL STX STD VPT NB_FILTERED PB_FILTERED PL_FILTERED STX_FILTERED STD_FILTERED VPT_FILTERED VDD VSS lines
+xmcc PORT1 PORT2 VPT_FILTERED STD_FILTERED STX_FILTERED PL_FILTERED NB_FILTERED PB_FILTERED VDD VSS mcc
 xdac CODE4 CODE3 CODE2 CODE1 CODE0 VPT STD STX PL NB PB VDD VSS dac
 
 * output

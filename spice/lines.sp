@@ -1,0 +1,28 @@
+.subckt lines NB PB PL STX STD VPT NB_FILTERED PB_FILTERED PL_FILTERED STX_FILTERED STD_FILTERED VPT_FILTERED VDD VSS
+
+* series resistors, 320 kohm each
+* the lines feed gates only, so the resistors drop no voltage
+xrnb NB NB_FILTERED VSS rppd w=0.5u l=635u
+xrpb PB PB_FILTERED VSS rppd w=0.5u l=635u
+xrpl PL PL_FILTERED VSS rppd w=0.5u l=635u
+xrstx STX STX_FILTERED VSS rppd w=0.5u l=635u
+xrstd STD STD_FILTERED VSS rppd w=0.5u l=635u
+xrvpt VPT VPT_FILTERED VSS rppd w=0.5u l=635u
+
+* 8 pF to the rail each line is referred to, pole near 62 kHz (75 kHz at res_bcs/cap_bcs)
+* the bottom plate (MINUS) sits on the rail
+xcnb NB_FILTERED VSS cap_cmim w=73u l=73u
+xcpb PB_FILTERED VDD cap_cmim w=73u l=73u
+xcpl PL_FILTERED VDD cap_cmim w=73u l=73u
+xcstx STX_FILTERED VSS cap_cmim w=73u l=73u
+xcstd STD_FILTERED VSS cap_cmim w=73u l=73u
+xcvpt VPT_FILTERED VSS cap_cmim w=73u l=73u
+
+* wire loads
+cwnb NB_FILTERED VSS 50f
+cwpb PB_FILTERED VSS 50f
+cwpl PL_FILTERED VSS 50f
+cwstx STX_FILTERED VSS 50f
+cwstd STD_FILTERED VSS 50f
+cwvpt VPT_FILTERED VSS 50f
+.ends lines
