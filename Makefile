@@ -1,6 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: tt test pytest signoff corners clean
+.PHONY: tt test pytest signoff corners noise-table clean
 
 # main job at the typical corner: trim search, then the response figures
 tt:
@@ -19,6 +19,15 @@ signoff:
 corners:
 	@for bench in trim ac noise thd supply codes headroom function model stability startup; do \
 	  for corner in tt slow fast; do signoff sim signoff/shaper.toml $$bench --corner $$corner; done; done
+
+# noise by block at each corner's trimmed code; a corner whose run fails leaves no table and fails the target
+NOISE_RUNS := build/signoff/shaper.sim.noise/spec/noise
+
+noise-table:
+	@status=0; for corner in tt slow fast; do \
+	  rm -f $(NOISE_RUNS)/$$corner/noise_table.txt; \
+	  signoff sim signoff/shaper.toml noise --corner $$corner && cat $(NOISE_RUNS)/$$corner/noise_table.txt || status=1; \
+	  echo; done; exit $$status
 
 clean:
 	rm -rf build

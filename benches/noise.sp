@@ -24,10 +24,13 @@ cadc out 0 2p
 
 .control
 * KLU is left off: it breaks .noise
-noise v(out) iin lin 3 4.9meg 5.1meg
+* one point per summary keeps every device's own output noise in noise1
+noise v(out) iin lin 3 4.9meg 5.1meg 1
 setplot noise1
 let spot = inoise_spectrum[1]
 let in_pa = spot*1e12
 print in_pa
+set filetype=ascii
+write contributions.txt all
 .endc
 .end

@@ -8,7 +8,7 @@ from pathlib import Path
 # one BLAS thread, because the tool runs benches side by side and idle OpenBLAS threads spin at import
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
-from . import ports, spice, trim  # noqa: E402
+from . import noise, ports, spice, trim  # noqa: E402
 from .band import find_band, magnitude_at  # noqa: E402
 from .sweep import read_sweep  # noqa: E402
 from .waveform import peak_to_peak, thd_percent  # noqa: E402
@@ -147,6 +147,20 @@ def bench_deck(name, setting, drive=False):
     return {"code": code, **found}
 
 
+def bench_noise(setting):
+    """Input-referred noise, and its table by block from the same run."""
+    code = setting.search()
+    found, folder = setting.simulate("noise", "noise", code_bits(code), output="contributions.txt")
+    if "in_pa" not in found:
+        raise spice.SpiceError(f"{folder}: noise.sp printed no in_pa")
+    result = noise.table(folder / "contributions.txt")
+    title = f"input-referred noise by block, {setting.corner or 'no corner'}, code {code}"
+    text = noise.format_table(result, title)
+    (setting.folder / "noise_table.txt").write_text(text + "\n")
+    print(text, file=sys.stderr)
+    return {"code": code, "in_pa": found["in_pa"]}
+
+
 def bench_model(setting):
     """Parasitic design criteria of the mcc from block runs of its two VDTAs at the corner's code."""
     code = setting.search()
@@ -165,7 +179,7 @@ BENCHES = {
     "ac": bench_ac,
     "codes": bench_codes,
     "thd": bench_thd,
-    "noise": partial(bench_deck, "noise"),
+    "noise": bench_noise,
     "supply": partial(bench_deck, "supply"),
     "function": partial(bench_deck, "function"),
     "headroom": partial(bench_deck, "headroom", drive=True),

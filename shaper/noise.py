@@ -106,19 +106,17 @@ def read_raw(path):
 
 def device_totals(names):
     """Indices of the per-device totals among the noise sources, leaving out their parts."""
-    sources = [(index, name) for index, name in enumerate(names) if SOURCE.match(name)]
-    totals = {name for _, name in sources}
-    chosen = []
-    for index, name in sources:
-        path, element = SOURCE.match(name).groups()
+    sources = {name for name in names if SOURCE.match(name)}
+    chosen, seen = [], set()
+    for index, name in enumerate(names):
+        if name not in sources or name in seen:
+            continue
         # a part repeats its device's total name with a suffix such as _idid or _body
-        owner = next(
-            (f"{name[:len(name) - len(element)]}{element[:cut]}" for cut in range(len(element) - 1, 0, -1)
-             if element[cut] == "_" and f"{name[:len(name) - len(element)]}{element[:cut]}" in totals),
-            None,
-        )
-        if owner is None and name not in [names[i] for i in chosen]:
-            chosen.append(index)
+        element_start = name.rfind(".") + 1
+        if any(name[cut] == "_" and name[:cut] in sources for cut in range(element_start + 1, len(name))):
+            continue
+        seen.add(name)
+        chosen.append(index)
     return chosen
 
 

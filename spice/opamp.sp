@@ -2,11 +2,12 @@
 * pb is not used in this cell
 
 * input stage
-xtail tail NB VSS VSS sg13_lv_nmos w=32u l=1u ng=16 $ 160 uA at tt
-xinn d1 INN tail VSS sg13_lv_nmos w=64u l=0.4u ng=8 $ weak inversion for about 1.6 mS, sets the noise
+* the loop gain at 5 MHz sets the tia's tilt between the trim tones, so the pair runs at twice the current it needed with RF at 40 kohm
+xtail tail NB VSS VSS sg13_lv_nmos w=64u l=1u ng=32 $ 290 uA at tt
+xinn d1 INN tail VSS sg13_lv_nmos w=64u l=0.4u ng=8 $ about 2.6 mS at tt, sets the noise
 xinp n1 INP tail VSS sg13_lv_nmos w=64u l=0.4u ng=8
-xld d1 d1 VDD VDD sg13_lv_pmos w=48u l=0.8u ng=8 $ low gm/id to keep its noise below the pair, vsg limited by the pair headroom at slow
-xlo n1 d1 VDD VDD sg13_lv_pmos w=56u l=0.8u ng=8 $ wider than xld to cancel the systematic offset from its lower vsd
+xld d1 d1 VDD VDD sg13_lv_pmos w=96u l=0.8u ng=16 $ low gm/id to keep its noise below the pair, vsg limited by the pair headroom at slow
+xlo n1 d1 VDD VDD sg13_lv_pmos w=112u l=0.8u ng=16 $ wider than xld to cancel the systematic offset from its lower vsd
 
 * output stage
 xout OUT n1 VDD VDD sg13_lv_pmos w=640u l=0.2u ng=64 $ near weak inversion at the 190 uA peak so that it stays out of triode 90 mV below vdd at slow

@@ -152,6 +152,10 @@ def test_noise_passes_the_deck_figures_through(tmp_path):
     # the source resistor alone gives sqrt(4 k T / 10 kohm) = 1.29 pA/rtHz
     assert 1.29 < found["in_pa"] < 3
 
+    table = (tmp_path / "noise_table.txt").read_text()
+    assert "tt, code 16" in table.splitlines()[0]
+    assert "devices 100.00%" in table
+
 
 def test_out_of_range_fails(tmp_path):
     corner = {**TT, "header": "header_out_of_range.sp"}

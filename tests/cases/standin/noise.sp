@@ -3,9 +3,11 @@ stand-in input-referred noise
 iin 0 in dc 0 ac 1
 xdut in out lcband b0={b0} b1={b1} b2={b2} b3={b3} b4={b4}
 .control
-noise v(out) iin lin 3 4.9meg 5.1meg
+noise v(out) iin lin 3 4.9meg 5.1meg 1
 setplot noise1
 let in_pa = inoise_spectrum[1]*1e12
 print in_pa
+set filetype=ascii
+write contributions.txt all
 .endc
 .end

@@ -1,0 +1,60 @@
+import pytest
+
+from shaper import noise
+
+
+def test_known_shares(cases):
+    result = noise.table(cases / "noise_good.txt")
+    shares = {share.block: share for share in result.shares}
+
+    assert result.frequency == pytest.approx(5e6)
+    assert result.input_pa == pytest.approx(10.0)
+    assert shares["bias"].input_pa == pytest.approx(8.0)
+    assert shares["opamp"].input_pa == pytest.approx(6.0)
+    assert shares["bias"].percent == pytest.approx(64.0)
+    assert result.closure == pytest.approx(1.0)
+
+
+def test_parts_are_not_counted_twice(cases):
+    names, _ = noise.read_raw(cases / "noise_good.txt")
+    totals = [names[index] for index in noise.device_totals(names)]
+
+    assert totals == [
+        "onoise_n.xdut.xtia.xamp.xinn.nsg13_lv_nmos",
+        "onoise_n.xdut.xbias.xrb.nr1",
+        "onoise_r.xdut.xtia.xcf.r1",
+        "onoise_n.xdut.xspare.xr1.nr1",
+    ]
+
+
+def test_unknown_instance_keeps_its_name():
+    assert noise.block_of("onoise_n.xdut.xspare.xr1.nr1") == "xspare"
+    assert noise.block_of("onoise_n.xdut.xmcc.xv2.xmlxp.nsg13_lv_pmos") == "VDTA2"
+    assert noise.block_of("onoise_r.xdut.xlines.xcnb.r1") == "lines"
+
+
+def test_table_lists_every_block(cases):
+    text = noise.format_table(noise.table(cases / "noise_good.txt"), "tt, code 8")
+
+    assert text.splitlines()[0] == "tt, code 8"
+    assert "root sum of squares 10.000" in text
+
+
+@pytest.mark.parametrize(
+    "name, message",
+    [
+        ("noise_unbalanced.txt", "add up to"),
+        ("noise_truncated.txt", "expected 42"),
+        ("noise_garbled.txt", "not a number"),
+        ("noise_missing.txt", "no such file"),
+    ],
+)
+def test_bad_input_fails(cases, name, message):
+    with pytest.raises(noise.NoiseError, match=message):
+        noise.table(cases / name)
+
+
+def test_command_fails_on_bad_input(cases, capsys):
+    assert noise.main([str(cases / "noise_good.txt")]) == 0
+    assert noise.main([str(cases / "noise_unbalanced.txt")]) == 1
+    assert "add up to" in capsys.readouterr().err
