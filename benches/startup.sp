@@ -9,8 +9,8 @@ xbias vdd 0 nb pb bias
 vsense vdd sense 0
 xcopy sense nb 0 0 sg13_lv_nmos w=2u l=1u
 
-* whole macro on its own supply at code 0, where the filter's tails draw the least
-* its current settles only once the filtered lines have reached the tails and loads
+* whole macro on its own supply with the code pins low
+* its current settles only once the filtered lines have reached the filter's tails and loads
 vmacro vdd supply 0
 iin 0 in dc 0
 cel in 0 5p
@@ -41,8 +41,8 @@ if ifinal > 2e-6
   end
 end
 
-* a macro whose bias never started draws only its dividers, well under 0.5 mA
-if imacro > 0.5e-3
+* a macro whose bias never started draws 0.36 to 0.45 mA, a started one 1.6 mA or more
+if imacro > 1e-3
   let macro_band = abs(i(vmacro)/imacro - 1)
   meas tran tmacro when macro_band=0.1 cross=last
   if tmacro > 0
