@@ -24,8 +24,9 @@ cadc out 0 2p
 .option method=gear reltol=1e-4
 .control
 save i(vdd)
-tran 5n 20u 0 10n uic
-meas tran iavg avg i(vdd) from=18u to=20u
+* the filtered gate lines settle with a time constant of up to 5 us, so the current is taken 43 us after the ramp
+tran 5n 50u 0 10n uic
+meas tran iavg avg i(vdd) from=48u to=50u
 let idd_ma = -iavg*1e3
 print idd_ma
 .endc

@@ -9,6 +9,8 @@ A receive shaper for one channel of a wearable ultrasound patch chip on IHP SG13
   5 pF ===  +-------+        === Cp                       |  === Cs    Rg from replica
  (element)     REF            |   +-----------------------+   |  16 kOhm to 0.65 VDD
                                     ^ NB, PB      ^ STX, STD, PL, VPT
+                                    +--- lines ---+   (rppd and cmim, pole near 62 kHz)
+                                    |             |
    bias (constant-gm, start-up) ----+             |
    vref (0.72 VDD)                         dac <--+-- CODE[4:0]
 ```
@@ -24,13 +26,15 @@ A receive shaper for one channel of a wearable ultrasound patch chip on IHP SG13
 
 ## Design
 
-Each block is one hand-written subcircuit in spice/. The leaf cells bias, vref, opamp, vdta, dac and buffer are listed for sign-off. The levels above (tia, mcc, shaper) are included by the benches.
+Each block is one hand-written subcircuit in spice/. The leaf cells bias, vref, opamp, vdta, dac, buffer and lines are listed for sign-off. The levels above (tia, mcc, shaper) are included by the benches.
 
 The mcc follows the mutually coupled circuit of "Design of mutually coupled circuit employing voltage differencing transconductance amplifiers (VDTAs)" (section 2). Each VDTA has a degenerated gmF pair with split tails and a fixed-bias gmS pair whose drain currents pass through a steering quad. The quad sends the fraction I_DAC / I_REF of each drain current to the X outputs, so gmS is proportional to the DAC current and the trim steps are even. The DAC's replica steering pair and load replica set the steering line STX and the X load line PL.
 
+The gate lines NB, PB, PL, STX, STD and VPT reach the mcc through the cell lines, an rppd of 320 kOhm in series and a cmim of 8 pF to the rail each line is referred to (VSS for NB, STX, STD and VPT, VDD for PB and PL). The bias core and the DAC's replicas then add under 0.2 pA/rtHz at 5 MHz. The opamp, dac, buffer and vref take the raw lines. The buffer wraps buffer_stage, whose ports AMP and BIAS let the stability bench open the replica loop.
+
 The built circuit departs from the plan in four places, each with its reason in notes/design-failures.md:
 
-- RF is 40 kOhm with CF 0.57 pF, so everything after the TIA refers to the input through more gain.
+- RF is 80 kOhm with CF 0.28 pF, with RF CF equal to the trimmed first cut's 40 kOhm and 0.57 pF, so everything after the TIA refers to the input through 6 dB more gain. The opamp's input stage runs 290 uA at tt to hold the loop gain at 5 MHz, which sets the TIA's tilt between the trim tones.
 - The gmS pairs compare ZP with a port reference VPT at 0.65 VDD and the steering quad has its own line STD at 0.77 VDD, both from a divider in the dac, because the pair and the X output cannot both stay saturated with one line at 0.72 VDD.
 - X-2 goes to VDD and the secondary is damped by 16 kOhm of rppd legs to 0.65 VDD, because the ports' own output conductance already damps it.
 - The coupling resistor is 0.75 kOhm, which puts the equal-amplitude trim point inside 2% of 5.0 MHz.
@@ -69,6 +73,53 @@ Figures from `signoff run signoff/shaper.toml` on the schematic (junction areas 
 
 The stretch row trim_yield is not measured because the model is not built. ripple_tight is a stretch row and gates nothing.
 
+### Front end, bias and line filters
+
+The figures below are from single-bench runs (`signoff sim signoff/shaper.toml BENCH --corner C`) on the schematic with the line filters, RF at 80 kOhm and the opamp's input stage at 290 uA. With the filtered lines the search trims tt at code 8 and slow at code 20, and stops at code 0 at fast, which is listed on signoff/pending.
+
+Phase margin in degrees, stability bench (stability_element row):
+
+| Loop | tt | slow | fast |
+|---|---|---|---|
+| TIA, 3 pF element | 65.6 | 64.8 | 68.0 |
+| TIA, 5 pF element | 73.0 | 72.4 | 74.8 |
+| TIA, 8 pF element | 77.7 | 77.2 | 79.0 |
+| buffer replica loop | 63.9 | 69.9 | 61.1 |
+
+Input-referred noise at 5 MHz in pA/rtHz, by block, from `make noise-table` (fast from a noise bench run at code 0):
+
+| Block | tt, code 8 | slow, code 20 | fast, code 0 |
+|---|---|---|---|
+| VDTA2 | 2.48 | 1.90 | 3.32 |
+| VDTA1 | 1.07 | 0.95 | 1.23 |
+| opamp | 0.84 | 0.87 | 0.89 |
+| RF | 0.46 | 0.42 | 0.52 |
+| lines | 0.45 | 0.31 | 0.62 |
+| buffer | 0.21 | 0.17 | 0.29 |
+| coupling legs | 0.20 | 0.17 | 0.23 |
+| secondary legs | 0.19 | 0.17 | 0.25 |
+| bias | 0.15 | 0.12 | 0.21 |
+| Rp | 0.12 | 0.12 | 0.13 |
+| vref | 0.09 | 0.07 | 0.11 |
+| dac | 0.02 | 0.02 | 0.04 |
+| total | 2.93 | 2.38 | 3.77 |
+
+Supply current at tt in uA, from the supply bench with one supply source per block:
+
+| Block | Current |
+|---|---|
+| bias | 58.2 |
+| vref | 10.1 |
+| tia (opamp) | 511.8 |
+| lines | 0.0 |
+| mcc | 1422.8 |
+| dac | 110.4 |
+| buffer | 151.1 |
+| secondary legs | 9.4 |
+| total | 2273.9 |
+
+The bias core settles 0 us after the supply ramp at every corner, and the whole macro's current, which waits for the filtered lines, 2.1 us at tt, 6.3 us at slow and 1.2 us at fast (startup bench).
+
 ## Use
 
 The tools signoff (the project's sign-off), ngspice 45 and the IHP SG13G2 kit under $PDK_ROOT are needed. Python 3.11 with numpy and scipy runs the measurement and trim code, and pytest its tests.
@@ -77,6 +128,7 @@ The tools signoff (the project's sign-off), ngspice 45 and the IHP SG13G2 kit un
 |---|---|
 | `make tt` | the main job at the typical corner: the trim search, then the response figures |
 | `make test` | pytest, then `signoff run` on every configuration in signoff/ |
+| `make noise-table` | the noise bench at tt, slow and fast, each with a table of every block's share of the input-referred noise at 5 MHz |
 
 Only SIGNOFF PASS is signed off. While rows stand on signoff/pending the run ends in SIGNOFF OPEN.
 

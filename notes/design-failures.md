@@ -38,8 +38,26 @@ OUT came out 6 mV low at tt and 14 mV low at slow because the replica amplifier'
 ## Buffer noise from NB
 The NB line gave 7.5 nV/rtHz at OUT. An RC filter (200 kOhm, 4 pF) on NB inside the buffer brought the total to about 5 nV/rtHz.
 
-## Open: noise
-The input-referred noise is 9.7 pA/rtHz at 5 MHz at tt and 11.8 at fast against 4. The VDTA loads, tails and steering devices inject their noise straight into the tank and C nodes, and the steering lines STX and STD carry the DAC cells' and replicas' noise into every steered current. Listed on signoff/pending.
+## Noise from the gate lines
+The input-referred noise was 9.7 pA/rtHz at 5 MHz at tt and 11.8 at fast against 4. A .noise run with per-device sources at tt (code 9) gave the bias core 52% of the output noise power and the dac's replicas 23%, because NB, PB, PL and STX reached the tails, loads and steering gates with only 2 pF on them and mirror ratios up to 25 multiplied the core's noise. The lines NB, PB, PL, STX, STD and VPT now reach the mcc through the cell lines, 320 kOhm of rppd and 8 pF of cmim each, pole near 62 kHz at tt (75 kHz at fast). With RF at 80 kOhm as well, the noise bench gives 2.93 pA/rtHz at tt (code 8) and 2.38 at slow (code 20), and the bias core's share is 0.15 pA/rtHz at tt.
+
+## Trim point moved by RF at 80 kOhm
+RF went to 80 kOhm with CF at 0.28 pF (RF CF within 0.1% of the old product at tt, slow and fast). With the opamp unchanged the tt search then picked code 7 with fc 4.862 MHz (ac bench, tt), below the 4.9 MHz limit. The loop gain at 5 MHz halved with the feedback factor, which changed the TIA's tilt between the trim tones by about 0.1 dB, and the difference at codes 7 and 8 was +0.35 and -0.38 dB. The opamp's tail and loads are doubled (290 uA in the pair at tt), which restores code 8 and fc 4.954 MHz and costs 152 uA. A pair of twice the width lowered the opamp's noise from 0.89 to 0.75 pA/rtHz at fast but left the total at 3.77, because the input capacitance rose, so it was not kept.
+
+## Fast corner out of trim range with filtered lines
+With the line filters in, the fast search stops at code 0 with the high tone 0.44 dB above the low one (trim bench, fast), where it trimmed at code 1 before. The tt code moved from 9 to 8 and the bandwidth at tt fell from 2.71 to 2.62 MHz (ac bench at code 8). Filtering one line at a time (trim deck at fast, code 0, 1.2 V and 27 C) shows the share of each: PB -0.65 dB, PL -0.25, NB -0.21, STX -0.17, STD and VPT under 0.05. The signal currents through the gate capacitance of the loads and tails used to move the unfiltered lines, and that coupling set part of the centre frequency and damping. The filter core and the DAC range must be set with the filtered lines. Open, for the DAC's base and range.
+
+## Dead-bias guard of the start-up bench
+The start-up bench also measures the settling of the whole macro's supply current, because the filtered lines reach the mcc with a time constant of about 2.6 us (4.8 us at slow with the gate load). With the start-up fault applied the macro still draws 0.36 mA at tt and 0.45 mA at fast from its dividers and the parts on raw lines, so a guard of 0.5 mA would have passed a dead bias at a slightly higher leakage. The guard is 1 mA, against 1.6 mA for a started macro at slow. Settling after the ramp is 2.1 us at tt, 6.3 us at slow and 1.2 us at fast (startup bench).
+
+## Supply current read before the lines settled
+With the line filters in, the supply bench read 2.219 mA at tt (code 8) in its window 13 to 15 us after a 5 us ramp, while the current settles at 2.274 mA. The lines reach the mcc's tails and loads through 320 kOhm, and the gate load of those devices adds about 5 pF to each line's 8 pF. The bench now averages from 43 to 45 us after the ramp, which gives 2.274 mA (supply bench, tt).
+
+## Replica loop probe not netlisted
+The stability bench opened the buffer's replica loop at the ports AMP and BIAS of buffer_stage, the cell that buffer wraps. The sign-off tool only netlists cells that a deck instantiates by name, so buffer.sp was left out and ngspice stopped with "Mismatch: 0 formal but 3 actual params" (stability bench, slow). The bench places the closed buffer beside the opened stage.
+
+## Open: noise at the fast corner
+The aim is 3.5 pA/rtHz at the worst corner. The fast corner is out of trim range, so these are noise bench runs at fast on the schematic with the code set by hand: line filters with RF at 80 kOhm gave 3.75 pA/rtHz (code 1), the doubled opamp input stage 3.77 (code 0, opamp share from 1.04 to 0.89), and a pair twice as wide 3.77 (opamp 0.75). VDTA2 alone gives 3.32 pA/rtHz there and VDTA1 1.23, so the aim can only be met in the filter core. The blocks of the front end and bias (opamp, RF, lines, buffer, bias, vref) add up to 1.26 pA/rtHz at fast.
 
 ## Open: distortion and headroom
 THD is 2.3% at tt and 3.0% at slow, almost all second harmonic, which comes from the gmS2 pair and the X-side steering devices of VDTA2 running within a few mV of vdsat at the signal peaks (the headroom row is met at slow by 0.14 mV only). A larger, more degenerated gmS1 stage did not change it and cost 200 uA and C1's parasitic ratio, so it was taken back. The port node is both the gmF drain and the gmS gate, so raising or lowering VPT moves the deficit from one stack to the other. Listed on signoff/pending.
