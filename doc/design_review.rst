@@ -45,8 +45,8 @@ The plan was reviewed by hand analysis before any circuit was drawn, and every f
    * - 7
      - The filter noise budget omitted the gmS loads and the steering devices, which alone reach about 3.6 pA/rtHz input-referred.
      - high
-     - RF raised from 20 to 40 kOhm with CF cut in proportion, so the filter refers to the input through 6 dB more gain. The built circuit still measures 9.9 pA/rtHz at tt, so the case holds and is open.
-     - noise row; listed on signoff/pending
+     - RF raised from 20 to 80 kOhm with CF cut in proportion, so the filter refers to the input through 12 dB more gain, and the gate lines NB, PB, PL, STX, STD and VPT filtered at about 62 kHz before the mcc. The built circuit measures 2.93 pA/rtHz at tt and 2.38 at slow. The fast corner is out of trim range and reads 3.77 at code 0, VDTA2 alone 3.32, so the case is open.
+     - noise row; the table by block from make noise-table; listed on signoff/pending
    * - 8
      - At 1.08 V, ss, 0 C an NMOS follower needs its gate above VDD to hold OUT at 0.5 VDD, and no AC figure would show OUT settling low.
      - high
