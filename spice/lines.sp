@@ -1,7 +1,7 @@
 .subckt lines NB PB PL STX STD VPT NB_FILTERED PB_FILTERED PL_FILTERED STX_FILTERED STD_FILTERED VPT_FILTERED VDD VSS
 
 * series resistors, 320 kohm each
-* the lines feed gates only, so the resistors drop no voltage
+* the lines feed gates only, and their leakage drops under 1 mV across a resistor at fast
 xrnb NB NB_FILTERED VSS rppd w=0.5u l=635u
 xrpb PB PB_FILTERED VSS rppd w=0.5u l=635u
 xrpl PL PL_FILTERED VSS rppd w=0.5u l=635u
