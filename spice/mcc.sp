@@ -1,8 +1,8 @@
-.subckt mcc PORT1 PORT2 VPT STD STX PL NB PB VDD VSS
+.subckt mcc PORT1 PORT2 VPT STD STX PL NB PB VDD VSS CN1 CN2 CPL
 
 * primary: gmF1 1.45 mS, gmS1 0.314 mS at the typical code, tails 2.5x the peak signal current
 xv1 CPL CN1 PORT1 CPL CN1 VDD VPT STD STX PL NB PB VDD VSS vdta
-+ wf=86u lf=0.8u ntf=25 nlf=25 rdf=0.3u ws=40u nts=15 rds=0.6u wst=150u nlx=15
++ wf=86u lf=0.8u ntf=25 nlf=25 wdf=2.7u rdf=0.5u ws=40u nts=15 rds=0.6u wst=150u nlx=15
 
 * secondary: gmF2 0.44 mS, gmS2 0.126 mS
 * x-2 goes to VDD as on the primary: with its gmS2 on PORT2 the secondary was overdamped by the ports' own output conductance
@@ -10,16 +10,18 @@ xv2 CPL CN2 PORT2 CPL CN2 VDD VPT STD STX PL NB PB VDD VSS vdta
 + wf=35u lf=0.8u ntf=10 nlf=10 rdf=4.5u ws=40u nts=8 rds=6.4u wst=80u nlx=8
 
 * tau = C1/gmS1 = C2/gmS2 = 1/w0
-xc1 CN1 VSS cap_cmim w=81.6u l=81.6u
-xc2 CN2 VSS cap_cmim w=51.6u l=51.6u
+* both are arrays of one unit, because a single MIM may not exceed 5625 um2
+xc1a CN1 VSS cap_cmim w=36.5u l=36.5u
+xc1b CN1 VSS cap_cmim w=36.5u l=36.5u
+xc1c CN1 VSS cap_cmim w=36.5u l=36.5u
+xc1d CN1 VSS cap_cmim w=36.5u l=36.5u
+xc1e CN1 VSS cap_cmim w=36.5u l=36.5u
+xc2a CN2 VSS cap_cmim w=36.5u l=36.5u
+xc2b CN2 VSS cap_cmim w=36.5u l=36.5u
 
 * coupling resistor as its thevenin equivalent: 0.75 kOhm at 0.72 VDD
 * lowered from the 0.90 kOhm of the ideal design: the ports' own losses widen the band, and the trim point moves up with less coupling
 xrup VDD CPL VSS rppd w=4u l=15.8u
 xrdn CPL VSS VSS rppd w=4u l=40.8u
 
-* wire loads
-cwcpl CPL VSS 30f
-cwcn1 CN1 VSS 20f
-cwcn2 CN2 VSS 20f
 .ends mcc

@@ -17,7 +17,7 @@ xrsu VDD PORT2 VSS rppd w=1u l=175.8u
 xrsd PORT2 VSS VSS rppd w=1u l=94.7u
 
 * synthetic transformer and its trim
-xmcc PORT1 PORT2 VPT STD STX PL NB PB VDD VSS mcc
+xmcc PORT1 PORT2 VPT STD STX PL NB PB VDD VSS CN1 CN2 CPL mcc
 xdac CODE4 CODE3 CODE2 CODE1 CODE0 VPT STD STX PL NB PB VDD VSS dac
 
 * output

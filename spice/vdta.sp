@@ -1,11 +1,11 @@
 .subckt vdta P N ZP ZN XP XM VPT STD STX PL NB PB VDD VSS
-+ wf=54u lf=0.5u ntf=25 nlf=25 rdf=0.3u ws=40u nts=15 rds=0.6u wst=75u nlx=15
++ wf=54u lf=0.5u ntf=25 nlf=25 wdf=2u rdf=0.3u ws=40u nts=15 rds=0.6u wst=75u nlx=15
 
 * gmF stage: the drain of the N-side device is ZP, so I(ZP) = gmF (V(P) - V(N))
 * tails and loads use the bias references' own finger widths (2u nmos, 8u pmos) to mirror exactly
 xmfp ZN P sfp VSS sg13_lv_nmos w={wf} l={lf} ng={floor(wf/5u+0.5)}
 xmfn ZP N sfn VSS sg13_lv_nmos w={wf} l={lf} ng={floor(wf/5u+0.5)}
-xrdf sfp sfn VSS rppd w=2u l={rdf}
+xrdf sfp sfn VSS rppd w={wdf} l={rdf}
 xmtfp sfp NB VSS VSS sg13_lv_nmos w={2u*ntf} l=1u ng={ntf}
 xmtfn sfn NB VSS VSS sg13_lv_nmos w={2u*ntf} l=1u ng={ntf}
 xmlzp ZP PB VDD VDD sg13_lv_pmos w={8u*nlf} l=1u ng={nlf}
@@ -30,11 +30,4 @@ xmdb VDD STD db VSS sg13_lv_nmos w={wst} l=1u ng={floor(wst/5u+0.5)}
 xmlxp XP PL VDD VDD sg13_lv_pmos w={8u*nlx} l=1u ng={nlx}
 xmlxm XM PL VDD VDD sg13_lv_pmos w={8u*nlx} l=1u ng={nlx}
 
-* wire loads
-cwsfp sfp VSS 10f
-cwsfn sfn VSS 10f
-cwda da VSS 10f
-cwdb db VSS 10f
-cwssa ssa VSS 5f
-cwssb ssb VSS 5f
 .ends vdta
