@@ -96,9 +96,10 @@ class Core:
 
     def lane_y(self, net):
         if net not in self.lane_names:
-            if len(self.lane_names) == self.lane_count:
+            index = max(self.lane_names.values(), default=-1) + 1
+            if index == self.lane_count:
                 raise ValueError(f"no lane left for {net}")
-            self.lane_names[net] = len(self.lane_names)
+            self.lane_names[net] = index
         return (self.lane_names[net] + 1) * LANE_PITCH
 
     def column_free(self, x, low, high):
@@ -131,6 +132,13 @@ class Core:
         self.landings.setdefault(net, []).append(x)
 
     def draw_lanes(self):
+        spans = {}
+        for net, xs in self.landings.items():
+            spans.setdefault(self.lane_y(net), []).append((min(xs), max(xs), net))
+        for shared in spans.values():
+            for (_, end, net), (start, _, other) in zip(sorted(shared), sorted(shared)[1:]):
+                if start - end < 2.0:
+                    raise ValueError(f"lanes of {net} and {other} overlap")
         for net, xs in self.landings.items():
             y = self.lane_y(net)
             self.box("Metal2", min(xs) - 0.4, y - 0.2, max(xs) + 0.4, y + 0.2)
@@ -317,6 +325,9 @@ def draw_cap(core, unit, count, edge, net):
 
 def main(path):
     core = Core(lanes=26)
+
+    # the c nodes share the lane nearest the output stages, and they and the coupling node have empty lanes beside them
+    core.lane_names.update({"CN1": 0, "CN2": 0, "CPL": 2, "spare": 3})
     draw_vdta(core, VDTA1, "v1", ("top", "bottom"))
 
     # coupling legs between the two vdtas

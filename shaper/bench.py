@@ -16,6 +16,7 @@ from .waveform import peak_to_peak, thd_percent  # noqa: E402
 NOMINAL = (".temp 27", ".param vdd=1.2")
 THD_TONE_HZ = 5e6
 OUT_AMPLITUDE = 0.1
+MID_CODE = 16
 
 
 def code_bits(code, bits=trim.BITS):
@@ -147,17 +148,25 @@ def bench_deck(name, setting, drive=False):
     return {"code": code, **found}
 
 
-def bench_model(setting):
-    """Parasitic design criteria of the mcc from block runs of its two VDTAs at the corner's code."""
-    code = setting.search()
-    band = find_band(*setting.response(code, "ac"))
+def port_criteria(setting, code, f_high=None):
     folder = setting.folder / "ports"
     folder.mkdir(parents=True, exist_ok=True)
     deck_path = folder / "ports_deck.sp"
-    deck_path.write_text(ports.deck(spice.ROOT / "spice" / "mcc.sp"))
+    deck_path.write_text(ports.deck(setting.netlist, spice.ROOT))
     text = spice.compose(deck_path, header=setting.header, netlist=setting.netlist, overrides=setting.overrides, params=code_bits(code))
-    found = spice.run(text, folder)
-    return {"code": code, **ports.criteria(found, band.f_high)}
+    return ports.criteria(spice.run(text, folder), f_high)
+
+
+def bench_ports(setting):
+    """Parasitic ratio of the mcc alone, at mid-scale because the node capacitances hardly move with the code."""
+    return {"code": MID_CODE, **port_criteria(setting, MID_CODE)}
+
+
+def bench_model(setting):
+    """Parasitic design criteria of the mcc at the corner's code."""
+    code = setting.search()
+    band = find_band(*setting.response(code, "ac"))
+    return {"code": code, **port_criteria(setting, code, band.f_high)}
 
 
 BENCHES = {
@@ -170,6 +179,7 @@ BENCHES = {
     "function": partial(bench_deck, "function"),
     "headroom": partial(bench_deck, "headroom", drive=True),
     "model": bench_model,
+    "ports": bench_ports,
 }
 
 

@@ -1,4 +1,4 @@
-"""Port admittances of the two VDTAs as the mcc instantiates them, for the parasitic design criteria."""
+"""Node admittances of the mcc as one cell, for its parasitic design criteria."""
 
 import math
 import re
@@ -7,6 +7,11 @@ from pathlib import Path
 
 TONE_HZ = 5e6
 OMEGA = 2 * math.pi * TONE_HZ
+
+# dc levels of the held nodes, as fractions of VDD
+LEVELS = {"PORT1": 0.65, "PORT2": 0.65, "CN1": 0.72, "CN2": 0.72, "CPL": 0.72}
+DRIVEN = ("CN1", "CN2", "CPL")
+LINES = ("VPT", "STD", "STX", "PL", "NB", "PB")
 
 
 @dataclass
@@ -17,92 +22,142 @@ class Instance:
     params: str
 
 
-def instances(netlist_path):
-    """Instances of the mcc subcircuit, continuation lines joined."""
-    text = Path(netlist_path).read_text()
-    joined = re.sub(r"\n\+", " ", text)
-    found = {}
-    inside = False
-    for line in joined.splitlines():
+@dataclass
+class Subcircuit:
+    ports: list
+    instances: list
+
+
+def read_netlist(path, seen=None):
+    """Netlist text with its .include files in place and continuation lines joined."""
+    path = Path(path)
+    seen = set() if seen is None else seen
+    if path.resolve() in seen:
+        return ""
+    seen.add(path.resolve())
+    text = re.sub(r"\n\+", " ", path.read_text())
+    lines = []
+    for line in text.splitlines():
+        include = re.match(r"\s*\.include\s+\"?([^\"\s]+)\"?", line, re.IGNORECASE)
+        if include:
+            target = Path(include.group(1))
+            target = target if target.is_absolute() else path.parent / target
+            if target.is_file():
+                lines.append(read_netlist(target, seen))
+                continue
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def subcircuit(text, name):
+    """Ports and instances of one .subckt in a netlist text."""
+    found = None
+    for line in text.splitlines():
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
-        if words[0].lower() == ".subckt":
-            inside = words[1].lower() == "mcc"
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            found = Subcircuit([word for word in words[2:] if "=" not in word], [])
             continue
-        if words[0].lower().startswith(".ends"):
-            inside = False
-            continue
-        if inside and words[0].lower().startswith("x"):
+        if found is not None and keyword.startswith(".ends"):
+            return found
+        if found is not None and keyword[0] == "x":
             split = next((k for k, word in enumerate(words) if "=" in word), len(words))
-            found[words[0].lower()] = Instance(words[0].lower(), words[1:split - 1], words[split - 1], " ".join(words[split:]))
-    if not found:
-        raise ValueError(f"{netlist_path}: no instances of subcircuit mcc")
-    return found
+            found.instances.append(Instance(words[0], words[1:split - 1], words[split - 1].lower(), " ".join(words[split:])))
+    raise ValueError(f"no complete subcircuit {name} in the netlist")
 
 
-def deck(mcc_path):
-    """A deck that drives one port of each VDTA copy at a time, all others held at their dc levels."""
-    parts = instances(mcc_path)
-    cells = [part for part in parts.values() if part.cell == "vdta"]
-    caps = [part for part in parts.values() if part.cell == "cap_cmim"]
-    legs = [part for part in parts.values() if part.cell == "rppd"]
-    if len(cells) != 2 or len(caps) != 2 or len(legs) != 2:
-        raise ValueError(f"{mcc_path}: expected two vdta, two cap_cmim and two rppd instances")
+def defines(text, name):
+    return re.search(rf"^\s*\.subckt\s+{name}\s", text, re.IGNORECASE | re.MULTILINE) is not None
 
-    lines = [
-        "vdta port admittances",
-        ".param b0=0 b1=0 b2=0 b3=0 b4=0",
-        "vdd vdd 0 {vdd}",
-        "xbias vdd 0 nb pb bias",
-    ]
-    for bit in range(5):
-        lines.append(f"vc{bit} code{bit} 0 {{b{bit}*vdd}}")
-    lines.append("xdac code4 code3 code2 code1 code0 vpt std stx pl nb pb vdd 0 dac")
 
-    # per cell: x+ driven, n driven, p and zn driven together
-    drives = {"x": ("xp",), "n": ("n",), "c": ("p", "zn")}
-    for index, cell in enumerate(cells, start=1):
-        for mode, driven in drives.items():
-            tag = f"{mode}{index}"
-            levels = {"p": "{0.72*vdd}", "n": "{0.72*vdd}", "zp": "{0.65*vdd}", "zn": "{0.72*vdd}", "xp": "{0.72*vdd}"}
-            for port in ("p", "n", "zp", "zn", "xp"):
-                if port == "zn" and mode == "c":
-                    continue
-                ac = " ac 1" if port in driven else ""
-                lines.append(f"v{port}{tag} {port}{tag} 0 dc {levels[port]}{ac}")
-            zn = f"p{tag}" if mode == "c" else f"zn{tag}"
-            lines.append(f"x{tag} p{tag} n{tag} zp{tag} {zn} xp{tag} vdd vpt std stx pl nb pb vdd 0 vdta {cell.params}")
+def passives(cell):
+    """The capacitors of each C node and the rppd legs of the coupling node."""
+    caps = {node: [part for part in cell.instances if part.cell == "cap_cmim" and part.nodes[0].upper() == node]
+            for node in ("CN1", "CN2")}
+    legs = [part for part in cell.instances if part.cell == "rppd" and "CPL" in (node.upper() for node in part.nodes[:2])]
+    empty = [node for node, found in caps.items() if not found]
+    if empty:
+        raise ValueError(f"mcc has no cap_cmim on {', '.join(empty)}")
+    if len(legs) != 2:
+        raise ValueError(f"mcc has {len(legs)} rppd legs on CPL, expected 2")
+    return caps, legs
 
-    # the capacitors and the coupling legs, as drawn in the mcc
-    for index, cap in enumerate(caps, start=1):
-        lines.append(f"vcap{index} cap{index} 0 dc 0 ac 1")
-        lines.append(f"xcap{index} cap{index} 0 cap_cmim {cap.params}")
+
+def deck(netlist_path, root):
+    """A deck that drives CN1, CN2 and CPL of three mcc copies in turn, every other node held at its dc level."""
+    text = read_netlist(netlist_path)
+    cell = subcircuit(text, "mcc")
+    caps, legs = passives(cell)
+    unknown = [port for port in cell.ports if port.upper() not in {*LEVELS, *LINES, "VDD", "VSS"}]
+    if unknown:
+        raise ValueError(f"mcc port {', '.join(unknown)} has no level in the port deck")
+
+    lines = ["mcc node admittances"]
+    for block in ("bias", "dac"):
+        if not defines(text, block):
+            lines.append(f".include {Path(root) / 'spice' / f'{block}.sp'}")
+    lines += [".param b0=0 b1=0 b2=0 b3=0 b4=0", "vdd vdd 0 {vdd}"]
+    lines += [f"vc{bit} code{bit} 0 {{b{bit}*vdd}}" for bit in range(5)]
+
+    # one copy for each driven node, with its own bias and dac
+    for driven in DRIVEN:
+        tag = driven.lower()
+        lines.append(f"xbias_{tag} vdd 0 nb_{tag} pb_{tag} bias")
+        lines.append(f"xdac_{tag} code4 code3 code2 code1 code0 vpt_{tag} std_{tag} stx_{tag} pl_{tag} nb_{tag} pb_{tag} vdd 0 dac")
+        for node, level in LEVELS.items():
+            ac = " ac 1" if node == driven else ""
+            lines.append(f"v{node.lower()}_{tag} {node.lower()}_{tag} 0 dc {{{level}*vdd}}{ac}")
+        nets = {"VDD": "vdd", "VSS": "0"}
+        nodes = [nets.get(port.upper(), f"{port.lower()}_{tag}") for port in cell.ports]
+        lines.append(f"xmcc_{tag} {' '.join(nodes)} mcc")
+
+    # the capacitors and legs alone, at the sizes of the mcc
+    for node, found in caps.items():
+        lines.append(f"vref_{node.lower()} ref_{node.lower()} 0 dc 0 ac 1")
+        for index, cap in enumerate(found):
+            lines.append(f"xref_{node.lower()}_{index} ref_{node.lower()} 0 cap_cmim {cap.params}")
     lines.append("vleg leg 0 dc {0.72*vdd} ac 1")
-    for index, leg in enumerate(legs, start=1):
-        ends = ["leg" if node.lower() == "cpl" else ("vdd" if node.lower() == "vdd" else "0") for node in leg.nodes[:2]]
-        lines.append(f"xleg{index} {ends[0]} {ends[1]} 0 rppd {leg.params}")
+    ends = {"CPL": "leg", "VDD": "vdd", "VSS": "0"}
+    for index, leg in enumerate(legs):
+        nodes = [ends.get(node.upper()) for node in leg.nodes]
+        if None in nodes:
+            raise ValueError(f"mcc leg {leg.name} is not between CPL and a supply")
+        lines.append(f"xleg_{index} {' '.join(nodes)} rppd {leg.params}")
 
     lines += [".control", f"ac lin 1 {TONE_HZ:g} {TONE_HZ:g}"]
-    for index in (1, 2):
-        lines.append(f"let cx{index} = -imag(i(vxpx{index}))/{OMEGA!r}")
-        lines.append(f"let cn{index} = -imag(i(vnn{index}))/{OMEGA!r}")
-        lines.append(f"let cc{index} = -imag(i(vpc{index}))/{OMEGA!r}")
-        lines.append(f"let ccap{index} = -imag(i(vcap{index}))/{OMEGA!r}")
-        lines += [f"print cx{index}", f"print cn{index}", f"print cc{index}", f"print ccap{index}"]
+    for driven in DRIVEN:
+        tag = driven.lower()
+        lines.append(f"let c_{tag} = -imag(i(v{tag}_{tag}))/{OMEGA!r}")
+        lines.append(f"print c_{tag}")
+    for node in caps:
+        lines.append(f"let cref_{node.lower()} = -imag(i(vref_{node.lower()}))/{OMEGA!r}")
+        lines.append(f"print cref_{node.lower()}")
     lines += ["let gleg = -real(i(vleg))", "print gleg", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def criteria(found, f_high):
-    """cap_ratio and pole_ratio from the printed admittances and the upper -3 dB edge."""
-    names = [f"{kind}{index}" for index in (1, 2) for kind in ("cx", "cn", "cc", "ccap")] + ["gleg"]
+def criteria(found, f_high=None):
+    """cap_ratio from the printed capacitances, and pole_ratio where the upper -3 dB edge is given."""
+    names = ["c_cn1", "c_cn2", "c_cpl", "cref_cn1", "cref_cn2", "gleg"]
     missing = [name for name in names if name not in found]
     if missing:
         raise ValueError(f"port deck printed no {', '.join(missing)}")
     if any(found[name] <= 0 for name in names):
-        raise ValueError("a port capacitance or the coupling conductance is not positive")
-    cap_ratio = min(found[f"ccap{index}"] / (found[f"cx{index}"] + found[f"cn{index}"]) for index in (1, 2))
-    coupling = found["cc1"] + found["cc2"]
-    pole_hz = found["gleg"] / (2 * math.pi * coupling)
-    return {"cap_ratio": cap_ratio, "pole_ratio": pole_hz / f_high, "coupling_pf": coupling * 1e12}
+        raise ValueError("a node capacitance or the coupling conductance is not positive")
+
+    result = {}
+    ratios = []
+    for side in ("cn1", "cn2"):
+        parasitic = found[f"c_{side}"] - found[f"cref_{side}"]
+        if parasitic <= 0:
+            raise ValueError(f"{side.upper()} has less capacitance than its own capacitor")
+        ratios.append(found[f"cref_{side}"] / parasitic)
+        result[f"{side}_parasitic_ff"] = parasitic * 1e15
+    result["cap_ratio"] = min(ratios)
+    result["coupling_pf"] = found["c_cpl"] * 1e12
+    if f_high is not None:
+        pole_hz = found["gleg"] / (2 * math.pi * found["c_cpl"])
+        result["pole_ratio"] = pole_hz / f_high
+    return result

@@ -64,7 +64,7 @@ def test_smallest_step(centres, step):
 
 
 def test_table_lists_every_bench():
-    assert sorted(BENCHES) == ["ac", "codes", "function", "headroom", "model", "noise", "supply", "thd", "trim"]
+    assert sorted(BENCHES) == ["ac", "codes", "function", "headroom", "model", "noise", "ports", "supply", "thd", "trim"]
 
 
 def test_trim_typical(tmp_path):
