@@ -1,6 +1,5 @@
 receive shaper from power-up with a 5 MHz tone
 .include spice/tia.sp
-.include spice/mcc.sp
 .include spice/shaper.sp
 .param b0=0 b1=0 b2=0 b3=0 b4=0
 .param iin=3u
