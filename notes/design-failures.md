@@ -43,3 +43,12 @@ The input-referred noise is 9.7 pA/rtHz at 5 MHz at tt and 11.8 at fast against 
 
 ## Open: distortion and headroom
 THD is 2.3% at tt and 3.0% at slow, almost all second harmonic, which comes from the gmS2 pair and the X-side steering devices of VDTA2 running within a few mV of vdsat at the signal peaks (the headroom row is met at slow by 0.14 mV only). A larger, more degenerated gmS1 stage did not change it and cost 200 uA and C1's parasitic ratio, so it was taken back. The port node is both the gmF drain and the gmS gate, so raising or lowering VPT moves the deficit from one stack to the other. Listed on signoff/pending.
+
+## Degeneration resistor too short to draw
+VDTA1's gmF degeneration (rppd 2u by 0.3u) is below the PCell's least length of 0.5 um, and the PCell silently draws 0.5 um, so LVS found W=2 L=0.5 against L=0.3. It is now 2.7u by 0.5u, which has the same resistance within 0.2% (73.9 against 73.8 Ohm at tt, head resistance included). vdta.sp takes the width as the parameter wdf.
+
+## C1 larger than one MIM may be
+C1 as one 81.6 um MIM broke MIM.g (at most 5625 um2 per device). C1 and C2 are now arrays of one 36.5 um unit, five for C1 and two for C2, which keeps both areas within 0.1% and makes their ratio a whole number of units. The bottom plates are joined by narrow Metal5 bridges, because a Metal5 plane over the array is wider than 30 um and needs slits (Slt.c.M5).
+
+## C node parasitic at the fast corner
+The first drawn core gave cap_ratio 10.03 at fast, against 11.6 on the schematic. The extraction adds about 150 fF on CN1 and 70 fF on CN2, most of it to VSS and to the neighbouring lanes of the routing channel. CN1 and CN2 now share the channel lane next to the output stages, and an empty lane on either side of them and of CPL keeps the lateral coupling down, which gave 10.79.
