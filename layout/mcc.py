@@ -9,30 +9,14 @@ sys.path += [str(KIT), str(KIT / "pycell4klayout-api" / "source" / "python")]
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
 
-# vdta sizes as in spice/mcc.sp: (total width um, length um, fingers), resistors (width um, length um)
+# each vdta as instantiated in spice/mcc.sp: its pin nets, then its parameters in um
 VDTA1 = {
     "nets": {"P": "CPL", "N": "CN1", "ZP": "PORT1", "ZN": "CPL", "XP": "CN1", "XM": "VDD"},
-    "gmf": (86, 0.8, 17),
-    "gmf_tail": (50, 1, 25),
-    "gmf_load": (200, 1, 25),
-    "gmf_degeneration": (2.7, 0.5),
-    "gms": (40, 0.5, 8),
-    "gms_tail": (30, 1, 15),
-    "gms_degeneration": (1, 0.6),
-    "steering": (150, 1, 30),
-    "x_load": (120, 1, 15),
+    "wf": 86, "lf": 0.8, "ntf": 25, "nlf": 25, "wdf": 2.7, "rdf": 0.5, "ws": 40, "nts": 15, "rds": 0.6, "wst": 150, "nlx": 15,
 }
 VDTA2 = {
     "nets": {"P": "CPL", "N": "CN2", "ZP": "PORT2", "ZN": "CPL", "XP": "CN2", "XM": "VDD"},
-    "gmf": (35, 0.8, 7),
-    "gmf_tail": (20, 1, 10),
-    "gmf_load": (80, 1, 10),
-    "gmf_degeneration": (2, 4.5),
-    "gms": (40, 0.5, 8),
-    "gms_tail": (16, 1, 8),
-    "gms_degeneration": (1, 6.4),
-    "steering": (80, 1, 16),
-    "x_load": (64, 1, 8),
+    "wf": 35, "lf": 0.8, "ntf": 10, "nlf": 10, "wdf": 2, "rdf": 4.5, "ws": 40, "nts": 8, "rds": 6.4, "wst": 80, "nlx": 8,
 }
 # capacitor arrays: unit side in um, units
 C1 = (36.5, 5)
@@ -42,7 +26,7 @@ LEG_DOWN = (4, 40.8)
 PORTS = ["PORT1", "PORT2", "VPT", "STD", "STX", "PL", "NB", "PB", "VDD", "VSS", "CN1", "CN2", "CPL"]
 
 LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal1.text": (8, 25),
+    "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
     "Via1": (19, 0), "Metal2": (10, 0), "Metal2.pin": (10, 2), "Metal2.text": (10, 25),
     "Via2": (29, 0), "Metal3": (30, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "NWell": (31, 0),
 }
@@ -106,7 +90,7 @@ class Core:
         return all(abs(x - other) >= COLUMN_PITCH - 1e-6 or high < other_low - 0.6 or low > other_high + 0.6
                    for other, other_low, other_high in self.columns)
 
-    def connect(self, net, x0, x1, y, gate=False):
+    def connect(self, net, x0, x1, y, metal1=False):
         """A metal3 column from a terminal at height y, anywhere in x0..x1, down or up to the net's lane."""
         lane = self.lane_y(net)
         low, high = sorted((y, lane))
@@ -119,7 +103,7 @@ class Core:
         else:
             raise ValueError(f"no room for a column of {net} in {x0:.2f}..{x1:.2f}")
         self.columns.append((x, low, high))
-        if gate:
+        if metal1:
             self.via1(x, y)
         self.via2(x, y)
         self.via2(x, lane)
@@ -154,11 +138,13 @@ class Core:
             return self.channel_top + 2.0
         return -2.0 - height - 0.6
 
-    def transistor(self, model, finger, length, fingers, x, y, nets, side, dummy=None):
+    def transistor(self, model, finger, length, fingers, x, y, nets, dummy=None):
         """One segment: a kit PCell, a gate strap above it and source and drain bars on metal2."""
         width = round(finger * fingers, 3)
-        box = self.place(model, {"w": f"{width}u", "l": f"{length}u", "ng": fingers}, x, y)
+        self.place(model, {"w": f"{width}u", "l": f"{length}u", "ng": fingers}, x, y)
         top = y + finger
+
+        # the PCell's contact strips are 0.3 um wide at a pitch of l + 0.38 um, the first one at x
         pitch = length + 0.38
         strips = [x + 0.15 + pitch * index for index in range(fingers + 1)]
         right = strips[-1] + 0.15
@@ -184,12 +170,12 @@ class Core:
         for bar in (source_y, drain_y):
             self.box("Metal2", x, bar - 0.2, right, bar + 0.2)
 
-        self.connect(nets["g"], x + 0.34, right - 0.34, top + 0.38, gate=True)
+        self.connect(nets["g"], x + 0.34, right - 0.34, top + 0.38, metal1=True)
         self.connect(nets["d"], x, right, drain_y)
         self.connect(nets["s"], x, right, source_y)
         return right
 
-    def group(self, side, model, devices, pattern, dummies=True):
+    def group(self, side, model, devices, pattern):
         """Matched devices as segments in the given order, dummies at both ends, and a substrate or well tie."""
         tie_net = "VSS" if model == "nmos" else "VDD"
         finger, length = devices[pattern[0]][0], devices[pattern[0]][1]
@@ -201,18 +187,17 @@ class Core:
         x = self.cursor[side]
         start = x
 
-        order = (["dummy"] if dummies else []) + pattern + (["dummy"] if dummies else [])
-        for name in order:
+        for name in ["dummy", *pattern, "dummy"]:
             if name == "dummy":
-                x = self.transistor(model, finger, length, 1, x, y, None, side, dummy=(tie_low, tie_high)) + SEGMENT_GAP
+                x = self.transistor(model, finger, length, 1, x, y, None, dummy=(tie_low, tie_high)) + SEGMENT_GAP
                 continue
             finger, length, nets, fingers = devices[name][0], devices[name][1], devices[name][2], devices[name][3].pop(0)
-            x = self.transistor(model, finger, length, fingers, x, y, nets, side) + SEGMENT_GAP
+            x = self.transistor(model, finger, length, fingers, x, y, nets) + SEGMENT_GAP
         end = x - SEGMENT_GAP
 
         tie = "ptap1" if model == "nmos" else "ntap1"
         self.place(tie, {"w": f"{round(end - start, 2)}u", "l": "1u"}, start, tie_low)
-        self.connect(tie_net, start + 0.3, end - 0.3, tie_low + 0.5, gate=True)
+        self.connect(tie_net, start + 0.3, end - 0.3, tie_low + 0.5, metal1=True)
         if model == "pmos":
             self.box("NWell", start - 0.8, min(y, tie_low) - 0.8, end + 0.8, max(top + 0.6, tie_high) + 0.8)
         self.cursor[side] = end + GROUP_GAP
@@ -222,9 +207,8 @@ class Core:
         y = self.row_origin(side, width)
         x = self.cursor[side]
         self.place("rppd", {"w": f"{width}u", "l": f"{length}u", "b": 0}, x + 0.61 + length, y, rotation=90)
-        for head, net in zip((x + 0.61 - 0.28, x + 0.61 + length + 0.28), ends):
-            self.box("Metal1", head - 0.15, y, head + 0.15, y + width)
-            self.connect(net, head - 0.16, head + 0.16, y + width / 2, gate=True)
+        for head, net in zip((x + 0.33, x + 0.89 + length), ends):
+            self.connect(net, head - 0.16, head + 0.16, y + width / 2, metal1=True)
         self.cursor[side] = x + length + 1.22 + GROUP_GAP
 
 
@@ -240,19 +224,33 @@ def interleave(names, rounds):
     return pattern
 
 
-def devices_of(sizes, spec, prefix):
+def stages(table):
+    """Total width, length and fingers of each stage, by the rules of spice/vdta.sp."""
+    fingers = lambda width: math.floor(width / 5 + 0.5)  # noqa: E731
+    return {
+        "gmf": (table["wf"], table["lf"], fingers(table["wf"])),
+        "gmf_tail": (2 * table["ntf"], 1, table["ntf"]),
+        "gmf_load": (8 * table["nlf"], 1, table["nlf"]),
+        "gms": (table["ws"], 0.5, fingers(table["ws"])),
+        "gms_tail": (2 * table["nts"], 1, table["nts"]),
+        "steering": (table["wst"], 1, fingers(table["wst"])),
+        "x_load": (8 * table["nlx"], 1, table["nlx"]),
+    }
+
+
+def devices_of(table, spec, prefix):
     """Per device: finger width, length, terminal nets, and the finger count of each segment."""
-    nets = sizes["nets"]
-    local = lambda name: f"{prefix}_{name}"  # noqa: E731
+    sizes = stages(table)
+    rename = lambda net: table["nets"].get(net, net if net in PORTS else f"{prefix}_{net}")  # noqa: E731
     result = {}
-    for name, (key, d, g, s) in spec.items():
-        width, length, fingers = sizes[key]
-        rename = lambda net: nets.get(net, net if net in PORTS else local(net))  # noqa: E731
-        result[name] = [round(width / fingers / 0.005) * 0.005, length, {"d": rename(d), "g": rename(g), "s": rename(s)}, fingers]
+    for name, (stage, drain, gate, source) in spec.items():
+        width, length, fingers = sizes[stage]
+        nets = {"d": rename(drain), "g": rename(gate), "s": rename(source)}
+        result[name] = [round(width / fingers / 0.005) * 0.005, length, nets, fingers]
     return result
 
 
-def draw_vdta(core, sizes, prefix, sides):
+def draw_vdta(core, table, prefix, sides):
     """Both rows of one VDTA; sides names the row of the input stages and of the output stages."""
     spec = {
         "mfp": ("gmf", "ZN", "P", "sfp"), "mfn": ("gmf", "ZP", "N", "sfn"),
@@ -264,8 +262,8 @@ def draw_vdta(core, sizes, prefix, sides):
         "mlzp": ("gmf_load", "ZP", "PB", "VDD"), "mlzn": ("gmf_load", "ZN", "PB", "VDD"),
         "mlxp": ("x_load", "XP", "PL", "VDD"), "mlxm": ("x_load", "XM", "PL", "VDD"),
     }
-    devices = devices_of(sizes, spec, prefix)
-    nets = lambda name: sizes["nets"].get(name, f"{prefix}_{name}")  # noqa: E731
+    devices = devices_of(table, spec, prefix)
+    nets = lambda name: f"{prefix}_{name}"  # noqa: E731
     inputs, outputs = sides
 
     def matched(side, model, names, segments=None):
@@ -276,10 +274,10 @@ def draw_vdta(core, sizes, prefix, sides):
 
     # input pairs as ABBA, tails and loads interdigitated
     matched(inputs, "nmos", ["mfp", "mfn"], segments=2)
-    core.resistor(inputs, *sizes["gmf_degeneration"], (nets("sfp"), nets("sfn")))
+    core.resistor(inputs, table["wdf"], table["rdf"], (nets("sfp"), nets("sfn")))
     matched(inputs, "nmos", ["mtfp", "mtfn"])
     matched(inputs, "nmos", ["msa", "msb"], segments=2)
-    core.resistor(inputs, *sizes["gms_degeneration"], (nets("ssa"), nets("ssb")))
+    core.resistor(inputs, 1, table["rds"], (nets("ssa"), nets("ssb")))
     matched(inputs, "nmos", ["mtsa", "mtsb"])
     matched(outputs, "pmos", ["mlxp", "mlxm"])
     matched(outputs, "nmos", ["mxb", "mdb", "mxa", "mda"])
@@ -298,8 +296,10 @@ def draw_cap(core, unit, count, edge, net):
         x, y = left + 1.1 + column * pitch, bottom + 1.1 + row * pitch
         core.place("cmim", {"w": f"{unit}u", "l": f"{unit}u"}, x, y)
         centers.append((x + unit / 2, y + unit / 2))
-        core.box("Metal5", x + unit, y + unit / 2 - 3, x + pitch, y + unit / 2 + 3)
-        core.box("Metal5", x + unit / 2 - 3, y + unit, x + unit / 2 + 3, y + pitch)
+        if index + 2 < count:
+            core.box("Metal5", x + unit, y + unit / 2 - 3, x + pitch, y + unit / 2 + 3)
+        if row == 0 and index + 1 < count:
+            core.box("Metal5", x + unit / 2 - 3, y + unit, x + unit / 2 + 3, y + pitch)
 
     # top plates strapped on topmetal1, bottom plates bridged on metal5
     # metal5 wider than 30 um needs slits, so the bottom plates are joined by narrow bridges, never by a plane
