@@ -24,7 +24,7 @@ A receive shaper for one channel of a wearable ultrasound patch chip on IHP SG13
 
 ## Design
 
-Each block is one hand-written subcircuit in spice/. The leaf cells bias, vref, opamp, vdta, dac and buffer are listed for sign-off. The levels above (tia, mcc, shaper) are included by the benches.
+Each block is one hand-written subcircuit in spice/. The leaf cells bias, vref, opamp, dac and buffer and the drawn core mcc are listed for sign-off, and the benches simulate mcc from its extracted layout. The levels above (tia, shaper) are included by the benches.
 
 The mcc follows the mutually coupled circuit of "Design of mutually coupled circuit employing voltage differencing transconductance amplifiers (VDTAs)" (section 2). Each VDTA has a degenerated gmF pair with split tails and a fixed-bias gmS pair whose drain currents pass through a steering quad. The quad sends the fraction I_DAC / I_REF of each drain current to the X outputs, so gmS is proportional to the DAC current and the trim steps are even. The DAC's replica steering pair and load replica set the steering line STX and the X load line PL.
 
@@ -36,6 +36,23 @@ The built circuit departs from the plan in four places, each with its reason in 
 - The coupling resistor is 0.75 kOhm, which puts the equal-amplitude trim point inside 2% of 5.0 MHz.
 
 The trim procedure (shaper/trim.py) reads the output amplitude at 4.167 MHz and 6.0 MHz and binary-searches the code until the two are equal, keeping the neighbour with the smaller difference. When the difference has one sign at codes 0 and 31 it stops with an error that names the end it reached.
+
+## Layout
+
+The synthetic transformer mcc is the drawn core. layout/mcc.py draws it with the kit's PCells (`make gds` writes build/gds/mcc.gds), and `make layout-png` renders doc/mcc-layout.png. Every device sits in one of two rows on either side of a routing channel, in which each net has its own Metal2 lane and every terminal drops to its lane on a Metal3 column. The gmF and gmS input pairs are placed ABBA with dummies at both ends, and the tails, steering quads and loads are interdigitated in segments of at most five fingers. Each group has its own ptap1 or ntap1 strip along its outer edge. C1 and C2 are MIM arrays beside the channel, the coupling legs lie between the two VDTAs, and CN1 and CN2 share the lane next to the output stages with an empty lane on either side.
+
+The drawing takes the sizes from two tables at the top of layout/mcc.py, one for each VDTA, which hold the pin nets and the parameters of the instance in spice/mcc.sp. After a resize, the same values are entered there and `make gds` redraws the core. The capacitor arrays and the legs have their own lines below the tables.
+
+mcc has three test pins beside its ports (CN1, CN2 and the coupling node CPL), which the port bench drives. The bench `ports` holds mcc alone with the bias and the DAC at mid-scale code, drives each of the three nodes in turn with every other port at its DC level, and prints cap_ratio, the smaller of C1 and C2 over the rest of their node's capacitance at 5 MHz.
+
+| Check | Result |
+|---|---|
+| drc | no errors in the kit's KLayout deck |
+| lvs | match |
+| pex | capacitance only |
+| cap_ratio | tt 12.55, slow 14.12, fast 10.80 (at least 10) |
+
+Figures from `signoff run signoff/mcc.toml`, run on 2026-12-23. The fault tests/faults/x_load_on_pb.patch straps the X+ loads to PB and is caught by lvs.
 
 ## Results
 
@@ -77,6 +94,8 @@ The tools signoff (the project's sign-off), ngspice 45 and the IHP SG13G2 kit un
 |---|---|
 | `make tt` | the main job at the typical corner: the trim search, then the response figures |
 | `make test` | pytest, then `signoff run` on every configuration in signoff/ |
+| `make gds` | draws the mcc core into build/gds/mcc.gds (the klayout Python module is needed) |
+| `make layout-png` | renders doc/mcc-layout.png from that GDS |
 
 Only SIGNOFF PASS is signed off. While rows stand on signoff/pending the run ends in SIGNOFF OPEN.
 
