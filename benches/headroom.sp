@@ -1,6 +1,5 @@
 receive shaper vdta headroom at full scale
 .include spice/tia.sp
-.include spice/mcc.sp
 .include spice/shaper.sp
 .param b0=0 b1=0 b2=0 b3=0 b4=0
 .param iin=5u
@@ -25,35 +24,31 @@ cadc out 0 2p
 
 .option method=gear reltol=1e-4
 .control
-* x- of both cells goes to VDD, so their x- loads are shorted and left out
-set nmos = ( xmfp xmfn xmtfp xmtfn xmsa xmsb xmtsa xmtsb xmxa xmda xmxb xmdb )
-set pmos = ( xmlzp xmlzn xmlxp )
-foreach cell xv1 xv2
-  foreach dev $nmos
-    save @n.xdut.xmcc.{$cell}.{$dev}.nsg13_lv_nmos[vds] @n.xdut.xmcc.{$cell}.{$dev}.nsg13_lv_nmos[vdss]
-  end
-  foreach dev $pmos
-    save @n.xdut.xmcc.{$cell}.{$dev}.nsg13_lv_pmos[vds] @n.xdut.xmcc.{$cell}.{$dev}.nsg13_lv_pmos[vdss]
-  end
+* the bench fills in every transistor of the mcc but those with drain and source on one net
+set nmos = ( )
+set pmos = ( )
+foreach dev $nmos
+  save @n.xdut.xmcc.{$dev}.nsg13_lv_nmos[vds] @n.xdut.xmcc.{$dev}.nsg13_lv_nmos[vdss]
+end
+foreach dev $pmos
+  save @n.xdut.xmcc.{$dev}.nsg13_lv_pmos[vds] @n.xdut.xmcc.{$dev}.nsg13_lv_pmos[vdss]
 end
 tran 0.5n 3u 0 0.5n
 
 * least vds - vdsat after the start-up of the tone
 let least = 1
-foreach cell xv1 xv2
-  foreach dev $nmos
-    let margin = @n.xdut.xmcc.{$cell}.{$dev}.nsg13_lv_nmos[vds] - @n.xdut.xmcc.{$cell}.{$dev}.nsg13_lv_nmos[vdss]
-    meas tran worst min margin from=1.6u to=3u
-    if worst < least
-      let least = worst
-    end
+foreach dev $nmos
+  let margin = @n.xdut.xmcc.{$dev}.nsg13_lv_nmos[vds] - @n.xdut.xmcc.{$dev}.nsg13_lv_nmos[vdss]
+  meas tran worst min margin from=1.6u to=3u
+  if worst < least
+    let least = worst
   end
-  foreach dev $pmos
-    let margin = abs(@n.xdut.xmcc.{$cell}.{$dev}.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmcc.{$cell}.{$dev}.nsg13_lv_pmos[vdss])
-    meas tran worst min margin from=1.6u to=3u
-    if worst < least
-      let least = worst
-    end
+end
+foreach dev $pmos
+  let margin = abs(@n.xdut.xmcc.{$dev}.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmcc.{$dev}.nsg13_lv_pmos[vdss])
+  meas tran worst min margin from=1.6u to=3u
+  if worst < least
+    let least = worst
   end
 end
 let margin_mv = least*1e3

@@ -250,7 +250,7 @@ def devices_of(table, spec, prefix):
     return result
 
 
-def draw_vdta(core, table, prefix, sides):
+def draw_vdta(core, table, prefix, sides, mirrored=False):
     """Both rows of one VDTA; sides names the row of the input stages and of the output stages."""
     spec = {
         "mfp": ("gmf", "ZN", "P", "sfp"), "mfn": ("gmf", "ZP", "N", "sfn"),
@@ -272,16 +272,20 @@ def draw_vdta(core, table, prefix, sides):
             devices[name][3] = split(devices[name][3], count)
         core.group(side, model, devices, interleave(names, count))
 
-    # input pairs as ABBA, tails and loads interdigitated
-    matched(inputs, "nmos", ["mfp", "mfn"], segments=2)
-    core.resistor(inputs, table["wdf"], table["rdf"], (nets("sfp"), nets("sfn")))
-    matched(inputs, "nmos", ["mtfp", "mtfn"])
-    matched(inputs, "nmos", ["msa", "msb"], segments=2)
-    core.resistor(inputs, 1, table["rds"], (nets("ssa"), nets("ssb")))
-    matched(inputs, "nmos", ["mtsa", "mtsb"])
-    matched(outputs, "pmos", ["mlxp", "mlxm"])
-    matched(outputs, "nmos", ["mxb", "mdb", "mxa", "mda"])
-    matched(outputs, "pmos", ["mlzp", "mlzn"])
+    # input pairs as ABBA, tails and loads interdigitated, the c node's stages at the capacitor's end
+    steps = [
+        lambda: matched(inputs, "nmos", ["mfp", "mfn"], segments=2),
+        lambda: core.resistor(inputs, table["wdf"], table["rdf"], (nets("sfp"), nets("sfn"))),
+        lambda: matched(inputs, "nmos", ["mtfp", "mtfn"]),
+        lambda: matched(inputs, "nmos", ["msa", "msb"], segments=2),
+        lambda: core.resistor(inputs, 1, table["rds"], (nets("ssa"), nets("ssb"))),
+        lambda: matched(inputs, "nmos", ["mtsa", "mtsb"]),
+        lambda: matched(outputs, "pmos", ["mlxp", "mlxm"]),
+        lambda: matched(outputs, "nmos", ["mxb", "mdb", "mxa", "mda"]),
+        lambda: matched(outputs, "pmos", ["mlzp", "mlzn"]),
+    ]
+    for step in (steps[::-1] if mirrored else steps):
+        step()
 
 
 def draw_cap(core, unit, count, edge, net):
@@ -338,7 +342,7 @@ def main(path):
 
     middle = max(core.cursor.values())
     core.cursor = {"top": middle, "bottom": middle}
-    draw_vdta(core, VDTA2, "v2", ("top", "bottom"))
+    draw_vdta(core, VDTA2, "v2", ("top", "bottom"), mirrored=True)
 
     draw_cap(core, *C1, -10.0, "CN1")
     draw_cap(core, *C2, max(core.cursor.values()) + 10.0, "CN2")

@@ -8,7 +8,7 @@ from pathlib import Path
 # one BLAS thread, because the tool runs benches side by side and idle OpenBLAS threads spin at import
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
-from . import ports, spice, trim  # noqa: E402
+from . import netlist, ports, spice, trim  # noqa: E402
 from .band import find_band, magnitude_at  # noqa: E402
 from .sweep import read_sweep  # noqa: E402
 from .waveform import peak_to_peak, thd_percent  # noqa: E402
@@ -60,8 +60,8 @@ class Setting:
             overrides=tuple(overrides),
         )
 
-    def simulate(self, deck, label, params=None, nominal=False, output=None):
-        """Run benches/DECK.sp in its own subfolder; returns the figures and the folder."""
+    def simulate(self, deck, label, params=None, nominal=False, output=None, lines=None):
+        """Run benches/DECK.sp in its own subfolder, LINES replaced; returns the figures and the folder."""
         path = self.benches / f"{deck}.sp"
         if not path.is_file():
             raise ValueError(f"{path}: no such deck")
@@ -75,6 +75,8 @@ class Setting:
             overrides=NOMINAL if nominal else self.overrides,
             params=params,
         )
+        for line, replacement in (lines or {}).items():
+            text = text.replace(f"\n{line}\n", f"\n{replacement}\n")
         return spice.run(text, folder), folder
 
     def levels(self, code):
@@ -137,12 +139,26 @@ def bench_thd(setting):
     return {"code": code, "thd_pct": distortion.thd_pct, "out_vpp_mv": vpp * 1e3}
 
 
+def probe_lists(setting, deck):
+    """The headroom deck's empty device lists, filled with the mcc's transistors where the deck has them."""
+    path = setting.benches / f"{deck}.sp"
+    text = path.read_text() if path.is_file() else ""
+    empty = {kind: f"set {kind} = ( )" for kind in ("nmos", "pmos")}
+    if not any(line in text.splitlines() for line in empty.values()):
+        return {}
+    devices = netlist.transistors(netlist.read_netlist(setting.netlist), "mcc")
+    lists = {kind: [path for path, model in devices if model.endswith(kind)] for kind in empty}
+    if not all(lists.values()):
+        raise ValueError(f"{setting.netlist}: the mcc has no nmos or no pmos to probe")
+    return {line: f"set {kind} = ( {' '.join(lists[kind])} )" for kind, line in empty.items()}
+
+
 def bench_deck(name, setting, drive=False):
     code = setting.search()
     params = code_bits(code)
     if drive:
         params["iin"] = setting.drive(code, "ac")
-    found, folder = setting.simulate(name, name, params)
+    found, folder = setting.simulate(name, name, params, lines=probe_lists(setting, name))
     if not found:
         raise spice.SpiceError(f"{folder}: {name}.sp printed no figures")
     return {"code": code, **found}

@@ -1,9 +1,9 @@
 """Node admittances of the mcc as one cell, for its parasitic design criteria."""
 
 import math
-import re
-from dataclasses import dataclass
 from pathlib import Path
+
+from .netlist import defines, read_netlist, subcircuit
 
 TONE_HZ = 5e6
 OMEGA = 2 * math.pi * TONE_HZ
@@ -12,64 +12,6 @@ OMEGA = 2 * math.pi * TONE_HZ
 LEVELS = {"PORT1": 0.65, "PORT2": 0.65, "CN1": 0.72, "CN2": 0.72, "CPL": 0.72}
 DRIVEN = ("CN1", "CN2", "CPL")
 LINES = ("VPT", "STD", "STX", "PL", "NB", "PB")
-
-
-@dataclass
-class Instance:
-    name: str
-    nodes: list
-    cell: str
-    params: str
-
-
-@dataclass
-class Subcircuit:
-    ports: list
-    instances: list
-
-
-def read_netlist(path, seen=None):
-    """Netlist text with its .include files in place and continuation lines joined."""
-    path = Path(path)
-    seen = set() if seen is None else seen
-    if path.resolve() in seen:
-        return ""
-    seen.add(path.resolve())
-    text = re.sub(r"\n\+", " ", path.read_text())
-    lines = []
-    for line in text.splitlines():
-        include = re.match(r"\s*\.include\s+\"?([^\"\s]+)\"?", line, re.IGNORECASE)
-        if include:
-            target = Path(include.group(1))
-            target = target if target.is_absolute() else path.parent / target
-            if target.is_file():
-                lines.append(read_netlist(target, seen))
-                continue
-        lines.append(line)
-    return "\n".join(lines)
-
-
-def subcircuit(text, name):
-    """Ports and instances of one .subckt in a netlist text."""
-    found = None
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name:
-            found = Subcircuit([word for word in words[2:] if "=" not in word], [])
-            continue
-        if found is not None and keyword.startswith(".ends"):
-            return found
-        if found is not None and keyword[0] == "x":
-            split = next((k for k, word in enumerate(words) if "=" in word), len(words))
-            found.instances.append(Instance(words[0], words[1:split - 1], words[split - 1].lower(), " ".join(words[split:])))
-    raise ValueError(f"no complete subcircuit {name} in the netlist")
-
-
-def defines(text, name):
-    return re.search(rf"^\s*\.subckt\s+{name}\s", text, re.IGNORECASE | re.MULTILINE) is not None
 
 
 def passives(cell):
