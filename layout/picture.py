@@ -10,7 +10,7 @@ SHOWN = {
 }
 
 
-def main(gds, png, width=1600, height=500):
+def main(gds, png, width=1800):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -24,9 +24,10 @@ def main(gds, png, width=1600, height=500):
         properties.dither_pattern = 1 if layer in (31, 36, 126, 67) else 0
         view.insert_layer(view.end_layers(), properties)
     view.max_hier()
-    view.zoom_fit()
+    box = view.cellview(0).layout().top_cell().dbbox().enlarged(10, 10)
+    height = round(width * box.height() / box.width())
     Path(png).parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(png), width, height)
+    view.save_image_with_options(str(png), width, height, 0, 0, 0, box, False)
     print(f"picture.py: made {png} from {gds}")
 
 
