@@ -32,7 +32,7 @@ LAYERS = {
 }
 
 # most fingers in one segment of an interdigitated group
-SEGMENT = 5
+SEGMENT = 6
 GROUP_GAP = 3.0
 SEGMENT_GAP = 1.0
 LANE_PITCH = 1.0
@@ -213,8 +213,11 @@ class Core:
 
 
 def split(fingers, segments):
-    base, extra = divmod(fingers, segments)
-    return [base + (1 if index < extra else 0) for index in range(segments)]
+    """Finger counts of the segments, even but for the last, so that drains stay inside a segment."""
+    base, extra = divmod(fingers // 2, segments)
+    counts = [2 * (base + (1 if index < extra else 0)) for index in range(segments)]
+    counts[-1] += fingers % 2
+    return counts
 
 
 def interleave(names, rounds):
