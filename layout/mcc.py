@@ -1,6 +1,7 @@
 import math
 import os
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
@@ -18,7 +19,7 @@ VDTA2 = {
     "nets": {"P": "CPL", "N": "CN2", "ZP": "PORT2", "ZN": "CPL", "XP": "CN2", "XM": "VDD"},
     "wf": 35, "lf": 0.8, "ntf": 10, "nlf": 10, "wdf": 2, "rdf": 4.5, "ws": 40, "nts": 8, "rds": 6.4, "wst": 80, "nlx": 8,
 }
-# capacitor arrays: unit side in um, units
+# capacitor arrays as unit side in um and units, coupling legs as width and length in um
 C1 = (36.5, 5)
 C2 = (36.5, 2)
 LEG_UP = (4, 15.8)
@@ -37,6 +38,14 @@ GROUP_GAP = 3.0
 SEGMENT_GAP = 1.0
 LANE_PITCH = 1.0
 COLUMN_PITCH = 0.6
+
+
+@dataclass
+class Device:
+    finger: float
+    length: float
+    nets: dict
+    segments: list
 
 
 class Core:
@@ -170,18 +179,17 @@ class Core:
         for bar in (source_y, drain_y):
             self.box("Metal2", x, bar - 0.2, right, bar + 0.2)
 
-        self.connect(nets["g"], x + 0.34, right - 0.34, top + 0.38, metal1=True)
-        self.connect(nets["d"], x, right, drain_y)
-        self.connect(nets["s"], x, right, source_y)
+        self.connect(nets["gate"], x + 0.34, right - 0.34, top + 0.38, metal1=True)
+        self.connect(nets["drain"], x, right, drain_y)
+        self.connect(nets["source"], x, right, source_y)
         return right
 
     def group(self, side, model, devices, pattern):
         """Matched devices as segments in the given order, dummies at both ends, and a substrate or well tie."""
         tie_net = "VSS" if model == "nmos" else "VDD"
-        finger, length = devices[pattern[0]][0], devices[pattern[0]][1]
-        height = finger
-        y = self.row_origin(side, height)
-        top = y + height
+        finger, length = devices[pattern[0]].finger, devices[pattern[0]].length
+        y = self.row_origin(side, finger)
+        top = y + finger
         tie_low = top + 1.3 if side == "top" else y - 2.3
         tie_high = tie_low + 1.0
         x = self.cursor[side]
@@ -191,8 +199,8 @@ class Core:
             if name == "dummy":
                 x = self.transistor(model, finger, length, 1, x, y, None, dummy=(tie_low, tie_high)) + SEGMENT_GAP
                 continue
-            finger, length, nets, fingers = devices[name][0], devices[name][1], devices[name][2], devices[name][3].pop(0)
-            x = self.transistor(model, finger, length, fingers, x, y, nets) + SEGMENT_GAP
+            device = devices[name]
+            x = self.transistor(model, finger, length, device.segments.pop(0), x, y, device.nets) + SEGMENT_GAP
         end = x - SEGMENT_GAP
 
         tie = "ptap1" if model == "nmos" else "ntap1"
@@ -242,19 +250,19 @@ def stages(table):
 
 
 def devices_of(table, spec, prefix):
-    """Per device: finger width, length, terminal nets, and the finger count of each segment."""
+    """Each device with its finger width, its nets in the mcc, and for now its whole finger count as one segment."""
     sizes = stages(table)
     rename = lambda net: table["nets"].get(net, net if net in PORTS else f"{prefix}_{net}")  # noqa: E731
     result = {}
     for name, (stage, drain, gate, source) in spec.items():
         width, length, fingers = sizes[stage]
-        nets = {"d": rename(drain), "g": rename(gate), "s": rename(source)}
-        result[name] = [round(width / fingers / 0.005) * 0.005, length, nets, fingers]
+        nets = {"drain": rename(drain), "gate": rename(gate), "source": rename(source)}
+        result[name] = Device(round(width / fingers / 0.005) * 0.005, length, nets, [fingers])
     return result
 
 
-def draw_vdta(core, table, prefix, sides, mirrored=False):
-    """Both rows of one VDTA; sides names the row of the input stages and of the output stages."""
+def draw_vdta(core, table, prefix, mirrored=False):
+    """One VDTA, its input stages above the channel and its output stages below."""
     spec = {
         "mfp": ("gmf", "ZN", "P", "sfp"), "mfn": ("gmf", "ZP", "N", "sfn"),
         "mtfp": ("gmf_tail", "sfp", "NB", "VSS"), "mtfn": ("gmf_tail", "sfn", "NB", "VSS"),
@@ -266,22 +274,22 @@ def draw_vdta(core, table, prefix, sides, mirrored=False):
         "mlxp": ("x_load", "XP", "PL", "VDD"), "mlxm": ("x_load", "XM", "PL", "VDD"),
     }
     devices = devices_of(table, spec, prefix)
-    nets = lambda name: f"{prefix}_{name}"  # noqa: E731
-    inputs, outputs = sides
+    local = lambda name: f"{prefix}_{name}"  # noqa: E731
+    inputs, outputs = "top", "bottom"
 
     def matched(side, model, names, segments=None):
-        count = segments or math.ceil(devices[names[0]][3] / SEGMENT)
+        count = segments or math.ceil(devices[names[0]].segments[0] / SEGMENT)
         for name in names:
-            devices[name][3] = split(devices[name][3], count)
+            devices[name].segments = split(devices[name].segments[0], count)
         core.group(side, model, devices, interleave(names, count))
 
     # input pairs as ABBA, tails and loads interdigitated, the c node's stages at the capacitor's end
     steps = [
         lambda: matched(inputs, "nmos", ["mfp", "mfn"], segments=2),
-        lambda: core.resistor(inputs, table["wdf"], table["rdf"], (nets("sfp"), nets("sfn"))),
+        lambda: core.resistor(inputs, table["wdf"], table["rdf"], (local("sfp"), local("sfn"))),
         lambda: matched(inputs, "nmos", ["mtfp", "mtfn"]),
         lambda: matched(inputs, "nmos", ["msa", "msb"], segments=2),
-        lambda: core.resistor(inputs, 1, table["rds"], (nets("ssa"), nets("ssb"))),
+        lambda: core.resistor(inputs, 1, table["rds"], (local("ssa"), local("ssb"))),
         lambda: matched(inputs, "nmos", ["mtsa", "mtsb"]),
         lambda: matched(outputs, "pmos", ["mlxp", "mlxm"]),
         lambda: matched(outputs, "nmos", ["mxb", "mdb", "mxa", "mda"]),
@@ -335,7 +343,7 @@ def main(path):
 
     # the c nodes share the lane nearest the output stages, and they and the coupling node have empty lanes beside them
     core.lane_names.update({"CN1": 0, "CN2": 0, "CPL": 2, "spare": 3})
-    draw_vdta(core, VDTA1, "v1", ("top", "bottom"))
+    draw_vdta(core, VDTA1, "v1")
 
     # coupling legs between the two vdtas
     middle = max(core.cursor.values())
@@ -345,7 +353,7 @@ def main(path):
 
     middle = max(core.cursor.values())
     core.cursor = {"top": middle, "bottom": middle}
-    draw_vdta(core, VDTA2, "v2", ("top", "bottom"), mirrored=True)
+    draw_vdta(core, VDTA2, "v2", mirrored=True)
 
     draw_cap(core, *C1, -10.0, "CN1")
     draw_cap(core, *C2, max(core.cursor.values()) + 10.0, "CN2")
