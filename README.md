@@ -50,7 +50,7 @@ mcc has three test pins beside its ports (CN1, CN2 and the coupling node CPL), w
 | drc | no errors in the kit's KLayout deck |
 | lvs | match |
 | pex | capacitance only |
-| cap_ratio | tt 12.55, slow 14.12, fast 10.80 (at least 10) |
+| cap_ratio | tt 12.84, slow 14.46, fast 11.04 (at least 10) |
 
 Figures from `signoff run signoff/mcc.toml`, run on 2026-12-23. The fault tests/faults/x_load_on_pb.patch straps the X+ loads to PB and is caught by lvs.
 
