@@ -51,4 +51,4 @@ VDTA1's gmF degeneration (rppd 2u by 0.3u) is below the PCell's least length of 
 C1 as one 81.6 um MIM broke MIM.g (at most 5625 um2 per device). C1 and C2 are now arrays of one 36.5 um unit, five for C1 and two for C2, which keeps both areas within 0.1% and makes their ratio a whole number of units. The bottom plates are joined by narrow Metal5 bridges, because a Metal5 plane over the array is wider than 30 um and needs slits (Slt.c.M5).
 
 ## C node parasitic at the fast corner
-The first drawn core gave cap_ratio 10.03 at fast, against 11.6 on the schematic. The extraction adds about 150 fF on CN1 and 70 fF on CN2, most of it to VSS and to the neighbouring lanes of the routing channel. CN1 and CN2 now share the channel lane next to the output stages, and an empty lane on either side of them and of CPL keeps the lateral coupling down, which gave 10.79. VDTA2 is drawn mirrored, so that its gmF pair and X stages sit next to C2 and the CN2 lane is short, which gave 10.92.
+The first drawn core gave cap_ratio 10.03 at fast, against 11.6 on the schematic. The extraction adds about 150 fF on CN1 and 70 fF on CN2, most of it to VSS and to the neighbouring lanes of the routing channel. CN1 and CN2 now share the channel lane next to the output stages, and an empty lane on either side of them and of CPL keeps the lateral coupling down, which gave 10.79. VDTA2 is drawn mirrored, so that its gmF pair and X stages sit next to C2 and the CN2 lane is short, which gave 10.92, and segments with an even finger count keep the X drains inside the segments, which gave 11.04. Note that each 36.5 um MIM unit adds about 8 fF of top-plate fringe to VSS in the extraction, about 40 fF of the 135 fF that the layout adds on CN1.
