@@ -1,6 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: tt test pytest signoff corners noise-table clean
+.PHONY: tt test pytest signoff corners noise-table gds layout-png clean
 
 # main job at the typical corner: trim search, then the response figures
 tt:
@@ -12,7 +12,7 @@ test: pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
-signoff:
+signoff: gds
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 # every bench at the three corners, one after another, for design work
@@ -28,6 +28,13 @@ noise-table:
 	  rm -f $(NOISE_RUNS)/$$corner/noise_table.txt; \
 	  signoff sim signoff/shaper.toml noise --corner $$corner && cat $(NOISE_RUNS)/$$corner/noise_table.txt || status=1; \
 	  echo; done; exit $$status
+
+# drawn mcc core and its picture
+gds:
+	python3 layout/mcc.py build/gds/mcc.gds
+
+layout-png: gds
+	python3 layout/picture.py build/gds/mcc.gds doc/mcc-layout.png
 
 clean:
 	rm -rf build

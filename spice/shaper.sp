@@ -19,7 +19,7 @@ xrsd PORT2 VSS VSS rppd w=1u l=94.7u
 * synthetic transformer and its trim
 * the mcc takes its gate lines through the line filters
 xlines NB PB PL STX STD VPT NB_FILTERED PB_FILTERED PL_FILTERED STX_FILTERED STD_FILTERED VPT_FILTERED VDD VSS lines
-xmcc PORT1 PORT2 VPT_FILTERED STD_FILTERED STX_FILTERED PL_FILTERED NB_FILTERED PB_FILTERED VDD VSS mcc
+xmcc PORT1 PORT2 VPT_FILTERED STD_FILTERED STX_FILTERED PL_FILTERED NB_FILTERED PB_FILTERED VDD VSS CN1 CN2 CPL mcc
 xdac CODE4 CODE3 CODE2 CODE1 CODE0 VPT STD STX PL NB PB VDD VSS dac
 
 * output
