@@ -1,16 +1,20 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: tt test pytest signoff corners noise-table gds layout-png clean
+.PHONY: tt test pytest rules signoff corners noise-table gds layout-png clean
 
 # main job at the typical corner: trim search, then the response figures
 tt:
 	signoff sim signoff/shaper.toml trim --corner tt
 	signoff sim signoff/shaper.toml ac --corner tt
 
-test: pytest signoff
+test: pytest rules signoff
 
 pytest:
 	python3 -m pytest -q tests
+
+# latch-up ties and wide-line spacing of the drawn core, measured apart from the kit's deck
+rules: gds
+	python3 layout/rules.py build/gds/mcc.gds
 
 signoff: gds
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done

@@ -177,6 +177,21 @@ def wide_spacing(layout, cell, rule):
     return found
 
 
+def measured(layout, cell):
+    """What the rules found to measure: N+ areas and ties, and wide parts per rule and layer."""
+    active = region(layout, cell, "Activ")
+    p_implant = region(layout, cell, "pSD")
+    well = region(layout, cell, "NWell")
+    counts = {
+        "N+ areas": (active - p_implant - region(layout, cell, "nSD.block") - well).count(),
+        "ties": ((active & p_implant) - well).interacting(region(layout, cell, "Cont")).count(),
+    }
+    for rule in WIDE_RULES:
+        half = round(rule.width_um / layout.dbu / 2)
+        counts[f"{rule.name} {rule.layer} wide parts"] = region(layout, cell, rule.layer).sized(-half).sized(half).count()
+    return counts
+
+
 def check(gds_path, cell_name=None):
     layout, cell = load(gds_path, cell_name)
     found = tie_distance(layout, cell)
@@ -192,11 +207,13 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         found = check(arguments.gds, arguments.cell)
+        counts = measured(*load(arguments.gds, arguments.cell))
     except RuleError as error:
         print(f"rules: {error}", file=sys.stderr)
         return 2
     for violation in found:
         print(violation)
+    print("rules: measured " + ", ".join(f"{count} {name}" for name, count in counts.items()))
     rules = ", ".join(sorted({rule.name for rule in WIDE_RULES} | {"LU.b"}))
     print(f"rules: {len(found)} violations of {rules} in {arguments.gds}")
     return 1 if found else 0
