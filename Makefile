@@ -1,6 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: tt test pytest rules signoff corners noise-table gds layout-png clean
+.PHONY: tt test pytest rules signoff corners noise-table crossings gds layout-png clean
 
 # main job at the typical corner: trim search, then the response figures
 tt:
@@ -32,6 +32,16 @@ noise-table:
 	  rm -f $(NOISE_RUNS)/$$corner/noise_table.txt; \
 	  signoff sim signoff/shaper.toml noise --corner $$corner && cat $(NOISE_RUNS)/$$corner/noise_table.txt || status=1; \
 	  echo; done; exit $$status
+
+# shortest benches at the crossings that the sign-off corners leave out; a design check, not run by CI
+CROSSINGS := ss_cold_high ff_hot_low ss_fast_rc ff_slow_rc
+
+crossings: gds
+	@mkdir -p build/crossings; status=0; for corner in $(CROSSINGS); do \
+	  for bench in startup stability trim ac thd noise headroom function; do \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1 || status=1; \
+	    grep "^$$bench $$corner" build/crossings/$$bench.$$corner.log || echo "$$bench $$corner: failed, see build/crossings/$$bench.$$corner.log"; \
+	  done; done; exit $$status
 
 # drawn mcc core and its picture
 gds:
