@@ -241,11 +241,11 @@ def stages(table):
     return {
         "gmf": (table["wf"], table["lf"], fingers(table["wf"])),
         "gmf_tail": (2 * table["ntf"], 1, table["ntf"]),
-        "gmf_load": (8 * table["nlf"], 1, table["nlf"]),
+        "gmf_load": (8 * table["nlf"], table.get("ll", 1), table["nlf"]),
         "gms": (table["ws"], 0.5, fingers(table["ws"])),
         "gms_tail": (2 * table["nts"], 1, table["nts"]),
-        "steering": (table["wst"], 1, fingers(table["wst"])),
-        "x_load": (8 * table["nlx"], 1, table["nlx"]),
+        "steering": (table["wst"], table.get("lst", 1), fingers(table["wst"])),
+        "x_load": (8 * table["nlx"], table.get("llx", 1), table["nlx"]),
     }
 
 
