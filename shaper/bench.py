@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import sys
 from dataclasses import dataclass
@@ -27,6 +28,18 @@ def smallest_step_pct(centres):
     if len(centres) < 2:
         raise ValueError("at least two codes are needed")
     return min((upper / lower - 1) * 100 for lower, upper in zip(centres, centres[1:]))
+
+
+def trim_step_pct(centres, code):
+    """Larger relative step of the centre frequency between CODE and its neighbours."""
+    if len(centres) < 2:
+        raise ValueError("at least two codes are needed")
+    if not 0 <= code < len(centres):
+        raise ValueError(f"code {code} is outside the map of {len(centres)} codes")
+    if any(not math.isfinite(centre) or centre <= 0 for centre in centres):
+        raise ValueError("a centre frequency is not a positive number")
+    neighbours = [centres[index] for index in (code - 1, code + 1) if 0 <= index < len(centres)]
+    return max(abs(max(centres[code], other) / min(centres[code], other) - 1) * 100 for other in neighbours)
 
 
 @dataclass
@@ -121,9 +134,17 @@ def bench_ac(setting):
 
 
 def bench_codes(setting):
+    code = setting.search()
+
+    # the map at the trim conditions, like the search
     top = (1 << trim.BITS) - 1
-    centres = [find_band(*setting.response(code, f"codes/code_{code:02d}")).fc for code in range(top + 1)]
-    return {"span_ratio": centres[top] / centres[0], "min_step_pct": smallest_step_pct(centres)}
+    centres = [find_band(*setting.response(index, f"codes/code_{index:02d}", nominal=True)).fc for index in range(top + 1)]
+    return {
+        "code": code,
+        "span_ratio": centres[top] / centres[0],
+        "min_step_pct": smallest_step_pct(centres),
+        "trim_step_pct": trim_step_pct(centres, code),
+    }
 
 
 def bench_thd(setting):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from shaper.bench import BENCHES, code_bits, smallest_step_pct
+from shaper.bench import BENCHES, code_bits, smallest_step_pct, trim_step_pct
 
 ROOT = Path(__file__).resolve().parents[1]
 STANDIN = ROOT / "tests" / "cases" / "standin"
@@ -63,6 +63,29 @@ def test_smallest_step(centres, step):
     assert smallest_step_pct(centres) == pytest.approx(step, rel=1e-9)
 
 
+@pytest.mark.parametrize("centres, code, step", [
+    ([1.0, 1.1, 1.12, 1.3], 1, 10.0),
+    ([1.0, 1.1, 1.12, 1.3], 2, (1.3 / 1.12 - 1) * 100),
+    ([1.0, 1.04, 1.12, 1.3], 0, 4.0),
+    ([1.0, 1.04, 1.12, 1.3], 3, (1.3 / 1.12 - 1) * 100),
+    ([1.0, 1.2, 1.05, 1.1], 2, (1.2 / 1.05 - 1) * 100),
+])
+def test_trim_step(centres, code, step):
+    assert trim_step_pct(centres, code) == pytest.approx(step, rel=1e-9)
+
+
+@pytest.mark.parametrize("centres, code", [
+    ([1.0, 1.1, 1.2], 3),
+    ([1.0, 1.1, 1.2], -1),
+    ([1.0, float("nan"), 1.2], 1),
+    ([1.0, 0.0, 1.2], 0),
+    ([1.0], 0),
+])
+def test_trim_step_refuses_a_garbled_map(centres, code):
+    with pytest.raises(ValueError):
+        trim_step_pct(centres, code)
+
+
 def test_table_lists_every_bench():
     assert sorted(BENCHES) == ["ac", "codes", "function", "headroom", "model", "noise", "supply", "thd", "trim"]
 
@@ -115,6 +138,21 @@ def test_codes_typical(tmp_path):
     assert found["span_ratio"] == pytest.approx(math.sqrt(51 / 20), rel=1e-3)
     assert found["min_step_pct"] == pytest.approx((math.sqrt(51 / 50) - 1) * 100, abs=0.01)
     assert len(list((tmp_path / "codes").iterdir())) == 32
+
+    # code 16 leaves 35 units of tank against 34 above and 36 below, so the step above is the larger
+    assert found["code"] == 16
+    assert found["trim_step_pct"] == pytest.approx((math.sqrt(35 / 34) - 1) * 100, abs=0.003)
+
+
+def test_codes_fast_maps_at_the_trim_conditions(tmp_path):
+    process, found = signoff("codes", tmp_path, FAST)
+    assert process.returncode == 0, process.stderr
+    assert found["code"] == FAST_CODE
+    assert found["trim_step_pct"] == pytest.approx((math.sqrt(39 / 38) - 1) * 100, abs=0.003)
+
+    assert found["span_ratio"] == pytest.approx(math.sqrt(51 / 20), rel=1e-3)
+    deck = (tmp_path / "codes" / "code_00" / "deck.sp").read_text()
+    assert ".temp 27" in deck and ".param vdd=1.2" in deck
 
 
 def test_codes_with_a_weak_dac_bit(tmp_path):
