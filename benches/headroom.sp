@@ -25,7 +25,7 @@ cadc out 0 2p
 
 .option method=gear reltol=1e-4
 .control
-* x- of both cells goes to VDD, so their x- loads are shorted and left out
+* x-1 goes to VDD, so its load is shorted and left out; x-2 drives PORT2 and its chain is covered
 set nmos = ( xmfp xmfn xmtfp xmtfn xmsa xmsb xmtsa xmtsb xmxa xmda xmxb xmdb )
 set pmos = ( xmlzp xmlzn xmlxp )
 foreach cell xv1 xv2
@@ -36,6 +36,7 @@ foreach cell xv1 xv2
     save @n.xdut.xmcc.{$cell}.{$dev}.nsg13_lv_pmos[vds] @n.xdut.xmcc.{$cell}.{$dev}.nsg13_lv_pmos[vdss]
   end
 end
+save @n.xdut.xmcc.xv2.xmlxm.nsg13_lv_pmos[vds] @n.xdut.xmcc.xv2.xmlxm.nsg13_lv_pmos[vdss]
 tran 0.5n 3u 0 0.5n
 
 * least vds - vdsat after the start-up of the tone
@@ -55,6 +56,11 @@ foreach cell xv1 xv2
       let least = worst
     end
   end
+end
+let margin = abs(@n.xdut.xmcc.xv2.xmlxm.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmcc.xv2.xmlxm.nsg13_lv_pmos[vdss])
+meas tran worst min margin from=1.6u to=3u
+if worst < least
+  let least = worst
 end
 let margin_mv = least*1e3
 print margin_mv

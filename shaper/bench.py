@@ -17,6 +17,9 @@ from .waveform import peak_to_peak, thd_percent  # noqa: E402
 NOMINAL = (".temp 27", ".param vdd=1.2")
 THD_TONE_HZ = 5e6
 OUT_AMPLITUDE = 0.1
+FULL_SCALE_VPP = 2 * OUT_AMPLITUDE
+LEVEL_TOLERANCE = 0.01
+LEVEL_RUNS = 4
 
 
 def code_bits(code, bits=trim.BITS):
@@ -40,6 +43,18 @@ def trim_step_pct(centres, code):
         raise ValueError("a centre frequency is not a positive number")
     neighbours = [centres[index] for index in (code - 1, code + 1) if 0 <= index < len(centres)]
     return max(abs(max(centres[code], other) / min(centres[code], other) - 1) * 100 for other in neighbours)
+
+
+def level_drive(measure, drive, target=FULL_SCALE_VPP, tolerance=LEVEL_TOLERANCE, runs=LEVEL_RUNS):
+    """Scale the drive until the level of measure(drive) = (level, record) is within tolerance of target."""
+    for _ in range(runs):
+        level, record = measure(drive)
+        if not math.isfinite(level) or level <= 0:
+            raise ValueError(f"output level {level!r} at a drive of {drive:g}")
+        if abs(level / target - 1) <= tolerance:
+            return drive, level, record
+        drive *= target / level
+    raise ValueError(f"output level still {level:g} against {target:g} after {runs} runs")
 
 
 @dataclass
@@ -112,6 +127,19 @@ class Setting:
         freq, magnitude = self.response(code, label)
         return OUT_AMPLITUDE / magnitude_at(freq, magnitude, THD_TONE_HZ)
 
+    def full_scale(self, code):
+        """Tone drive for 200 mVpp at the output, from the small-signal estimate corrected by the transient.
+
+        The estimate alone can fall well short at full scale, because the gmS pairs compress and detune the filter."""
+        runs = iter(range(LEVEL_RUNS))
+
+        def measure(iin):
+            _, folder = self.simulate("thd", f"thd/level_{next(runs)}", {**code_bits(code), "iin": iin}, output="thd.txt")
+            record = read_sweep(folder / "thd.txt", "v(out)", scale="time")
+            return peak_to_peak(record.scale, record.values, THD_TONE_HZ), record
+
+        return level_drive(measure, self.drive(code, "ac"))
+
 
 # benches
 
@@ -149,11 +177,8 @@ def bench_codes(setting):
 
 def bench_thd(setting):
     code = setting.search()
-    iin = setting.drive(code, "ac")
-    _, folder = setting.simulate("thd", "thd", {**code_bits(code), "iin": iin}, output="thd.txt")
-    record = read_sweep(folder / "thd.txt", "v(out)", scale="time")
+    _, vpp, record = setting.full_scale(code)
     distortion = thd_percent(record.scale, record.values, THD_TONE_HZ)
-    vpp = peak_to_peak(record.scale, record.values, THD_TONE_HZ)
     return {"code": code, "thd_pct": distortion.thd_pct, "out_vpp_mv": vpp * 1e3}
 
 
@@ -161,7 +186,7 @@ def bench_deck(name, setting, drive=False):
     code = setting.search()
     params = code_bits(code)
     if drive:
-        params["iin"] = setting.drive(code, "ac")
+        params["iin"], _, _ = setting.full_scale(code)
     found, folder = setting.simulate(name, name, params)
     if not found:
         raise spice.SpiceError(f"{folder}: {name}.sp printed no figures")

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from shaper.bench import BENCHES, code_bits, smallest_step_pct, trim_step_pct
+from shaper.bench import BENCHES, code_bits, level_drive, smallest_step_pct, trim_step_pct
 
 ROOT = Path(__file__).resolve().parents[1]
 STANDIN = ROOT / "tests" / "cases" / "standin"
@@ -20,6 +20,10 @@ FAST_CODE = 12
 FAST_TRIM_MHZ = CENTRE_MHZ * math.sqrt(35 / (0.9 * 39))
 FAST_AC_MHZ = FAST_TRIM_MHZ / math.sqrt((1 + 5e-4 * 58) * (1 - 0.1 * 0.12))
 ZT_DBOHM = 20 * math.log10(math.sqrt(10e3 * 10e3 / 1.9841) / 2) - 0.5
+
+# the cubic stage turns the small-signal 0.1 V into 208 mVpp, and one rescaled run lands inside 1%
+CUBIC_FIRST = 0.1
+CUBIC_LEVEL = CUBIC_FIRST * 0.2 / (2 * (CUBIC_FIRST + 4 * CUBIC_FIRST**3))
 
 
 def signoff(name, folder, corner=TT, benches=STANDIN, argument=False, environment=None):
@@ -84,6 +88,36 @@ def test_trim_step(centres, code, step):
 def test_trim_step_refuses_a_garbled_map(centres, code):
     with pytest.raises(ValueError):
         trim_step_pct(centres, code)
+
+
+def test_level_drive_corrects_a_compressing_stage():
+    # level = 2 * gain * drive / (1 + drive), so the estimate from the small-signal gain falls short
+    runs = []
+
+    def measure(drive):
+        runs.append(drive)
+        return 2 * drive / (1 + drive), None
+
+    drive, level, _ = level_drive(measure, 0.1, target=0.2, tolerance=0.001)
+    assert level == pytest.approx(0.2, rel=1e-3)
+    assert drive == pytest.approx(0.1 / 0.9, rel=2e-3)
+    assert runs[0] == 0.1 and len(runs) > 1
+
+
+def test_level_drive_takes_a_level_within_tolerance_at_once():
+    drive, level, record = level_drive(lambda drive: (0.2015, "first"), 3e-6)
+    assert (drive, level, record) == (3e-6, 0.2015, "first")
+
+
+@pytest.mark.parametrize("level", [float("nan"), 0.0, -0.1])
+def test_level_drive_refuses_a_garbled_level(level):
+    with pytest.raises(ValueError):
+        level_drive(lambda drive: (level, None), 1e-6)
+
+
+def test_level_drive_gives_up_on_a_clipped_output():
+    with pytest.raises(ValueError, match="after 4 runs"):
+        level_drive(lambda drive: (min(drive, 0.15), None), 0.1)
 
 
 def test_table_lists_every_bench():
@@ -168,10 +202,12 @@ def test_thd_typical(tmp_path):
     process, found = signoff("thd", tmp_path)
     assert process.returncode == 0, process.stderr
 
-    # 0.1 V at the cubic stage input: fundamental 0.1 + 0.75 * 4 * 0.1^3, third harmonic 4 * 0.1^3 / 4
-    assert found["thd_pct"] == pytest.approx(100 * 0.001 / 0.103, rel=2e-3)
-    assert found["out_vpp_mv"] == pytest.approx(2 * (0.1 + 4 * 0.1**3) * 1e3, abs=0.1)
-    assert "iin=" in (tmp_path / "thd" / "deck.sp").read_text().splitlines()[-2]
+    # v at the cubic stage input: fundamental v + 0.75 * 4 * v^3, third harmonic 4 * v^3 / 4
+    v = CUBIC_LEVEL
+    assert found["thd_pct"] == pytest.approx(100 * v**3 / (v + 3 * v**3), rel=2e-3)
+    assert found["out_vpp_mv"] == pytest.approx(2 * (v + 4 * v**3) * 1e3, abs=0.1)
+    assert sorted(path.name for path in (tmp_path / "thd").iterdir()) == ["level_0", "level_1"]
+    assert "iin=" in (tmp_path / "thd" / "level_1" / "deck.sp").read_text().splitlines()[-2]
 
 
 def test_headroom_gets_the_code_and_the_drive(tmp_path):
@@ -179,7 +215,7 @@ def test_headroom_gets_the_code_and_the_drive(tmp_path):
     assert process.returncode == 0, process.stderr
     assert found["code"] == 16
     assert found["dac_code"] == 16
-    assert found["drive_ua"] == pytest.approx(0.1 / 10 ** (ZT_DBOHM / 20) * 1e6, rel=3e-3)
+    assert found["drive_ua"] == pytest.approx(CUBIC_LEVEL / 10 ** (ZT_DBOHM / 20) * 1e6, rel=3e-3)
 
 
 def test_noise_passes_the_deck_figures_through(tmp_path):
