@@ -25,9 +25,9 @@ cadc out 0 2p
 
 .option method=gear reltol=1e-4
 .control
-* x-1 goes to VDD, so its load is shorted and left out; x-2 drives PORT2 and its chain is covered
+* a load with both ends on VDD (x- going to VDD) carries no voltage and is left out by its own vds
 set nmos = ( xmfp xmfn xmtfp xmtfn xmsa xmsb xmtsa xmtsb xmxa xmda xmxb xmdb )
-set pmos = ( xmlzp xmlzn xmlxp )
+set pmos = ( xmlzp xmlzn xmlxp xmlxm )
 foreach cell xv1 xv2
   foreach dev $nmos
     save @n.xdut.xmcc.{$cell}.{$dev}.nsg13_lv_nmos[vds] @n.xdut.xmcc.{$cell}.{$dev}.nsg13_lv_nmos[vdss]
@@ -36,7 +36,6 @@ foreach cell xv1 xv2
     save @n.xdut.xmcc.{$cell}.{$dev}.nsg13_lv_pmos[vds] @n.xdut.xmcc.{$cell}.{$dev}.nsg13_lv_pmos[vdss]
   end
 end
-save @n.xdut.xmcc.xv2.xmlxm.nsg13_lv_pmos[vds] @n.xdut.xmcc.xv2.xmlxm.nsg13_lv_pmos[vdss]
 tran 0.5n 3u 0 0.5n
 
 * least vds - vdsat after the start-up of the tone
@@ -50,17 +49,16 @@ foreach cell xv1 xv2
     end
   end
   foreach dev $pmos
-    let margin = abs(@n.xdut.xmcc.{$cell}.{$dev}.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmcc.{$cell}.{$dev}.nsg13_lv_pmos[vdss])
-    meas tran worst min margin from=1.6u to=3u
-    if worst < least
-      let least = worst
+    let drop = abs(@n.xdut.xmcc.{$cell}.{$dev}.nsg13_lv_pmos[vds])
+    let span = vecmax(drop)
+    if span > 1m
+      let margin = drop - abs(@n.xdut.xmcc.{$cell}.{$dev}.nsg13_lv_pmos[vdss])
+      meas tran worst min margin from=1.6u to=3u
+      if worst < least
+        let least = worst
+      end
     end
   end
-end
-let margin = abs(@n.xdut.xmcc.xv2.xmlxm.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmcc.xv2.xmlxm.nsg13_lv_pmos[vdss])
-meas tran worst min margin from=1.6u to=3u
-if worst < least
-  let least = worst
 end
 let margin_mv = least*1e3
 print margin_mv

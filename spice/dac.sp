@@ -12,8 +12,8 @@ xip3 g3 CODE3 VDD VDD sg13_lv_pmos w=1u l=0.13u
 xin4 g4 CODE4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xip4 g4 CODE4 VDD VDD sg13_lv_pmos w=1u l=0.13u
 
-* binary cells of 1u/1u unit fingers on PB, base of 7 units always on
-xcb sb PB VDD VDD sg13_lv_pmos w=7u l=1u ng=7
+* binary cells of 1u/1u unit fingers on PB, base of 9 units always on
+xcb sb PB VDD VDD sg13_lv_pmos w=9u l=1u ng=9
 xc0 s0 PB VDD VDD sg13_lv_pmos w=1u l=1u ng=1
 xc1 s1 PB VDD VDD sg13_lv_pmos w=2u l=1u ng=2
 xc2 s2 PB VDD VDD sg13_lv_pmos w=4u l=1u ng=4
@@ -27,16 +27,15 @@ xs3 STX g3 s3 VDD sg13_lv_pmos w=4u l=0.13u
 xs4 STX g4 s4 VDD sg13_lv_pmos w=4u l=0.13u
 
 * steering replica: the diode carries I_DAC of the 60 uA tail, so STX - STD sets the steered fraction
-xrx STX STX sr VSS sg13_lv_nmos w=90u l=2u ng=18
-xrd VDD STD sr VSS sg13_lv_nmos w=90u l=2u ng=18
+xrx STX STX sr VSS sg13_lv_nmos w=60u l=1u ng=12
+xrd VDD STD sr VSS sg13_lv_nmos w=60u l=1u ng=12
 xrt sr NB VSS VSS sg13_lv_nmos w=12u l=1u ng=6
 
 * load replica: a 40 uA half circuit steered as in the vdta, its x current sets PL
-* the x loads take the replica's l=2u, so the finger ratio alone sets their current
 xlt sl NB VSS VSS sg13_lv_nmos w=8u l=1u ng=4
-xlx PL STX sl VSS sg13_lv_nmos w=60u l=2u ng=12
-xld VDD STD sl VSS sg13_lv_nmos w=60u l=2u ng=12
-xlp PL PL VDD VDD sg13_lv_pmos w=64u l=2u ng=8
+xlx PL STX sl VSS sg13_lv_nmos w=40u l=1u ng=8
+xld VDD STD sl VSS sg13_lv_nmos w=40u l=1u ng=8
+xlp PL PL VDD VDD sg13_lv_pmos w=32u l=1u ng=4
 
 * steering line at 0.77 VDD and port reference at 0.65 VDD
 * the port reference feeds the gmS pairs directly, so its pole sits near 100 kHz

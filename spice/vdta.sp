@@ -1,5 +1,5 @@
 .subckt vdta P N ZP ZN XP XM VPT STD STX PL NB PB VDD VSS
-+ wf=54u lf=0.5u ntf=25 nlf=25 ll=1u rdf=0.3u ws=40u ls=0.5u nts=15 rds=0.6u wst=75u lst=1u nlx=15 llx=1u
++ wf=54u lf=0.5u ntf=25 nlf=25 rdf=0.3u ws=40u nts=15 rds=0.6u wst=75u nlx=15
 
 * gmF stage: the drain of the N-side device is ZP, so I(ZP) = gmF (V(P) - V(N))
 * tails and loads use the bias references' own finger widths (2u nmos, 8u pmos) to mirror exactly
@@ -8,27 +8,27 @@ xmfn ZP N sfn VSS sg13_lv_nmos w={wf} l={lf} ng={floor(wf/5u+0.5)}
 xrdf sfp sfn VSS rppd w=2u l={rdf}
 xmtfp sfp NB VSS VSS sg13_lv_nmos w={2u*ntf} l=1u ng={ntf}
 xmtfn sfn NB VSS VSS sg13_lv_nmos w={2u*ntf} l=1u ng={ntf}
-xmlzp ZP PB VDD VDD sg13_lv_pmos w={8u*nlf} l={ll} ng={nlf}
-xmlzn ZN PB VDD VDD sg13_lv_pmos w={8u*nlf} l={ll} ng={nlf}
+xmlzp ZP PB VDD VDD sg13_lv_pmos w={8u*nlf} l=1u ng={nlf}
+xmlzn ZN PB VDD VDD sg13_lv_pmos w={8u*nlf} l=1u ng={nlf}
 
 * gmS pair at fixed bias, ZP against VPT
 * VPT sits below the x nodes so the pair drain and the x output both stay saturated
-xmsa da ZP ssa VSS sg13_lv_nmos w={ws} l={ls} ng={floor(ws/5u+0.5)}
-xmsb db VPT ssb VSS sg13_lv_nmos w={ws} l={ls} ng={floor(ws/5u+0.5)}
+xmsa da ZP ssa VSS sg13_lv_nmos w={ws} l=0.5u ng={floor(ws/5u+0.5)}
+xmsb db VPT ssb VSS sg13_lv_nmos w={ws} l=0.5u ng={floor(ws/5u+0.5)}
 xrds ssa ssb VSS rppd w=1u l={rds}
 xmtsa ssa NB VSS VSS sg13_lv_nmos w={2u*nts} l=1u ng={nts}
 xmtsb ssb NB VSS VSS sg13_lv_nmos w={2u*nts} l=1u ng={nts}
 
 * steering quad, STX against STD: passes I_DAC / I_REF of each drain current to the x outputs
-* wst follows the pair current, 1.5 um per uA at l=2u as in the dac replica
-xmxa XM STX da VSS sg13_lv_nmos w={wst} l={lst} ng={floor(wst/5u+0.5)}
-xmda VDD STD da VSS sg13_lv_nmos w={wst} l={lst} ng={floor(wst/5u+0.5)}
-xmxb XP STX db VSS sg13_lv_nmos w={wst} l={lst} ng={floor(wst/5u+0.5)}
-xmdb VDD STD db VSS sg13_lv_nmos w={wst} l={lst} ng={floor(wst/5u+0.5)}
+* wst follows the pair current, 1 um per uA as in the dac replica
+xmxa XM STX da VSS sg13_lv_nmos w={wst} l=1u ng={floor(wst/5u+0.5)}
+xmda VDD STD da VSS sg13_lv_nmos w={wst} l=1u ng={floor(wst/5u+0.5)}
+xmxb XP STX db VSS sg13_lv_nmos w={wst} l=1u ng={floor(wst/5u+0.5)}
+xmdb VDD STD db VSS sg13_lv_nmos w={wst} l=1u ng={floor(wst/5u+0.5)}
 
 * x loads, 8u fingers on the dac's steered replica line
-xmlxp XP PL VDD VDD sg13_lv_pmos w={8u*nlx} l={llx} ng={nlx}
-xmlxm XM PL VDD VDD sg13_lv_pmos w={8u*nlx} l={llx} ng={nlx}
+xmlxp XP PL VDD VDD sg13_lv_pmos w={8u*nlx} l=1u ng={nlx}
+xmlxm XM PL VDD VDD sg13_lv_pmos w={8u*nlx} l=1u ng={nlx}
 
 * wire loads
 cwsfp sfp VSS 10f

@@ -33,7 +33,7 @@ The built circuit departs from the plan in four places, each with its reason in 
 - RF is 40 kOhm with CF 0.57 pF, so everything after the TIA refers to the input through more gain.
 - The gmS pairs compare ZP with a port reference VPT at 0.65 VDD and the steering quad has its own line STD at 0.77 VDD, both from a divider in the dac, because the pair and the X output cannot both stay saturated with one line at 0.72 VDD.
 - X-2 goes to VDD and the secondary is damped by 16 kOhm of rppd legs to 0.65 VDD, because the ports' own output conductance already damps it.
-- The coupling resistor is 0.75 kOhm, which puts the equal-amplitude trim point inside 2% of 5.0 MHz.
+- The coupling resistor is 1.0 kOhm, which holds the band at slow above 2.6 MHz. The equal-amplitude trim point then sits 0.7% (slow) to 2% (fast) below 5.0 MHz.
 
 The trim procedure (shaper/trim.py) reads the output amplitude at 4.167 MHz and 6.0 MHz and binary-searches the code until the two are equal, keeping the neighbour with the smaller difference. When the difference has one sign at codes 0 and 31 it stops with an error that names the end it reached.
 
