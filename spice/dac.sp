@@ -31,17 +31,18 @@ xrx STX STX sr VSS sg13_lv_nmos w=60u l=1u ng=12
 xrd VDD STD sr VSS sg13_lv_nmos w=60u l=1u ng=12
 xrt sr NB VSS VSS sg13_lv_nmos w=12u l=1u ng=6
 
-* load replica: a 40 uA half circuit steered as in the vdta, its x current sets PL
-xlt sl NB VSS VSS sg13_lv_nmos w=8u l=1u ng=4
-xlx PL STX sl VSS sg13_lv_nmos w=40u l=1u ng=8
-xld VDD STD sl VSS sg13_lv_nmos w=40u l=1u ng=8
-xlp PL PL VDD VDD sg13_lv_pmos w=32u l=1u ng=4
+* load replica: a 30 uA half circuit steered as in the vdta, its x current sets PL
+xlt sl NB VSS VSS sg13_lv_nmos w=6u l=1u ng=3
+xlx PL STX sl VSS sg13_lv_nmos w=30u l=1u ng=6
+xld VDD STD sl VSS sg13_lv_nmos w=30u l=1u ng=6
+xlp PL PL VDD VDD sg13_lv_pmos w=24u l=1u ng=3
 
-* steering line at 0.77 VDD and port reference at 0.65 VDD
+* steering line at 0.80 VDD and port reference at 0.65 VDD
+* the steering line sits high for the gmS2 pair device, whose drain must clear PORT2's peak at slow
 * the port reference feeds the gmS pairs directly, so its pole sits near 100 kHz
-xstu VDD STD VSS rppd w=0.5u l=53.1u
-xstm STD VPT VSS rppd w=0.5u l=27.7u
-xstd VPT VSS VSS rppd w=0.5u l=150u
+xstu VDD STD VSS rppd w=0.5u l=55.4u
+xstm STD VPT VSS rppd w=0.5u l=41.5u
+xstd VPT VSS VSS rppd w=0.5u l=180u
 xcstd STD VSS cap_cmim w=60u l=60u
 xcvpt VPT VSS cap_cmim w=100u l=100u
 xcvpt2 VPT VSS cap_cmim w=100u l=100u

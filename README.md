@@ -28,12 +28,13 @@ Each block is one hand-written subcircuit in spice/. The leaf cells bias, vref, 
 
 The mcc follows the mutually coupled circuit of "Design of mutually coupled circuit employing voltage differencing transconductance amplifiers (VDTAs)" (section 2). Each VDTA has a degenerated gmF pair with split tails and a fixed-bias gmS pair whose drain currents pass through a steering quad. The quad sends the fraction I_DAC / I_REF of each drain current to the X outputs, so gmS is proportional to the DAC current and the trim steps are even. The DAC's replica steering pair and load replica set the steering line STX and the X load line PL.
 
-The built circuit departs from the plan in four places, each with its reason in notes/design-failures.md:
+The built circuit departs from the plan in five places, each with its reason in notes/design-failures.md:
 
 - RF is 40 kOhm with CF 0.57 pF, so everything after the TIA refers to the input through more gain.
-- The gmS pairs compare ZP with a port reference VPT at 0.65 VDD and the steering quad has its own line STD at 0.77 VDD, both from a divider in the dac, because the pair and the X output cannot both stay saturated with one line at 0.72 VDD.
+- The gmS pairs compare ZP with a port reference VPT at 0.65 VDD and the steering quad has its own line STD at 0.80 VDD, both from a divider in the dac, because the pair and the X output cannot both stay saturated with one line at 0.72 VDD.
 - X-2 goes to VDD and the secondary is damped by 16 kOhm of rppd legs to 0.65 VDD, because the ports' own output conductance already damps it.
-- The coupling resistor is 1.0 kOhm, which holds the band at slow above 2.6 MHz. The equal-amplitude trim point then sits 0.7% (slow) to 2% (fast) below 5.0 MHz.
+- The coupling resistor is 1.0 kOhm, which holds the band at slow above 2.6 MHz. The equal-amplitude trim point then sits 1.5% to 2% below 5.0 MHz.
+- The gmF2 tails carry about 140 uA per side, because ZP2 takes one side of the pair alone and its second harmonic follows the modulation.
 
 The trim procedure (shaper/trim.py) reads the output amplitude at 4.167 MHz and 6.0 MHz and binary-searches the code until the two are equal, keeping the neighbour with the smaller difference. When the difference has one sign at codes 0 and 31 it stops with an error that names the end it reached.
 

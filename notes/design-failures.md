@@ -52,13 +52,13 @@ The first cut gave 2.39 MHz at slow. Three attempts:
 
 1. X-2 of VDTA2 on PORT2, legs removed, ZP and ZN loads at l=2u, X loads and the dac's load replica at l=2u, steering quad and its replica at l=2u, the secondary at 0.6 of its admittance level (C2, Cs, gmF2, gmS2) and the coupling resistor at 1.3 kOhm and 0.66 VDD. Bandwidth 3.00, 2.73 and 3.08 MHz at tt, slow and fast, 2.70 to 2.81 in the mismatch run at slow. It was taken back for the trim point and the X-2 chain below.
 2. Coupling resistor 0.55 kOhm with Rp 3.2 kOhm and X-2 on PORT2: 2.83 MHz at tt and 2.61 at slow, too close to the limit.
-3. The first cut with the coupling resistor at 1.0 kOhm: 3.00, 2.70 and 3.12 MHz, 2.63 to 2.79 in the mismatch run at slow. This is the built version. Q_p and Q_s still follow the ports' own conductance, so the band narrows towards slow by 10%.
+3. The first cut with the coupling resistor at 1.0 kOhm: 3.00, 2.70 and 3.12 MHz, 2.63 to 2.79 in the mismatch run at slow. This is the built version, with the gmF2 tails below. Q_p and Q_s still follow the ports' own conductance, so the band narrows towards slow by 10%.
 
 ## X-2 chain on PORT2
 With X-2 of VDTA2 on PORT2, the X-2 steering device (xmxa) and the gmS2 pair device (xmsa) share their middle node, and the sum of their Vds is the pair's Vgs. At ff and 85 C that is about 0.3 V against 0.22 Vpp of PORT2 swing plus both vdsat, and neither VPT nor STD changes the sum. In the full-scale transient xmxa sat 137 mV into triode at fast and 45 mV at slow, and THD was 1.85, 2.16 and 7.16% at tt, slow and fast (signoff sim thd, first attempt above). A pair at 4.7 uA per square and l=1u gained 31 mV at fast and left THD at 10.9%. The PORT2 swing is set by OUT and the follower's loss, so the damping was moved back to the legs.
 
 ## Ports' own conductance
-PORT1's real admittance (own conductance plus the gyrator's loss) is 80, 122 and 222 uS at slow, tt and fast against 250 uS of Rp, and PORT2's own part is 30 to 42 uS against 126 uS of gmS2. Both ports sit at VPT, so the gmF N-side drain has about 0.3 V of Vds and dominates (196 uS raw at tt). ZP loads at l=2u cut the load's share from 38 to 24 uS only. The gmF pair cannot take a longer channel without losing cap_ratio, which is 11.1 at fast and set by C2. Open, so Q_p and Q_s and the trim point still follow the MOS corner.
+PORT1's real admittance (own conductance plus the gyrator's loss) is 80, 122 and 222 uS at slow, tt and fast against 250 uS of Rp, and PORT2's own part is 30 to 42 uS against 126 uS of gmS2. Both ports sit at VPT, so the gmF N-side drain has about 0.3 V of Vds and dominates (196 uS raw at tt). ZP loads at l=2u cut the load's share from 38 to 24 uS only. The gmF pair cannot take a longer channel without losing cap_ratio, which is set by C2 and was 11.1 at fast in the first attempt. Open, so Q_p and Q_s and the trim point still follow the MOS corner.
 
 ## Trim point low
 The equal-level point of the trim procedure sits below 5.0 MHz by 1.5% at tt, 0.7% at slow and 2.0% at fast with the 1.0 kOhm coupling resistor (centre interpolated between the two codes next to the crossing). The RF CF tilt pole does not re-centre it. Three attempts:
@@ -67,13 +67,13 @@ The equal-level point of the trim procedure sits below 5.0 MHz by 1.5% at tt, 0.
 2. Less coupling and lower Q: each 0.1 kOhm less coupling gains about 0.15% and costs about 0.1 MHz of bandwidth at slow.
 3. Coupling capacitors from PORT1 or PORT2 to the other side's C node, or between the ports, all lowered it by 0.4 to 1.0%. A high-pass at the buffer input (1.1 pF, 25 kOhm) gained 1.1%, but raises every internal swing for the same OUT.
 
-fc_trim at fast is missed (4.83 MHz at code 1, the neighbour code 2 gives 5.00 MHz).
+With the gmF2 tails below, fc_trim is 4.896, 4.919 and 4.875 MHz at tt, slow and fast (codes 10, 23 and 1), so tt and fast are missed, and fc_pvt falls to 4.68 and 4.65 MHz at 85 C and 1.08 V for slow and fast. A 5 MHz tilt pole on this version moved the tt trim to code 11 and 4.875 MHz and raised the noise from 9.7 to 11.4 pA/rtHz, so it was not kept.
 
 ## Trim resolution
-The trim step next to the fast corner's code is 3.87% (code 1, codes bench at fast), 3.2 to 4.1% in the mismatch run. The DAC current needed at the trim point spans 3.2 times from fast to slow (8.8 to 28.0 units in a map with a base of 3). Crossings give 2.73 times for the passives alone (tt MOS with wcs and bcs R and C) and 1.18 for the MOS alone (ss at 0 C against ff at 85 C with typical R and C). A linear DAC with steps of 3% or less at the fast code holds at most (17 + 31)/17 = 2.8 times, so the passives alone use it up. The 1u/1u unit finger carries 1.150, 1.125 and 1.175 times an eighth of an 8u/1u finger at tt, ss and ff, so narrow-width effects are not the MOS share (eight 8u/1u fingers in series track to 0.8%). Open: a trim law steeper than linear in the DAC current is needed for the step row.
+The trim step next to the fast corner's code is 3.95% (code 1, codes bench at fast), 3.3 to 4.2% in the mismatch run. It is 2.0% at tt and 1.4% at slow. The DAC current needed at the trim point spans 3.2 times from fast to slow (8.8 to 28.0 units in a map with a base of 3). Crossings give 2.73 times for the passives alone (tt MOS with wcs and bcs R and C) and 1.18 for the MOS alone (ss at 0 C against ff at 85 C with typical R and C). A linear DAC with steps of 3% or less at the fast code holds at most (17 + 31)/17 = 2.8 times, so the passives alone use it up. The 1u/1u unit finger carries 1.150, 1.125 and 1.175 times an eighth of an 8u/1u finger at tt, ss and ff, so narrow-width effects are not the MOS share (eight 8u/1u fingers in series track to 0.8%). Open: a trim law steeper than linear in the DAC current is needed for the step row.
 
-## Open: distortion and headroom
-THD at full scale is 2.36, 3.22 and 2.52% at tt, slow and fast, almost all second harmonic, and the least Vds - Vdsat at slow is 3.9 mV (the gmS2 pair device on PORT2). The node bench (benches/blocks/nodes.sp, tt, code 11) gives HD2 of 0.20% at the TIA output, 1.57% at PORT1, 1.69% at the C1 node, 0.22% at the coupling node and 2.39% at PORT2, the C2 node and OUT. The stage bench (benches/blocks/gms.sp, each stage alone at its full-scale swing, code 11 at tt and 25 at slow, where the swings are 92, 108, 110 and 120 mV) places it:
+## Distortion from VDTA2's gmF stage
+THD at full scale was 2.36, 3.22 and 2.52% at tt, slow and fast with the 1.0 kOhm coupling resistor, almost all second harmonic. The node bench (benches/blocks/nodes.sp, tt, code 11) gave HD2 of 0.20% at the TIA output, 1.57% at PORT1, 1.69% at the C1 node, 0.22% at the coupling node and 2.39% at PORT2, the C2 node and OUT. The stage bench (benches/blocks/gms.sp, each stage alone at its full-scale swing, code 11 at tt and 25 at slow, where the swings are 92, 108, 110 and 120 mV) placed it:
 
 | Stage | Swing, tt | HD2 tt | HD3 tt | HD2 slow | HD3 slow |
 |---|---|---|---|---|---|
@@ -82,4 +82,10 @@ THD at full scale is 2.36, 3.22 and 2.52% at tt, slow and fast, almost all secon
 | VDTA1 gmF (C1 node to ZP) | 82 mV | 0.58% | 0.99% | 1.10% | 3.01% |
 | VDTA2 gmF (C2 node to ZP) | 94 mV | 2.43% | 0.71% | 5.25% | 2.11% |
 
-The largest share is VDTA2's gmF stage. Its ZP output is one side of the split-tail pair, so the even harmonics of that half are not cancelled, and its signal current is 42 uA against 100 uA per side. A larger, more degenerated gmS1 stage did not change the total and cost 200 uA and C1's parasitic ratio, so it was taken back. The port node is both the gmF drain and the gmS gate, so raising or lowering VPT moves the deficit from one stack to the other. Listed on signoff/pending.
+VDTA2's gmF stage takes one side of its split-tail pair alone at ZP, so that half's even harmonics are not cancelled, and its signal current was 42 uA against 100 uA per side. Its tails and loads went to 14 fingers (about 140 uA per side) with rdf at 5.5u to hold gmF2. The 80 uA are paid by the coupling legs (68 uA less at 1.0 kOhm), a 30 uA load replica in the dac (was 40) and a divider 1.2 times longer. THD is now 1.66% at tt and 1.68% at slow. Two other tries: 13 fingers with rdf at 5.2u gave 1.78 and 1.91%, and 14 fingers with rdf at 7u gave 1.50 and 1.48% but narrowed the band at slow to 2.65 MHz.
+
+## Headroom of the gmS2 pair device
+With the gmF2 tails at 140 uA the gmS2 pair device on PORT2 (xmsa) reached -5.7 mV at the PORT2 peak at slow. Its drain sits one steering Vgs below STD, so STD went from 0.77 to 0.80 VDD (the X+ steering devices keep 34 mV). The least margin at slow is then 16.1 mV, and 5.2 to 23.8 mV in the mismatch run.
+
+## Open: distortion at fast
+THD stays at about 3% at fast (code 1). A larger, more degenerated gmS1 stage did not change the total and cost 200 uA and C1's parasitic ratio, so it was taken back. The port node is both the gmF drain and the gmS gate, so raising or lowering VPT moves the deficit from one stack to the other. Listed on signoff/pending.
