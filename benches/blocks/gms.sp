@@ -24,7 +24,7 @@ vx2 x2 0 {0.69*vdd}
 xv1 cpl cn1 port1 cpl x1 vdd vpt std stx pl nb pb vdd 0 vdta
 + wf=86u lf=0.8u ntf=25 nlf=25 rdf=0.3u ws=40u nts=15 rds=0.6u wst=150u nlx=15
 xv2 cpl cn2 port2 cpl x2 vdd vpt std stx pl nb pb vdd 0 vdta
-+ wf=35u lf=0.8u ntf=10 nlf=10 rdf=4.5u ws=40u nts=8 rds=6.4u wst=80u nlx=8
++ wf=35u lf=0.8u ntf=14 nlf=14 rdf=5.5u ws=40u nts=8 rds=6.4u wst=80u nlx=8
 
 * gmF stages: N swings at the c-node amplitude, ZP is held at the dc level of VPT and takes the stage's current
 vcf1 cf1 cn1 dc 0 sin(0 {cswing1} 5meg)
@@ -36,7 +36,7 @@ vxf2 xf2 0 {0.69*vdd}
 xf1 cpl cf1 zp1 cpl xf1 vdd vpt std stx pl nb pb vdd 0 vdta
 + wf=86u lf=0.8u ntf=25 nlf=25 rdf=0.3u ws=40u nts=15 rds=0.6u wst=150u nlx=15
 xf2 cpl cf2 zp2 cpl xf2 vdd vpt std stx pl nb pb vdd 0 vdta
-+ wf=35u lf=0.8u ntf=10 nlf=10 rdf=4.5u ws=40u nts=8 rds=6.4u wst=80u nlx=8
++ wf=35u lf=0.8u ntf=14 nlf=14 rdf=5.5u ws=40u nts=8 rds=6.4u wst=80u nlx=8
 
 .option method=gear reltol=1e-4
 .control
