@@ -17,13 +17,13 @@ VDTA1 = {
 }
 VDTA2 = {
     "nets": {"P": "CPL", "N": "CN2", "ZP": "PORT2", "ZN": "CPL", "XP": "CN2", "XM": "VDD"},
-    "wf": 35, "lf": 0.8, "ntf": 10, "nlf": 10, "wdf": 2, "rdf": 4.5, "ws": 40, "nts": 8, "rds": 6.4, "wst": 80, "nlx": 8,
+    "wf": 35, "lf": 0.8, "ntf": 14, "nlf": 14, "wdf": 2, "rdf": 5.5, "ws": 40, "nts": 8, "rds": 6.4, "wst": 80, "nlx": 8,
 }
 # capacitor arrays as unit side in um and units, coupling legs as width and length in um
 C1 = (36.5, 5)
 C2 = (36.5, 2)
-LEG_UP = (4, 15.8)
-LEG_DOWN = (4, 40.8)
+LEG_UP = (4, 21.1)
+LEG_DOWN = (4, 54.4)
 PORTS = ["PORT1", "PORT2", "VPT", "STD", "STX", "PL", "NB", "PB", "VDD", "VSS", "CN1", "CN2", "CPL"]
 
 LAYERS = {

@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import sys
 from dataclasses import dataclass
@@ -17,6 +18,9 @@ NOMINAL = (".temp 27", ".param vdd=1.2")
 THD_TONE_HZ = 5e6
 OUT_AMPLITUDE = 0.1
 MID_CODE = 16
+FULL_SCALE_VPP = 2 * OUT_AMPLITUDE
+LEVEL_TOLERANCE = 0.01
+LEVEL_RUNS = 4
 
 
 def code_bits(code, bits=trim.BITS):
@@ -28,6 +32,30 @@ def smallest_step_pct(centres):
     if len(centres) < 2:
         raise ValueError("at least two codes are needed")
     return min((upper / lower - 1) * 100 for lower, upper in zip(centres, centres[1:]))
+
+
+def trim_step_pct(centres, code):
+    """Larger relative step of the centre frequency between CODE and its neighbours."""
+    if len(centres) < 2:
+        raise ValueError("at least two codes are needed")
+    if not 0 <= code < len(centres):
+        raise ValueError(f"code {code} is outside the map of {len(centres)} codes")
+    if any(not math.isfinite(centre) or centre <= 0 for centre in centres):
+        raise ValueError("a centre frequency is not a positive number")
+    neighbours = [centres[index] for index in (code - 1, code + 1) if 0 <= index < len(centres)]
+    return max(abs(max(centres[code], other) / min(centres[code], other) - 1) * 100 for other in neighbours)
+
+
+def level_drive(measure, drive, target=FULL_SCALE_VPP, tolerance=LEVEL_TOLERANCE, runs=LEVEL_RUNS):
+    """Scale the drive until the level of measure(drive) = (level, record) is within tolerance of target."""
+    for _ in range(runs):
+        level, record = measure(drive)
+        if not math.isfinite(level) or level <= 0:
+            raise ValueError(f"output level {level!r} at a drive of {drive:g}")
+        if abs(level / target - 1) <= tolerance:
+            return drive, level, record
+        drive *= target / level
+    raise ValueError(f"output level still {level:g} against {target:g} after {runs} runs")
 
 
 @dataclass
@@ -102,6 +130,19 @@ class Setting:
         freq, magnitude = self.response(code, label)
         return OUT_AMPLITUDE / magnitude_at(freq, magnitude, THD_TONE_HZ)
 
+    def full_scale(self, code):
+        """Tone drive for 200 mVpp at the output, from the small-signal estimate corrected by the transient.
+
+        The estimate alone can fall well short at full scale, because the gmS pairs compress and detune the filter."""
+        runs = iter(range(LEVEL_RUNS))
+
+        def measure(iin):
+            _, folder = self.simulate("thd", f"thd/level_{next(runs)}", {**code_bits(code), "iin": iin}, output="thd.txt")
+            record = read_sweep(folder / "thd.txt", "v(out)", scale="time")
+            return peak_to_peak(record.scale, record.values, THD_TONE_HZ), record
+
+        return level_drive(measure, self.drive(code, "ac"))
+
 
 # benches
 
@@ -124,18 +165,23 @@ def bench_ac(setting):
 
 
 def bench_codes(setting):
+    code = setting.search()
+
+    # the map at the trim conditions, like the search
     top = (1 << trim.BITS) - 1
-    centres = [find_band(*setting.response(code, f"codes/code_{code:02d}")).fc for code in range(top + 1)]
-    return {"span_ratio": centres[top] / centres[0], "min_step_pct": smallest_step_pct(centres)}
+    centres = [find_band(*setting.response(index, f"codes/code_{index:02d}", nominal=True)).fc for index in range(top + 1)]
+    return {
+        "code": code,
+        "span_ratio": centres[top] / centres[0],
+        "min_step_pct": smallest_step_pct(centres),
+        "trim_step_pct": trim_step_pct(centres, code),
+    }
 
 
 def bench_thd(setting):
     code = setting.search()
-    iin = setting.drive(code, "ac")
-    _, folder = setting.simulate("thd", "thd", {**code_bits(code), "iin": iin}, output="thd.txt")
-    record = read_sweep(folder / "thd.txt", "v(out)", scale="time")
+    _, vpp, record = setting.full_scale(code)
     distortion = thd_percent(record.scale, record.values, THD_TONE_HZ)
-    vpp = peak_to_peak(record.scale, record.values, THD_TONE_HZ)
     return {"code": code, "thd_pct": distortion.thd_pct, "out_vpp_mv": vpp * 1e3}
 
 
@@ -157,7 +203,7 @@ def bench_deck(name, setting, drive=False):
     code = setting.search()
     params = code_bits(code)
     if drive:
-        params["iin"] = setting.drive(code, "ac")
+        params["iin"], _, _ = setting.full_scale(code)
     found, folder = setting.simulate(name, name, params, lines=probe_lists(setting, name))
     if not found:
         raise spice.SpiceError(f"{folder}: {name}.sp printed no figures")
