@@ -33,7 +33,11 @@ end
 foreach dev $pmos
   save @n.xdut.xmcc.{$dev}.nsg13_lv_pmos[vds] @n.xdut.xmcc.{$dev}.nsg13_lv_pmos[vdss]
 end
+save v(out)
 tran 0.5n 3u 0 0.5n
+set wr_vecnames
+set wr_singlescale
+wrdata out.txt v(out)
 
 * least vds - vdsat after the start-up of the tone
 let least = 1

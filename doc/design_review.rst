@@ -59,3 +59,63 @@ The plan was reviewed by hand analysis before any circuit was drawn, and every f
      - listed on signoff/pending (datasheet, yield)
 
 Checked in the same review and found to close: transimpedance, supply current, the coupling-node pole, the bandwidth over the corners in the ideal model and the CPU time of a sign-off run.
+
+Review of the first cut
+-----------------------
+
+The first whole circuit was read as netlists and run results: its sign-off run, a .noise run with per-device contributions, a full-scale transient with the harmonics at each internal node, and the AC, noise and THD benches at crossings of MOS and passive corners. Each finding was checked against the ideal port equations before it was taken into the design. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 10
+     - Noise of 9.7 pA/rtHz at tt and 11.8 at fast. The bias core gave half of the output noise power and the dac's load replica a fifth, because the gate lines reached the tails, loads and steering gates with 2 pF on them and mirror ratios up to 25.
+     - high
+     - The cell lines filters NB, PB, PL, STX, STD and VPT before the mcc with 320 kOhm of rppd and 8 pF of cmim each, pole near 62 kHz. The bias core and the dac now give under 0.2 pA/rtHz.
+     - noise row at every corner; the table by block of make noise-table; startup row (the filtered lines settle within 10 us)
+   * - 11
+     - With clean lines the filter core alone still gave about 4.9 pA/rtHz at tt and 6.1 at fast. A higher steered fraction does not help, because the X load carries the same current for a given gmS whatever the fraction is.
+     - high
+     - RF is 80 kOhm with CF at 0.28 pF (the same RF CF pole), so every contribution after the TIA is halved at the input. The opamp's input stage runs 290 uA, which holds the loop gain at 5 MHz.
+     - noise row; stability_element row (the TIA loop with a 3, 5 and 8 pF element at every corner)
+   * - 12
+     - Bandwidth of 2.39 MHz at slow. Both tanks are damped by resistors, so their Q follows R and C once the trim fixes the centre, and the ports' own conductance adds a share that follows the MOS corner.
+     - high
+     - Damping the secondary with X-2 of VDTA2 gave 2.73 MHz at slow but put the X-2 steering device into triode at the PORT2 peak (next case), so the legs stay. The coupling resistor is 1.0 kOhm. The ports' own conductance is not cut, because the gmF pair cannot take a longer channel without losing the C nodes' parasitic ratio. Open.
+     - bw and bw_mismatch rows; listed on signoff/pending
+   * - 13
+     - With X-2 on PORT2, the X-2 steering device and the gmS2 pair device share a node whose room is the pair's gate-source voltage, about 0.3 V at fast against 0.22 V of PORT2 swing plus two saturation voltages. VPT and STD do not change that sum.
+     - high
+     - X-2 stays on VDD and the secondary keeps its legs. The headroom bench probes every transistor of the drawn mcc from the simulated netlist, so any later placement of the damping is covered.
+     - headroom row at slow and headroom_mismatch (20 samples at slow)
+   * - 14
+     - The trim step next to the fast corner's code was 4.9%, so half a step alone exceeded the 2% limit. The range needed is about 3.2 times from fast to slow, of which R and C alone take 2.7, while a linear DAC with steps of 3% or less holds 2.8.
+     - high
+     - The unit fingers were checked against the reference (they track an eighth of an 8 um finger within 2% at every corner), so narrow-width effects are not the MOS share. The base is 6 units, which trims every corner inside the map. A 3% step at the fast code needs a trim law steeper than linear. Open.
+     - trim_step row (the larger step next to the trimmed code); fc_trim at every corner; the codes bench's map; listed on signoff/pending
+   * - 15
+     - The equal-level trim point sits 2.3 to 3.4% below 5.0 MHz (interpolated between the codes next to the crossing), and neither the RF CF tilt pole nor a high-pass at the buffer re-centres it.
+     - high
+     - Open. Each attempt is recorded in notes/design-failures.md with its figure.
+     - fc_trim and fc_pvt rows; listed on signoff/pending
+   * - 16
+     - Biasing the gmF2 pair at the bias core's diode density adds 22 to 45 mV of gate-source voltage, and the X2 node has only about 25 mV to spare at slow.
+     - medium
+     - The pairs stay at the density of the core's wide device, and the full-scale drive of the headroom and thd benches is levelled on the transient's own output (the small-signal estimate left the first cut's output at 165 mVpp at slow, which had hidden a margin of -2.4 mV).
+     - headroom and headroom_mismatch rows
+   * - 17
+     - THD of 2.3% at tt, almost all second harmonic, made by both VDTAs. VDTA2's gmF stage gave the largest share, because its ZP output takes one side of the pair alone and its even harmonics follow the modulation of that side.
+     - high
+     - VDTA2's gmF tails carry 140 uA a side with more degeneration, which brought that stage from 2.43 to 1.30% at tt. The gmS stages (0.9 to 1.4%) remain. Open.
+     - thd row at every corner; benches/blocks/nodes.sp and gms.sp place the harmonics by node and by stage
+   * - 18
+     - The current that a higher steered fraction frees was counted twice over; the faster opamp costs about 0.15 mA.
+     - medium
+     - Every block's current is given in the README's supply table, from the supply bench with one source per block.
+     - supply row at tt

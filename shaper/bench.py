@@ -199,15 +199,29 @@ def probe_lists(setting, deck):
     return {line: f"set {kind} = ( {' '.join(lists[kind])} )" for kind, line in empty.items()}
 
 
-def bench_deck(name, setting, drive=False):
+def bench_deck(name, setting):
     code = setting.search()
-    params = code_bits(code)
-    if drive:
-        params["iin"], _, _ = setting.full_scale(code)
-    found, folder = setting.simulate(name, name, params, lines=probe_lists(setting, name))
+    found, folder = setting.simulate(name, name, code_bits(code))
     if not found:
         raise spice.SpiceError(f"{folder}: {name}.sp printed no figures")
     return {"code": code, **found}
+
+
+def bench_headroom(setting):
+    """Least Vds - Vdsat at full scale; the deck levels its own drive, to spare a transient per level."""
+    code = setting.search()
+    lines = probe_lists(setting, "headroom")
+    runs = iter(range(LEVEL_RUNS))
+
+    def measure(iin):
+        found, folder = setting.simulate("headroom", f"headroom/level_{next(runs)}", {**code_bits(code), "iin": iin}, output="out.txt", lines=lines)
+        if "margin_mv" not in found:
+            raise spice.SpiceError(f"{folder}: headroom.sp printed no margin_mv")
+        record = read_sweep(folder / "out.txt", "v(out)", scale="time")
+        return peak_to_peak(record.scale, record.values, THD_TONE_HZ), found
+
+    _, vpp, found = level_drive(measure, setting.drive(code, "ac"))
+    return {"code": code, **found, "out_vpp_mv": vpp * 1e3}
 
 
 def bench_noise(setting):
@@ -253,7 +267,7 @@ BENCHES = {
     "noise": bench_noise,
     "supply": partial(bench_deck, "supply"),
     "function": partial(bench_deck, "function"),
-    "headroom": partial(bench_deck, "headroom", drive=True),
+    "headroom": bench_headroom,
     "model": bench_model,
     "ports": bench_ports,
 }

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from shaper import spice
 from shaper.bench import BENCHES, code_bits, level_drive, smallest_step_pct, trim_step_pct
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -216,6 +217,13 @@ def test_headroom_gets_the_code_and_the_drive(tmp_path):
     assert found["code"] == 16
     assert found["dac_code"] == 16
     assert found["drive_ua"] == pytest.approx(CUBIC_LEVEL / 10 ** (ZT_DBOHM / 20) * 1e6, rel=3e-3)
+
+    # the deck levels its own drive: the small-signal estimate, then one correction
+    assert found["out_vpp_mv"] == pytest.approx(200, rel=0.01)
+    assert sorted(path.name for path in (tmp_path / "headroom").iterdir()) == ["level_0", "level_1"]
+    # the margin is the last level's
+    last = spice.figures((tmp_path / "headroom" / "level_1" / "run.log").read_text())
+    assert found["margin_mv"] == pytest.approx(last["margin_mv"], rel=1e-9)
 
 
 def test_noise_passes_the_deck_figures_through(tmp_path):

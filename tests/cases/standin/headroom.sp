@@ -1,13 +1,21 @@
 stand-in headroom, echoing the drive level and the code it was given
 .param b0=0 b1=0 b2=0 b3=0 b4=0
 .param iin=1u
+iin 0 in dc 0 sin(0 {iin} 5meg)
+xdut in out lcband b0={b0} b1={b1} b2={b2} b3={b3} b4={b4}
 vdrive drive 0 {iin}
 vcode code 0 {b0 + 2*b1 + 4*b2 + 8*b3 + 16*b4}
 .control
-op
-let drive_ua = v(drive)*1e6
-let dac_code = v(code)
+save v(out) v(drive) v(code)
+tran 0.25n 6u 0 0.25n
+set wr_vecnames
+set wr_singlescale
+wrdata out.txt v(out)
+let drive_ua = v(drive)[0]*1e6
+let dac_code = v(code)[0]
+let margin_mv = 1e3*(0.5 - vecmax(v(out)))
 print drive_ua
 print dac_code
+print margin_mv
 .endc
 .end
