@@ -118,3 +118,28 @@ With the gmF2 tails at 140 uA the gmS2 pair device on PORT2 (xmsa) reached -5.7 
 
 ## Open: distortion at fast
 THD stays at about 3% at fast (code 1). A larger, more degenerated gmS1 stage did not change the total and cost 200 uA and C1's parasitic ratio, so it was taken back. The port node is both the gmF drain and the gmS gate, so raising or lowering VPT moves the deficit from one stack to the other. Listed on signoff/pending.
+
+## Trim point 2.85% low with the drawn core
+With the drawn core and the filtered lines the equal-level point sits 2.85% below 5.0 MHz at tt, 2.25% at slow and 3.43% at fast (centre interpolated between the two codes next to the crossing, codes 10 and 11 at tt, 22 and 23 at slow, 2 and 3 at fast). The bandwidth at the trimmed code and the corner's own supply and temperature is 2.77, 2.43 and 3.05 MHz.
+
+The shape is the cause. At code 11 and tt the peak sits at 5.17 MHz against a centre of 4.91 MHz, and the lower skirt is much flatter than the upper one (-4.9 dB at fc/1.5 and -13.6 dB at fc/4, against -7.9 and -47.6 dB at 1.5 fc and 4 fc). The TIA's tilt is 0.92 dB between the tones. At a fixed code it moves the centre from 5.08 to 4.91 MHz through the flat lower skirt, while the code it adds to the search gains only about 3.1%, so the tilt costs 0.3% instead of re-centring. The buffer is flat between the tones within 0.01 dB.
+
+Attempts, each against the figures above (tt, slow, fast):
+
+| Change | Offset | Bandwidth |
+|---|---|---|
+| Rp and the secondary legs 15% higher | -2.66, -2.18, -3.11% | slow 2.52 MHz at 1.2 V and 27 C (2.58 before) |
+| Rp and the secondary legs 30% higher | -2.55, -2.14, -2.90% | slow 2.50 MHz at 1.2 V and 27 C |
+| Cp 10% larger | -2.90% at tt, -3.52% at fast | tt 2.69 MHz |
+| Cs 10% larger | -2.65% at tt, -3.17% at fast | tt 2.78 MHz |
+| 8 kOhm and 4 pF in series from PORT2 to VSS | -4.32% at tt | tt 3.30 MHz |
+| 8 kOhm between the ports, legs kept | -2.24, -1.01, -3.11% | 2.53 MHz at slow, 3.65 at fast |
+| 8 kOhm between the ports, legs removed | -1.11% at tt | tt 2.77 MHz |
+| 6 kOhm between the ports, legs replaced by 35 kOhm to VSS | -1.59, -0.59, -2.20% | 2.38 MHz at slow, 3.53 at fast |
+| 4 kOhm between the ports, 35 kOhm to VSS, Rp 6.0 kOhm, Cs 7.5 pF, CF 0.16 pF | -0.31, -0.07, -0.41% | 2.38 MHz at slow, 2.98 at tt, 3.60 at fast |
+
+Lighter damping and a detuned tank move the point by 0.2% or less. A damping that rises with frequency on PORT2 lowers it. With a resistor between the ports in place, CF at 0.36 pF lowered it by a further 0.4% at tt and 0.5% at fast.
+
+A resistor between the ports is the only element that moves the point by more than 1%. It damps the mode in which the ports swing apart, which is the upper one. Without the secondary legs CN2 rises by 53 mV, because the legs sink about 22 uA from PORT2 (their Thevenin level is 0.35 VDD), so a 35 kOhm leg to VSS keeps that current. The combination in the last row meets the aim of 0.5% at every corner, and it keeps the TIA's phase margin (63.9 degrees or more with CF 0.16 pF) and brings the noise to 2.70 pA/rtHz at tt. It was not kept, because the bandwidth at slow falls from 2.43 to 2.38 MHz (2.33 to 2.47 MHz over 20 mismatch samples) and the fast corner reaches 3.60 MHz. The resistor between the ports, Rp and the leg are rppd, so once the trim fixes w0 their coupling and damping against the tanks go as 1/(RC), and the ratio of the fast to the slow bandwidth grows from 1.26 to 1.51. A real coupling between the ports that tracks the trim would avoid this, for example one taken from a DAC-scaled X output. The unused X- outputs have the wrong sign for it, because they inject -gmS V(PORT) into the other port.
+
+Capacitive coupling of the same sense as the mutual inductance was tried on the schematic (no wire loads; the schematic's own figures are -2.68, -2.10 and -3.24%). X-2 of VDTA2 drove a node of 8 kOhm rail legs, which carries 0.89 V(PORT2) at 166 degrees, and a cap from PORT1 to that node gave -2.72% at tt with 0.6 pF and -3.05% with 1.3 pF. With 4 kOhm and 2.4 pF it gave -3.15%. A direct 1.1 pF between the ports gave -2.30% with the band at tt narrowed to 2.49 MHz, which is the same trade as less coupling resistance. The point follows the strength of the coupling rather than its frequency law, unlike an ideal nodal model of the mcc with the ports' own conductance (122 and 36 uS). That model moved the point by 2% for 0.5 pF and overstates most sensitivities several times (Cs 10% larger gives +2.2% there).
