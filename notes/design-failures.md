@@ -137,9 +137,10 @@ Attempts, each against the figures above (tt, slow, fast):
 | 8 kOhm between the ports, legs removed | -1.11% at tt | tt 2.77 MHz |
 | 6 kOhm between the ports, legs replaced by 35 kOhm to VSS | -1.59, -0.59, -2.20% | 2.38 MHz at slow, 3.53 at fast |
 | 4 kOhm between the ports, 35 kOhm to VSS, Rp 6.0 kOhm, Cs 7.5 pF, CF 0.16 pF | -0.31, -0.07, -0.41% | 2.38 MHz at slow, 2.98 at tt, 3.60 at fast |
+| the same without the resistor between the ports | -2.37, -2.05, -2.72% | 2.22 MHz at slow, 2.47 at tt, 2.71 at fast |
 
 Lighter damping and a detuned tank move the point by 0.2% or less. A damping that rises with frequency on PORT2 lowers it. With a resistor between the ports in place, CF at 0.36 pF lowered it by a further 0.4% at tt and 0.5% at fast.
 
-A resistor between the ports is the only element that moves the point by more than 1%. It damps the mode in which the ports swing apart, which is the upper one. Without the secondary legs CN2 rises by 53 mV, because the legs sink about 22 uA from PORT2 (their Thevenin level is 0.35 VDD), so a 35 kOhm leg to VSS keeps that current. The combination in the last row meets the aim of 0.5% at every corner, and it keeps the TIA's phase margin (63.9 degrees or more with CF 0.16 pF) and brings the noise to 2.70 pA/rtHz at tt. It was not kept, because the bandwidth at slow falls from 2.43 to 2.38 MHz (2.33 to 2.47 MHz over 20 mismatch samples) and the fast corner reaches 3.60 MHz. The resistor between the ports, Rp and the leg are rppd, so once the trim fixes w0 their coupling and damping against the tanks go as 1/(RC), and the ratio of the fast to the slow bandwidth grows from 1.26 to 1.51. A real coupling between the ports that tracks the trim would avoid this, for example one taken from a DAC-scaled X output. The unused X- outputs have the wrong sign for it, because they inject -gmS V(PORT) into the other port.
+A resistor between the ports is the only element that moves the point by more than 1%. It damps the mode in which the ports swing apart, which is the upper one. Without the secondary legs CN2 rises by 53 mV, because the legs sink about 22 uA from PORT2 (their Thevenin level is 0.35 VDD), so a 35 kOhm leg to VSS keeps that current. The combination with the 4 kOhm resistor meets the aim of 0.5% at every corner, and it keeps the TIA's phase margin (63.9 degrees or more with CF 0.16 pF) and brings the noise to 2.70 pA/rtHz at tt. It was not kept, because the bandwidth at slow falls from 2.43 to 2.38 MHz (2.33 to 2.47 MHz over 20 mismatch samples) and the fast corner reaches 3.60 MHz. The resistor between the ports, Rp and the leg are rppd, so once the trim fixes w0 their coupling and damping against the tanks go as 1/(RC), and the ratio of the fast to the slow bandwidth grows from 1.26 to 1.51. A real coupling between the ports that tracks the trim would avoid this, for example one taken from a DAC-scaled X output. The unused X- outputs have the wrong sign for it, because they inject -gmS V(PORT) into the other port.
 
 Capacitive coupling of the same sense as the mutual inductance was tried on the schematic (no wire loads; the schematic's own figures are -2.68, -2.10 and -3.24%). X-2 of VDTA2 drove a node of 8 kOhm rail legs, which carries 0.89 V(PORT2) at 166 degrees, and a cap from PORT1 to that node gave -2.72% at tt with 0.6 pF and -3.05% with 1.3 pF. With 4 kOhm and 2.4 pF it gave -3.15%. A direct 1.1 pF between the ports gave -2.30% with the band at tt narrowed to 2.49 MHz, which is the same trade as less coupling resistance. The point follows the strength of the coupling rather than its frequency law, unlike an ideal nodal model of the mcc with the ports' own conductance (122 and 36 uS). That model moved the point by 2% for 0.5 pF and overstates most sensitivities several times (Cs 10% larger gives +2.2% there).
