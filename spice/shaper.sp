@@ -11,7 +11,7 @@ xtia IN TIA TIA REF NB PB VDD VSS tia
 xrp TIA PORT1 VSS rppd w=2u l=30.5u
 xcp PORT1 VSS cap_cmim w=115.5u l=115.5u
 
-* secondary tank: Cs with 16 kOhm to 0.65 VDD as its damping, made as rail legs like the coupling resistor
+* secondary tank: Cs with 16 kOhm to 0.35 VDD as its damping, made as rail legs like the coupling resistor
 xcs PORT2 VSS cap_cmim w=81.6u l=81.6u
 xrsu VDD PORT2 VSS rppd w=1u l=175.8u
 xrsd PORT2 VSS VSS rppd w=1u l=94.7u

@@ -7,7 +7,7 @@ A receive shaper for one channel of a wearable ultrasound patch chip on IHP SG13
  IN o---+---|  tia  |---/\/\--+---| mcc: VDTA1  VDTA2      |---+---||--+-| buffer |---o OUT
         |   | RF|CF |         |   | C1, C2, R (rail legs)  |   |       | +--------+    2 pF
   5 pF ===  +-------+        === Cp                       |  === Cs    Rg from replica
- (element)     REF            |   +-----------------------+   |  16 kOhm to 0.65 VDD
+ (element)     REF            |   +-----------------------+   |  16 kOhm to 0.35 VDD
                                     ^ NB, PB      ^ STX, STD, PL, VPT
                                     +--- lines ---+   (rppd and cmim, pole near 62 kHz)
                                     |             |
@@ -28,27 +28,29 @@ A receive shaper for one channel of a wearable ultrasound patch chip on IHP SG13
 
 Each block is one hand-written subcircuit in spice/. The leaf cells bias, vref, opamp, dac, buffer and lines and the drawn core mcc are listed for sign-off, and the benches simulate mcc from its extracted layout. The levels above (tia, shaper) are included by the benches.
 
-The mcc follows the mutually coupled circuit of "Design of mutually coupled circuit employing voltage differencing transconductance amplifiers (VDTAs)" (section 2). Each VDTA has a degenerated gmF pair with split tails and a fixed-bias gmS pair whose drain currents pass through a steering quad. The quad sends the fraction I_DAC / I_REF of each drain current to the X outputs, so gmS is proportional to the DAC current and the trim steps are even. The DAC's replica steering pair and load replica set the steering line STX and the X load line PL.
+| Cell | Contents | Current at tt |
+|---|---|---|
+| bias | beta-multiplier constant-gm core with rppd R_B, leakage sink and start-up branch; lines NB and PB | 58 uA |
+| vref | rppd divider to 0.72 VDD with 50 pF of cmim | 10 uA |
+| tia | two-stage Miller opamp (290 uA input pair, PMOS common-source output) with RF 80 kOhm and CF 0.28 pF, RF CF pole near 7 MHz | 512 uA |
+| mcc | VDTA1 and VDTA2, C1 (five 36.5 um cmim units, about 10 pF) and C2 (two units), coupling resistor of 1.0 kOhm made as rppd legs to the rails at 0.72 VDD | 1418 uA |
+| lines | 320 kOhm of rppd and 8 pF of cmim on each of NB, PB, PL, STX, STD and VPT before the mcc | 0 |
+| dac | code inverters, PMOS current cells (base of 6 units, then 1, 2, 4, 8 and 16), steering replica, load replica for PL, divider for STD (0.80 VDD) and VPT (0.65 VDD) | 100 uA |
+| buffer | NMOS source follower in an isolated p-well, AC-coupled through Cc of 3 pF, biased through Rg of 400 kOhm by a cascoded replica loop that holds OUT at 0.5 VDD | 151 uA |
+| shaper | Rp 4.0 kOhm, Cp 20 pF, Cs 10 pF, secondary legs of 16 kOhm | 9 uA |
+| total | | 2.26 mA |
 
-The gate lines NB, PB, PL, STX, STD and VPT reach the mcc through the cell lines, an rppd of 320 kOhm in series and a cmim of 8 pF to the rail each line is referred to (VSS for NB, STX, STD and VPT, VDD for PB and PL). The bias core and the DAC's replicas then add under 0.2 pA/rtHz at 5 MHz. The opamp, dac, buffer and vref take the raw lines. The buffer wraps buffer_stage, whose ports AMP and BIAS let the stability bench open the replica loop.
+The currents are from a transient of the whole macro with one supply source per block, at tt, 1.2 V and 27 C, with the extracted core and code 11, averaged 40 to 45 us after the end of the supply ramp. The supply bench gives 2.259 mA for the whole macro.
 
-The built circuit departs from the plan in four places, each with its reason in notes/design-failures.md:
+The mcc follows the mutually coupled circuit of "Design of mutually coupled circuit employing voltage differencing transconductance amplifiers (VDTAs)" (section 2). Each VDTA has a degenerated gmF pair with split tails and a fixed-bias gmS pair whose drain currents pass through a steering quad. The quad sends the fraction I_DAC / I_REF of each drain current to the X outputs, so gmS is proportional to the DAC current. The gmS pairs compare ZP with the port reference VPT, and the quad compares STX with STD. The DAC's replica steering pair sets STX and its load replica sets the X load line PL. X- of both VDTAs goes to VDD. The secondary is damped by rppd legs of 16 kOhm to 0.35 VDD, and VDTA2's gmF tails carry about 140 uA per side, because its ZP output takes one side of the pair alone and the second harmonic follows the modulation of that side.
 
-- RF is 80 kOhm with CF 0.28 pF, with RF CF equal to the trimmed first cut's 40 kOhm and 0.57 pF, so everything after the TIA refers to the input through 6 dB more gain. The opamp's input stage runs 290 uA at tt to hold the loop gain at 5 MHz, which sets the TIA's tilt between the trim tones.
-- The gmS pairs compare ZP with a port reference VPT at 0.65 VDD and the steering quad has its own line STD at 0.77 VDD, both from a divider in the dac, because the pair and the X output cannot both stay saturated with one line at 0.72 VDD.
-The built circuit departs from the plan in five places, each with its reason in notes/design-failures.md:
+The gate lines reach the mcc through the cell lines, so the noise of the bias core and the DAC's replicas is filtered near 62 kHz. The opamp, dac, buffer and vref take the raw lines. RF at 80 kOhm refers every contribution after the TIA to the input through twice the gain.
 
-- RF is 40 kOhm with CF 0.57 pF, so everything after the TIA refers to the input through more gain.
-- The gmS pairs compare ZP with a port reference VPT at 0.65 VDD and the steering quad has its own line STD at 0.80 VDD, both from a divider in the dac, because the pair and the X output cannot both stay saturated with one line at 0.72 VDD.
-- X-2 goes to VDD and the secondary is damped by 16 kOhm of rppd legs to 0.65 VDD, because the ports' own output conductance already damps it.
-- The coupling resistor is 1.0 kOhm, which holds the band at slow above 2.6 MHz. The equal-amplitude trim point then sits 1.5% to 2% below 5.0 MHz.
-- The gmF2 tails carry about 140 uA per side, because ZP2 takes one side of the pair alone and its second harmonic follows the modulation.
-
-The trim procedure (shaper/trim.py) reads the output amplitude at 4.167 MHz and 6.0 MHz and binary-searches the code until the two are equal, keeping the neighbour with the smaller difference. When the difference has one sign at codes 0 and 31 it stops with an error that names the end it reached.
+The trim procedure (shaper/trim.py) reads the output amplitude at 4.167 MHz and 6.0 MHz and binary-searches the code until the two are equal, keeping the neighbour with the smaller difference. When the difference has one sign at codes 0 and 31 it stops with an error that names the end it reached. At 1.2 V and 27 C it picks code 11 at tt, 23 at slow and 3 at fast.
 
 ## Layout
 
-The synthetic transformer mcc is the drawn core. layout/mcc.py draws it with the kit's PCells (`make gds` writes build/gds/mcc.gds), and `make layout-png` renders doc/mcc-layout.png. Every device sits in one of two rows on either side of a routing channel, in which each net has its own Metal2 lane and every terminal drops to its lane on a Metal3 column. The gmF and gmS input pairs are placed ABBA with dummies at both ends, and the tails, steering quads and loads are interdigitated in segments of at most five fingers. Each group has its own ptap1 or ntap1 strip along its outer edge. C1 and C2 are MIM arrays beside the channel, the coupling legs lie between the two VDTAs, and CN1 and CN2 share the lane next to the output stages with an empty lane on either side.
+The synthetic transformer mcc is the drawn core. layout/mcc.py draws it with the kit's PCells (`make gds` writes build/gds/mcc.gds), and `make layout-png` renders doc/mcc-layout.png. Every device sits in one of two rows on either side of a routing channel, in which each net has its own Metal2 lane and every terminal drops to its lane on a Metal3 column. The gmF and gmS input pairs are placed ABBA with dummies at both ends, and the tails, steering quads and loads are interdigitated in segments of at most six fingers. Each group has its own ptap1 or ntap1 strip along its outer edge. C1 and C2 are MIM arrays beside the channel, the coupling legs lie between the two VDTAs, and CN1 and CN2 share the lane next to the output stages with an empty lane on either side.
 
 The drawing takes the sizes from two tables at the top of layout/mcc.py, one for each VDTA, which hold the pin nets and the parameters of the instance in spice/mcc.sp. After a resize, the same values are entered there and `make gds` redraws the core. The capacitor arrays and the legs have their own lines below the tables.
 
@@ -59,104 +61,90 @@ mcc has three test pins beside its ports (CN1, CN2 and the coupling node CPL), w
 | drc | no errors in the kit's KLayout deck |
 | lvs | match |
 | pex | capacitance only |
-| cap_ratio | tt 12.84, slow 14.46, fast 11.04 (at least 10) |
+| cap_ratio | tt 12.19, slow 13.89, fast 10.40 (at least 10) |
+| own rules | LU.b and the wide-line spacing rules: no violation |
 
-Figures from `signoff run signoff/mcc.toml`, run on 2026-12-23. The fault tests/faults/x_load_on_pb.patch straps the X+ loads to PB and is caught by lvs.
+Figures from `signoff run signoff/mcc.toml` and `make rules` on the commit that added this table. The fault tests/faults/x_load_on_pb.patch straps the X+ loads to PB and is caught by lvs.
+
+layout/rules.py measures two of the kit's rules on the GDS apart from the kit's deck: every part of an N+ area outside a well within 20 um of a contacted substrate tie (LU.b), and the space beside a wide line (0.22 um beside Metal1 wider than 0.3 um, 0.24 um beside Metal2 to Metal5 wider than 0.39 um, over a parallel run above 1 um; 0.6 um where width and run both pass 10 um; 5 um beside TopMetal2 wider than 5 um over a run above 50 um). It prints each violation with its place and what it measured, and exits non-zero on any violation and on a missing or unreadable GDS.
 
 ## Results
 
-Figures from `signoff run signoff/shaper.toml` on the schematic (junction areas and estimated wire loads, no layout yet), run on 2026-12-23 on the commit that added this table, printed by `python3 -m shaper.results build/signoff/shaper`. Every row is measured at the code the trim procedure picks for that process at 1.2 V and 27 C (tt code 9, slow 22, fast 1). Ranges cover the supply and temperature combinations or the 20 mismatch samples at tt. Rows that fail are on signoff/pending with their reasons.
+Figures from `signoff run signoff/shaper.toml`, run on 2026-12-24 on the commit before the one that added this table (which changed only documents, the pending list and a comment), printed by `python3 -m shaper.results build/signoff/shaper`. Every row is measured at the code the trim procedure picks for that process at 1.2 V and 27 C (tt code 11, slow 23, fast 3). Ranges cover the supply and temperature combinations, the element capacitances or the 20 mismatch samples. Rows that fail are on signoff/pending with their best figures.
 
-| Row | Unit | tt | slow | fast | Status |
-|---|---|---|---|---|---|
-| fc_trim | MHz | 4.918 | 4.956 | 5.015 | pass |
-| fc_pvt | MHz | 4.716 to 5.012 | 4.739 to 5.053 | 4.731 to 5.121 | pass |
-| bw | MHz | 2.711 | 2.387 | 2.943 | fail |
-| bw_mismatch | MHz | 2.666 to 2.747 | - | - | pass |
-| ripple | dB | 0 | 0 | 0 | pass |
-| ripple_mismatch | dB | 0 | - | - | pass |
-| zt | dBohm | 82.88 | 83.9 | 81.74 | pass |
-| noise | pA/rtHz | 9.711 | 8.066 | 11.78 | fail |
-| thd | % | 2.293 | 2.977 | 2.434 | fail |
-| supply | mA | 2.123 | - | - | pass |
-| trim_span |  | 1.797 | 1.875 | 1.701 | pass |
-| monotonic | % | 1.301 | 1.293 | 0.9373 | pass |
-| monotonic_mismatch | % | 0.9519 to 1.316 | - | - | pass |
-| headroom | mV | - | 0.1403 | - | pass |
-| cap_ratio |  | 13.19 | 14.72 | 11.58 | pass |
-| pole_ratio |  | 29.09 | 29.82 | 29.41 | pass |
-| model_fc |  | - | - | - | fail |
-| function_tt | dBohm | 82.87 | - | - | pass |
-| function | dBohm | 82.87 | 83.82 | 81.7 | pass |
-| stability | deg | 66.55 | 65.79 | 68.21 | pass |
-| startup | us | 0 | 0 | 0 | pass |
-| out_dc |  | 0.4989 | 0.4979 | 0.4996 | pass |
-| ripple_tight | dB | 0 | 0 | 0 | not run |
+The source column says what was simulated. "Extracted core" means the mcc from its extracted layout (capacitance only) with every other cell from its schematic with junction areas and estimated wire loads. The tool's own values table labels every row "schematic", because the configuration is of kind models, but each run's cells.spice opens with the mcc extracted by Magic.
 
-The stretch row trim_yield is not measured because the model is not built. ripple_tight is a stretch row and gates nothing.
+| Row | Unit | Source | tt | slow | fast | Status |
+|---|---|---|---|---|---|---|
+| fc_trim | MHz | extracted core | 4.911 | 4.92 | 4.898 | fail |
+| fc_pvt | MHz | extracted core | 4.718 to 4.998 | 4.684 to 5.014 | 4.636 to 4.99 | fail |
+| bw | MHz | extracted core | 2.773 | 2.429 | 3.049 | fail |
+| bw_mismatch | MHz | extracted core | 2.713 to 2.804 | - | - | pass |
+| ripple | dB | extracted core | 0 | 0 | 0 | pass |
+| ripple_mismatch | dB | extracted core | 0 | - | - | pass |
+| zt | dBohm | extracted core | 87.58 | 88.89 | 86.01 | pass |
+| noise | pA/rtHz | extracted core | 2.882 | 2.335 | 3.755 | pass |
+| thd | % | extracted core | 1.874 | 1.766 | 3.946 | fail |
+| supply | mA | extracted core | 2.259 | - | - | pass |
+| trim_span |  | extracted core | 2.045 | 2.092 | 1.987 | pass |
+| monotonic | % | extracted core | 1.272 | 1.315 | 1.114 | pass |
+| monotonic_mismatch | % | extracted core | 1.176 to 1.273 | - | - | pass |
+| headroom | mV | extracted core | - | 11.95 | - | pass |
+| cap_ratio |  | extracted core | 12.33 | 13.72 | 10.99 | pass |
+| pole_ratio |  | extracted core | 14.55 | 14.45 | 15.15 | pass |
+| model_fc |  | model | - | - | - | not built |
+| function_tt | dBohm | extracted core | 87.64 | - | - | pass |
+| function | dBohm | extracted core | 87.64 | 89.04 | 85.87 | pass |
+| stability | deg | schematic | 63.87 to 73.01 | 69.89 to 72.36 | 61.06 to 74.82 | pass |
+| startup | us | extracted core | 0 to 2.649 | 0 to 6.993 | 0 to 1.652 | pass |
+| out_dc |  | extracted core | 0.5002 | 0.5004 | 0.5001 | pass |
+| stability_element | deg | schematic | 63.87 to 77.7 | 64.77 to 77.23 | 61.06 to 79.03 | pass |
+| trim_step | % | extracted core | 2.284 | 1.46 | 4.575 | fail |
+| headroom_mismatch | mV | extracted core | - | 1.054 to 17.39 | - | pass |
+| ripple_tight | dB | extracted core | 0 | 0 | 0 | not run |
 
-### Front end, bias and line filters
+The stretch row trim_yield is not measured because the model is not built, and ripple_tight is a stretch row that gates nothing. cap_ratio and pole_ratio here come from the model bench on the whole macro; the locked cap_ratio of the drawn core alone is in the Layout section.
 
-The figures below are from single-bench runs (`signoff sim signoff/shaper.toml BENCH --corner C`) on the schematic with the line filters, RF at 80 kOhm and the opamp's input stage at 290 uA. With the filtered lines the search trims tt at code 8 and slow at code 20, and stops at code 0 at fast, which is listed on signoff/pending.
+Input-referred noise at 5 MHz by block, as the noise bench of the same run writes it (make noise-table prints the same tables). The extraction names the mcc's devices by number, so the mcc is one block here.
 
-Phase margin in degrees, stability bench (stability_element row):
-
-| Loop | tt | slow | fast |
+| Block | tt, code 11 | slow, code 23 | fast, code 3 |
 |---|---|---|---|
-| TIA, 3 pF element | 65.6 | 64.8 | 68.0 |
-| TIA, 5 pF element | 73.0 | 72.4 | 74.8 |
-| TIA, 8 pF element | 77.7 | 77.2 | 79.0 |
-| buffer replica loop | 63.9 | 69.9 | 61.1 |
+| mcc | 2.662 | 2.086 | 3.527 |
+| opamp | 0.837 | 0.871 | 0.894 |
+| RF | 0.455 | 0.415 | 0.521 |
+| lines | 0.440 | 0.297 | 0.618 |
+| buffer | 0.207 | 0.166 | 0.290 |
+| secondary legs | 0.170 | 0.143 | 0.227 |
+| bias | 0.145 | 0.116 | 0.206 |
+| Rp | 0.121 | 0.118 | 0.131 |
+| vref | 0.089 | 0.074 | 0.114 |
+| dac | 0.023 | 0.014 | 0.035 |
+| Cs | 0.002 | 0.002 | 0.002 |
+| Cp | 0.001 | 0.001 | 0.001 |
+| CF | 0.000 | 0.000 | 0.000 |
+| total | 2.882 | 2.335 | 3.755 |
 
-Input-referred noise at 5 MHz in pA/rtHz, by block, from `make noise-table` (fast from a noise bench run at code 0):
+Phase margin of the TIA loop with a 3, 5 and 8 pF element is 63.9 to 77.7 degrees at tt, 64.8 to 77.2 at slow and 68.0 to 79.0 at fast, and the buffer's replica loop has 63.9, 69.9 and 61.1 degrees (stability bench, stability_element row).
 
-| Block | tt, code 8 | slow, code 20 | fast, code 0 |
-|---|---|---|---|
-| VDTA2 | 2.48 | 1.90 | 3.32 |
-| VDTA1 | 1.07 | 0.95 | 1.23 |
-| opamp | 0.84 | 0.87 | 0.89 |
-| RF | 0.46 | 0.42 | 0.52 |
-| lines | 0.45 | 0.31 | 0.62 |
-| buffer | 0.21 | 0.17 | 0.29 |
-| coupling legs | 0.20 | 0.17 | 0.23 |
-| secondary legs | 0.19 | 0.17 | 0.25 |
-| bias | 0.15 | 0.12 | 0.21 |
-| Rp | 0.12 | 0.12 | 0.13 |
-| vref | 0.09 | 0.07 | 0.11 |
-| dac | 0.02 | 0.02 | 0.04 |
-| total | 2.93 | 2.38 | 3.77 |
-
-Supply current at tt in uA, from the supply bench with one supply source per block:
-
-| Block | Current |
-|---|---|
-| bias | 58.2 |
-| vref | 10.1 |
-| tia (opamp) | 511.8 |
-| lines | 0.0 |
-| mcc | 1422.8 |
-| dac | 110.4 |
-| buffer | 151.1 |
-| secondary legs | 9.4 |
-| total | 2273.9 |
-
-The bias core settles 0 us after the supply ramp at every corner, and the whole macro's current, which waits for the filtered lines, 2.1 us at tt, 6.3 us at slow and 1.2 us at fast (startup bench).
+The shortest benches were also run outside sign-off at four crossings of the ranges that the three corners leave out (`make crossings`). notes/crossings.md gives what was run and what it gave.
 
 ## Use
 
-The tools signoff (the project's sign-off), ngspice 45 and the IHP SG13G2 kit under $PDK_ROOT are needed. Python 3.11 with numpy and scipy runs the measurement and trim code, and pytest its tests.
+The tools signoff (the project's sign-off), ngspice 45, the IHP SG13G2 kit under $PDK_ROOT and the klayout Python module are needed. Python 3.11 with numpy and scipy runs the measurement and trim code, and pytest its tests. Only SIGNOFF PASS is signed off. While rows stand on signoff/pending the run ends in SIGNOFF OPEN.
 
 | Command | What it does |
 |---|---|
+| `make test` | pytest, the rule script on the drawn core, then `signoff run` on every configuration in signoff/ |
 | `make tt` | the main job at the typical corner: the trim search, then the response figures |
-| `make test` | pytest, then `signoff run` on every configuration in signoff/ |
-| `make noise-table` | the noise bench at tt, slow and fast, each with a table of every block's share of the input-referred noise at 5 MHz |
-| `make gds` | draws the mcc core into build/gds/mcc.gds (the klayout Python module is needed) |
+| `make gds` | draws the mcc core into build/gds/mcc.gds |
+| `make rules` | LU.b and the wide-line spacing rules on that GDS |
 | `make layout-png` | renders doc/mcc-layout.png from that GDS |
-
-Only SIGNOFF PASS is signed off. While rows stand on signoff/pending the run ends in SIGNOFF OPEN.
+| `make noise-table` | the noise bench at tt, slow and fast, each with every block's share of the input-referred noise at 5 MHz |
+| `make crossings` | the shortest benches at the crossings of the ranges (benches/crossings.toml), a design check outside sign-off |
+| `make corners` | every bench at the three corners, one after another |
 
 ## Documents
 
-- doc/design_review.rst: the review of the plan, with the run or test that covers each case.
-- notes/design-failures.md: each design failure met, with its cause and fix.
+- doc/design_review.rst: the reviews of the design, with the run or test that covers each case.
+- notes/design-failures.md: each design failure met, with its cause and fix, and every attempt at a limit still open.
+- notes/crossings.md: the runs at the crossings of the ranges.

@@ -45,7 +45,7 @@ The input-referred noise was 9.7 pA/rtHz at 5 MHz at tt and 11.8 at fast against
 RF went to 80 kOhm with CF at 0.28 pF (RF CF within 0.1% of the old product at tt, slow and fast). With the opamp unchanged the tt search then picked code 7 with fc 4.862 MHz (ac bench, tt), below the 4.9 MHz limit. The loop gain at 5 MHz halved with the feedback factor, which changed the TIA's tilt between the trim tones by about 0.1 dB, and the difference at codes 7 and 8 was +0.35 and -0.38 dB. The opamp's tail and loads are doubled (290 uA in the pair at tt), which restores code 8 and fc 4.954 MHz and costs 152 uA. A pair of twice the width lowered the opamp's noise from 0.89 to 0.75 pA/rtHz at fast but left the total at 3.77, because the input capacitance rose, so it was not kept.
 
 ## Fast corner out of trim range with filtered lines
-With the line filters in, the fast search stops at code 0 with the high tone 0.44 dB above the low one (trim bench, fast), where it trimmed at code 1 before. The tt code moved from 9 to 8 and the bandwidth at tt fell from 2.71 to 2.62 MHz (ac bench at code 8). Filtering one line at a time (trim deck at fast, code 0, 1.2 V and 27 C) shows the share of each: PB -0.65 dB, PL -0.25, NB -0.21, STX -0.17, STD and VPT under 0.05. The signal currents through the gate capacitance of the loads and tails used to move the unfiltered lines, and that coupling set part of the centre frequency and damping. The filter core and the DAC range must be set with the filtered lines. Open, for the DAC's base and range.
+With the line filters in, the fast search stops at code 0 with the high tone 0.44 dB above the low one (trim bench, fast), where it trimmed at code 1 before. The tt code moved from 9 to 8 and the bandwidth at tt fell from 2.71 to 2.62 MHz (ac bench at code 8). Filtering one line at a time (trim deck at fast, code 0, 1.2 V and 27 C) shows the share of each: PB -0.65 dB, PL -0.25, NB -0.21, STX -0.17, STD and VPT under 0.05. The signal currents through the gate capacitance of the loads and tails used to move the unfiltered lines, and that coupling set part of the centre frequency and damping. The filter core and the DAC range must be set with the filtered lines. The DAC base went from 9 to 6 units, which trims tt at code 11, slow at 23 and fast at 3 (trim bench, drawn core). Bases of 5 and 7 moved every code by one and left each trimmed centre the same.
 
 ## Dead-bias guard of the start-up bench
 The start-up bench also measures the settling of the whole macro's supply current, because the filtered lines reach the mcc with a time constant of about 2.6 us (4.8 us at slow with the gate load). With the start-up fault applied the macro still draws 0.36 mA at tt and 0.45 mA at fast from its dividers and the parts on raw lines, so a guard of 0.5 mA would have passed a dead bias at a slightly higher leakage. The guard is 1 mA, against 1.6 mA for a started macro at slow. Settling after the ramp is 2.1 us at tt, 6.3 us at slow and 1.2 us at fast (startup bench).
@@ -56,11 +56,8 @@ With the line filters in, the supply bench read 2.219 mA at tt (code 8) in its w
 ## Replica loop probe not netlisted
 The stability bench opened the buffer's replica loop at the ports AMP and BIAS of buffer_stage, the cell that buffer wraps. The sign-off tool only netlists cells that a deck instantiates by name, so buffer.sp was left out and ngspice stopped with "Mismatch: 0 formal but 3 actual params" (stability bench, slow). The bench places the closed buffer beside the opened stage.
 
-## Open: noise at the fast corner
-The aim is 3.5 pA/rtHz at the worst corner. The fast corner is out of trim range, so these are noise bench runs at fast on the schematic with the code set by hand: line filters with RF at 80 kOhm gave 3.75 pA/rtHz (code 1), the doubled opamp input stage 3.77 (code 0, opamp share from 1.04 to 0.89), and a pair twice as wide 3.77 (opamp 0.75). VDTA2 alone gives 3.32 pA/rtHz there and VDTA1 1.23, so the aim can only be met in the filter core. The blocks of the front end and bias (opamp, RF, lines, buffer, bias, vref) add up to 1.26 pA/rtHz at fast.
-
-## Open: distortion and headroom
-THD is 2.3% at tt and 3.0% at slow, almost all second harmonic, which comes from the gmS2 pair and the X-side steering devices of VDTA2 running within a few mV of vdsat at the signal peaks (the headroom row is met at slow by 0.14 mV only). A larger, more degenerated gmS1 stage did not change it and cost 200 uA and C1's parasitic ratio, so it was taken back. The port node is both the gmF drain and the gmS gate, so raising or lowering VPT moves the deficit from one stack to the other. Listed on signoff/pending.
+## Noise at the fast corner
+The aim was 3.5 pA/rtHz at the worst corner. While the fast corner was out of trim range, noise bench runs at fast with the code set by hand gave 3.75 pA/rtHz with the line filters and RF at 80 kOhm (code 1), 3.77 with the doubled opamp input stage (code 0, opamp share from 1.04 to 0.89), and 3.77 with a pair twice as wide (opamp 0.75). With the DAC base at 6 units and the drawn core, the noise bench gives 2.88, 2.34 and 3.76 pA/rtHz at tt, slow and fast (codes 11, 23 and 3), within the 4.0 limit but above the aim. The mcc gives 3.53 of the 3.76 at fast, so the aim can only be met in the filter core.
 
 ## Degeneration resistor too short to draw
 VDTA1's gmF degeneration (rppd 2u by 0.3u) is below the PCell's least length of 0.5 um, and the PCell silently draws 0.5 um, so LVS found W=2 L=0.5 against L=0.3. It is now 2.7u by 0.5u, which has the same resistance within 0.2% (73.9 against 73.8 Ohm at tt, head resistance included). vdta.sp takes the width as the parameter wdf.
@@ -70,6 +67,7 @@ C1 as one 81.6 um MIM broke MIM.g (at most 5625 um2 per device). C1 and C2 are n
 
 ## C node parasitic at the fast corner
 The first drawn core gave cap_ratio 10.03 at fast, against 11.6 on the schematic. The extraction adds about 150 fF on CN1 and 70 fF on CN2, most of it to VSS and to the neighbouring lanes of the routing channel. CN1 and CN2 now share the channel lane next to the output stages, and an empty lane on either side of them and of CPL keeps the lateral coupling down, which gave 10.79. VDTA2 is drawn mirrored, so that its gmF pair and X stages sit next to C2 and the CN2 lane is short, which gave 10.92, and segments with an even finger count keep the X drains inside the segments, which gave 11.04. Note that each 36.5 um MIM unit adds about 8 fF of top-plate fringe to VSS in the extraction, about 40 fF of the 135 fF that the layout adds on CN1.
+
 ## Full-scale drive short at slow
 The thd and headroom benches set the tone from the small-signal gain at 5 MHz. At slow the transient then gave 165 mVpp at OUT instead of 200, because the gmS pairs compress at full scale and detune the filter. The first cut's headroom margin of 0.14 mV was measured at that level. Both benches now scale the drive until OUT is within 1% of 200 mVpp (at most four transients). At full scale the first cut reads -2.4 mV of headroom and 3.09% THD at slow (code 22).
 
@@ -117,12 +115,12 @@ VDTA2's gmF stage takes one side of its split-tail pair alone at ZP, so that hal
 With the gmF2 tails at 140 uA the gmS2 pair device on PORT2 (xmsa) reached -5.7 mV at the PORT2 peak at slow. Its drain sits one steering Vgs below STD, so STD went from 0.77 to 0.80 VDD (the X+ steering devices keep 34 mV). The least margin at slow is then 16.1 mV, and 5.2 to 23.8 mV in the mismatch run.
 
 ## Open: distortion at fast
-THD stays at about 3% at fast (code 1). A larger, more degenerated gmS1 stage did not change the total and cost 200 uA and C1's parasitic ratio, so it was taken back. The port node is both the gmF drain and the gmS gate, so raising or lowering VPT moves the deficit from one stack to the other. Listed on signoff/pending.
+THD stays at about 3% at fast (code 1), and with the filtered lines and the drawn core it is 3.95% at fast (code 3), 1.87% at tt and 1.77% at slow (thd bench). A larger, more degenerated gmS1 stage did not change the total and cost 200 uA and C1's parasitic ratio, so it was taken back. The port node is both the gmF drain and the gmS gate, so raising or lowering VPT moves the deficit from one stack to the other. Listed on signoff/pending.
 
 ## Trim point 2.85% low with the drawn core
 With the drawn core and the filtered lines the equal-level point sits 2.85% below 5.0 MHz at tt, 2.25% at slow and 3.43% at fast (centre interpolated between the two codes next to the crossing, codes 10 and 11 at tt, 22 and 23 at slow, 2 and 3 at fast). The bandwidth at the trimmed code and the corner's own supply and temperature is 2.77, 2.43 and 3.05 MHz.
 
-The shape is the cause. At code 11 and tt the peak sits at 5.17 MHz against a centre of 4.91 MHz, and the lower skirt is much flatter than the upper one (-4.9 dB at fc/1.5 and -13.6 dB at fc/4, against -7.9 and -47.6 dB at 1.5 fc and 4 fc). The TIA's tilt is 0.92 dB between the tones. At a fixed code it moves the centre from 5.08 to 4.91 MHz through the flat lower skirt, while the code it adds to the search gains only about 3.1%, so the tilt costs 0.3% instead of re-centring. The buffer is flat between the tones within 0.01 dB.
+The shape is the cause. At code 11 and tt the peak sits at 5.17 MHz against a centre of 4.91 MHz, and the lower skirt is much flatter than the upper one (-4.9 dB at fc/1.5 and -13.6 dB at fc/4, against -7.9 and -47.6 dB at 1.5 fc and 4 fc). The TIA's tilt is 0.92 dB between the tones. At a fixed code it moves the centre from 5.08 to 4.91 MHz through the flat lower skirt, while the code it adds to the search gains only about 3.1%, so the tilt costs 0.3% instead of re-centring. The buffer is flat between the tones within 0.01 dB. The tilt pole at 14 MHz (CF 0.14 pF) gave -2.45, -1.96 and -3.05%, at 4.7 MHz (CF 0.42 pF) -3.87, -2.81 and -4.72%, and a high-pass at the buffer input (Rg 50 kOhm against Cc 3 pF, 1.1 MHz) -3.02, -2.42 and -3.56%.
 
 Attempts, each against the figures above (tt, slow, fast):
 
@@ -144,3 +142,9 @@ Lighter damping and a detuned tank move the point by 0.2% or less. A damping tha
 A resistor between the ports is the only element that moves the point by more than 1%. It damps the mode in which the ports swing apart, which is the upper one. Without the secondary legs CN2 rises by 53 mV, because the legs sink about 22 uA from PORT2 (their Thevenin level is 0.35 VDD), so a 35 kOhm leg to VSS keeps that current. The combination with the 4 kOhm resistor meets the aim of 0.5% at every corner, and it keeps the TIA's phase margin (63.9 degrees or more with CF 0.16 pF) and brings the noise to 2.70 pA/rtHz at tt. It was not kept, because the bandwidth at slow falls from 2.43 to 2.38 MHz (2.33 to 2.47 MHz over 20 mismatch samples) and the fast corner reaches 3.60 MHz. The resistor between the ports, Rp and the leg are rppd, so once the trim fixes w0 their coupling and damping against the tanks go as 1/(RC), and the ratio of the fast to the slow bandwidth grows from 1.26 to 1.51. A real coupling between the ports that tracks the trim would avoid this, for example one taken from a DAC-scaled X output. The unused X- outputs have the wrong sign for it, because they inject -gmS V(PORT) into the other port.
 
 Capacitive coupling of the same sense as the mutual inductance was tried on the schematic (no wire loads; the schematic's own figures are -2.68, -2.10 and -3.24%). X-2 of VDTA2 drove a node of 8 kOhm rail legs, which carries 0.89 V(PORT2) at 166 degrees, and a cap from PORT1 to that node gave -2.72% at tt with 0.6 pF and -3.05% with 1.3 pF. With 4 kOhm and 2.4 pF it gave -3.15%. A direct 1.1 pF between the ports gave -2.30% with the band at tt narrowed to 2.49 MHz, which is the same trade as less coupling resistance. The point follows the strength of the coupling rather than its frequency law, unlike an ideal nodal model of the mcc with the ports' own conductance (122 and 36 uS). That model moved the point by 2% for 0.5 pF and overstates most sensitivities several times (Cs 10% larger gives +2.2% there).
+
+## Sign-off run of 35 minutes
+With the drawn core and the levelled drive, `signoff run signoff/shaper.toml` took 35 minutes on 8 cores shared with another simulation job, and the headroom bench alone used 140 CPU minutes of it. Its mismatch row runs 20 samples at slow, and each sample ran up to four thd transients to level the drive and then the headroom transient. The headroom deck now writes OUT itself and levels on its own runs, which spares one transient per level. The whole run then took 18 minutes (headroom 43 CPU minutes).
+
+## Trim step at the fast code with base 6
+With the base at 6 units the fast corner trims at code 3 and the step next to it is 4.58% (codes bench, fast), against 2.28% at tt and 1.46% at slow. The map needs about 3.3 times of DAC current (8.7 to 28.5 units, interpolated) from fast to slow with the filtered lines, against the 2.8 times that a linear DAC with a step of 3% or less at the fast code can hold (see "Trim resolution"). Bases of 5 and 7 moved every code by one and gave the same centres.
