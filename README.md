@@ -126,7 +126,7 @@ Input-referred noise at 5 MHz by block, as the noise bench of the same run write
 
 Phase margin of the TIA loop with a 3, 5 and 8 pF element is 63.9 to 77.7 degrees at tt, 64.8 to 77.2 at slow and 68.0 to 79.0 at fast, and the buffer's replica loop has 63.9, 69.9 and 61.1 degrees (stability bench, stability_element row).
 
-The shortest benches were also run outside sign-off at four crossings of the ranges that the three corners leave out (`make crossings`). notes/crossings.md gives what was run and what it gave.
+The shortest benches were also run outside sign-off at four crossings of the ranges that the three corners leave out (`make crossings`). notes/crossings.md gives what was run and what it gave: every block starts and every loop is stable there, while the output falls short of full scale at ff, 85 C and 1.08 V (188 mVpp) and the stacks leave saturation at ss with fast R and C (-57.7 mV), both listed on signoff/pending.
 
 ## Use
 
