@@ -1,6 +1,5 @@
 constant-gm bias and filtered gate lines, start-up from a supply ramp
 .include spice/tia.sp
-.include spice/mcc.sp
 .include spice/shaper.sp
 
 * bias core alone, with a copy of one consumer

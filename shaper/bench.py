@@ -130,16 +130,17 @@ class Setting:
         freq, magnitude = self.response(code, label)
         return OUT_AMPLITUDE / magnitude_at(freq, magnitude, THD_TONE_HZ)
 
-    def full_scale(self, code):
-        """Tone drive for 200 mVpp at the output, from the small-signal estimate corrected by the transient.
+    def full_scale(self, code, deck="thd", output="thd.txt", lines=None):
+        """Run DECK at the tone drive that gives 200 mVpp at the output; returns the drive, the level and (figures, record).
 
-        The estimate alone can fall well short at full scale, because the gmS pairs compress and detune the filter."""
+        The small-signal estimate alone can fall well short at full scale, because the gmS pairs compress and detune the filter."""
         runs = iter(range(LEVEL_RUNS))
 
         def measure(iin):
-            _, folder = self.simulate("thd", f"thd/level_{next(runs)}", {**code_bits(code), "iin": iin}, output="thd.txt")
-            record = read_sweep(folder / "thd.txt", "v(out)", scale="time")
-            return peak_to_peak(record.scale, record.values, THD_TONE_HZ), record
+            params = {**code_bits(code), "iin": iin}
+            found, folder = self.simulate(deck, f"{deck}/level_{next(runs)}", params, output=output, lines=lines)
+            record = read_sweep(folder / output, "v(out)", scale="time")
+            return peak_to_peak(record.scale, record.values, THD_TONE_HZ), (found, record)
 
         return level_drive(measure, self.drive(code, "ac"))
 
@@ -180,7 +181,7 @@ def bench_codes(setting):
 
 def bench_thd(setting):
     code = setting.search()
-    _, vpp, record = setting.full_scale(code)
+    _, vpp, (_, record) = setting.full_scale(code)
     distortion = thd_percent(record.scale, record.values, THD_TONE_HZ)
     return {"code": code, "thd_pct": distortion.thd_pct, "out_vpp_mv": vpp * 1e3}
 
@@ -210,17 +211,9 @@ def bench_deck(name, setting):
 def bench_headroom(setting):
     """Least Vds - Vdsat at full scale; the deck levels its own drive, to spare a transient per level."""
     code = setting.search()
-    lines = probe_lists(setting, "headroom")
-    runs = iter(range(LEVEL_RUNS))
-
-    def measure(iin):
-        found, folder = setting.simulate("headroom", f"headroom/level_{next(runs)}", {**code_bits(code), "iin": iin}, output="out.txt", lines=lines)
-        if "margin_mv" not in found:
-            raise spice.SpiceError(f"{folder}: headroom.sp printed no margin_mv")
-        record = read_sweep(folder / "out.txt", "v(out)", scale="time")
-        return peak_to_peak(record.scale, record.values, THD_TONE_HZ), found
-
-    _, vpp, found = level_drive(measure, setting.drive(code, "ac"))
+    _, vpp, (found, _) = setting.full_scale(code, "headroom", "out.txt", probe_lists(setting, "headroom"))
+    if "margin_mv" not in found:
+        raise spice.SpiceError(f"{setting.folder / 'headroom'}: headroom.sp printed no margin_mv")
     return {"code": code, **found, "out_vpp_mv": vpp * 1e3}
 
 
