@@ -9,7 +9,7 @@ from pathlib import Path
 # one BLAS thread, because the tool runs benches side by side and idle OpenBLAS threads spin at import
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
-from . import netlist, noise, ports, spice, trim  # noqa: E402
+from . import blocks, model, netlist, noise, ports, spice, trim  # noqa: E402
 from .band import find_band, magnitude_at  # noqa: E402
 from .sweep import read_sweep  # noqa: E402
 from .waveform import peak_to_peak, thd_percent  # noqa: E402
@@ -245,11 +245,55 @@ def bench_ports(setting):
     return {"code": MID_CODE, **port_criteria(setting, MID_CODE)}
 
 
+def model_parameters(setting, code, nominal=False):
+    """The model's parameters from block runs at the corner and CODE, written beside the runs."""
+    if nominal:
+        temperature = 27.0
+    elif os.environ.get("SIGNOFF_TEMP"):
+        temperature = float(os.environ["SIGNOFF_TEMP"])
+    else:
+        raise ValueError("SIGNOFF_TEMP not set, so the model has no temperature for its thermal noise")
+    label = "model_nominal" if nominal else "model"
+    levels, _ = setting.simulate("blocks/levels", f"{label}/levels", code_bits(code), nominal=nominal)
+    overrides = NOMINAL if nominal else setting.overrides
+    found = {}
+    texts = blocks.decks(setting.netlist, spice.ROOT / "spice" / "shaper.sp", levels, spice.ROOT)
+    for part, text in zip(("ac", "noise"), texts):
+        folder = setting.folder / label / part
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "blocks_deck.sp").write_text(text)
+        found.update(spice.run(spice.compose(folder / "blocks_deck.sp", header=setting.header, netlist=setting.netlist, overrides=overrides), folder))
+    values = blocks.parameters(found, temperature + 273.15)
+    comment = f"block runs at {setting.corner or 'no corner'}{', 1.2 V and 27 C' if nominal else ''}, code {code}"
+    model.write_parameters(setting.folder / f"{label}_parameters.txt", values, [comment])
+    return values, found
+
+
 def bench_model(setting):
-    """Parasitic design criteria of the mcc at the corner's code."""
+    """The model against the transistors at the corner's code: centre frequency and noise at 5 MHz."""
     code = setting.search()
     band = find_band(*setting.response(code, "ac"))
-    return {"code": code, **port_criteria(setting, code, band.f_high)}
+    noise_found, folder = setting.simulate("noise", "noise", code_bits(code))
+    if "in_pa" not in noise_found:
+        raise spice.SpiceError(f"{folder}: noise.sp printed no in_pa")
+
+    values, found = model_parameters(setting, code)
+    model_band = model.band(values)
+    model_noise = model.noise(values, [model.FIT_HZ])[0]
+    coupling = model.inductances(values)
+    return {
+        "code": code,
+        "fc_mhz": band.fc / 1e6,
+        "model_fc_mhz": model_band.fc / 1e6,
+        "fc_error_pct": abs(model_band.fc / band.fc - 1) * 100,
+        "bw_mhz": band.bw / 1e6,
+        "model_bw_mhz": model_band.bw / 1e6,
+        "in_pa": noise_found["in_pa"],
+        "model_in_pa": model_noise * 1e12,
+        "k": coupling["k"],
+        "mutual_ratio": coupling["m12"] / coupling["m21"],
+        **ports.criteria(blocks.cap_figures(found), band.f_high),
+    }
 
 
 BENCHES = {

@@ -1,0 +1,280 @@
+import math
+from pathlib import Path
+
+import numpy as np
+
+from .band import find_band
+
+BOLTZMANN = 1.380649e-23
+
+# where the block runs are fitted, and the sweep the centre frequency is read from
+FIT_HZ = 5e6
+SWEEP_HZ = np.geomspace(1e6, 20e6, 601)
+
+# ports of one VDTA; X- goes to VDD in the mcc and is left out
+P, N, ZP, ZN, XP = range(5)
+
+# nodes of the network
+NODES = ("port1", "port2", "cn1", "cn2", "cpl", "nb", "pb")
+SIGNAL = NODES[:5]
+LINES = ("nb", "pb")
+INDEX = {node: index for index, node in enumerate(NODES)}
+
+# each VDTA on the mcc's nodes, in the order P, N, ZP, ZN, X+
+CONNECTIONS = {
+    "vdta1": ("cpl", "cn1", "port1", "cpl", "cn1"),
+    "vdta2": ("cpl", "cn2", "port2", "cpl", "cn2"),
+}
+
+VDTA_GAINS = ("beta_fp_p", "beta_fp_n", "beta_fn", "beta_sp")
+VDTA_ADMITTANCES = ("p", "n", "zp", "zn", "xp", "return", "inputs")
+
+
+def _admittance_names(stem):
+    return [f"{stem}_g_s", f"{stem}_c_f"]
+
+
+def parameter_names():
+    names = ["temperature_k"]
+    names += ["tia_rt_ohm", "tia_fn_hz", "tia_q", "tia_ro_ohm", "tia_lo_h"]
+    names += ["rp_ohm", "cp_f", "cs_f", "rs_ohm"]
+    names += ["buffer_gain", "buffer_pole_hz"] + _admittance_names("buffer")
+    names += ["c1_f", "c2_f", "coupling_g_s"] + _admittance_names("cpl")
+    names += _admittance_names("line")
+    for vdta in CONNECTIONS:
+        names += [f"{vdta}_gmf_s", f"{vdta}_gms_s"]
+        for gain in VDTA_GAINS:
+            names += [f"{vdta}_{gain}", f"{vdta}_{gain}_tau_s"]
+        for port in VDTA_ADMITTANCES:
+            names += _admittance_names(f"{vdta}_{port}")
+    for line in LINES:
+        names += _admittance_names(line)
+        for node in SIGNAL:
+            names += _admittance_names(f"{node}_from_{line}") + _admittance_names(f"{line}_from_{node}")
+    names += ["noise_tia_a2", "noise_buffer_v2"] + [f"noise_{node}_a2" for node in SIGNAL]
+    return names
+
+
+class ParameterError(ValueError):
+    pass
+
+
+def read_parameters(path):
+    """Model parameters from a file of 'name = value' lines; every name must be there exactly once."""
+    path = Path(path)
+    if not path.is_file():
+        raise ParameterError(f"{path}: no such parameter file")
+    values = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        text = line.split("#")[0].strip()
+        if not text:
+            continue
+        name, equals, value = text.partition("=")
+        name = name.strip()
+        if not equals or not name or " " in name:
+            raise ParameterError(f"{path}, line {number}: not 'name = value': {line.strip()!r}")
+        try:
+            number_value = float(value)
+        except ValueError:
+            raise ParameterError(f"{path}, line {number}: {name} = {value.strip()!r} is no number") from None
+        if not math.isfinite(number_value):
+            raise ParameterError(f"{path}, line {number}: {name} is not finite")
+        if name in values:
+            raise ParameterError(f"{path}, line {number}: {name} is given twice")
+        values[name] = number_value
+    check(values, path)
+    return values
+
+
+def check(values, where="parameters"):
+    expected = parameter_names()
+    missing = [name for name in expected if name not in values]
+    unknown = sorted(set(values) - set(expected))
+    if missing:
+        raise ParameterError(f"{where}: missing {', '.join(missing[:8])}{' and more' if len(missing) > 8 else ''}")
+    if unknown:
+        raise ParameterError(f"{where}: unknown {', '.join(unknown[:8])}")
+    for name in ("temperature_k", "tia_rt_ohm", "tia_fn_hz", "tia_q", "rp_ohm", "cp_f", "cs_f", "rs_ohm",
+                 "buffer_gain", "c1_f", "c2_f", "coupling_g_s", "vdta1_gmf_s", "vdta2_gmf_s", "vdta1_gms_s", "vdta2_gms_s"):
+        if values[name] <= 0:
+            raise ParameterError(f"{where}: {name} = {values[name]:g} must be positive")
+    return values
+
+
+def write_parameters(path, values, comments=()):
+    check(values, path)
+    lines = [f"# {comment}" for comment in comments]
+    lines += [f"{name} = {values[name]!r}" for name in parameter_names()]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# building blocks
+
+def admittance(values, stem, s):
+    return values[f"{stem}_g_s"] + s * values[f"{stem}_c_f"]
+
+
+def gain(values, stem, s):
+    """A tracking gain with its phase at the band written as a small delay, beta (1 - s tau)."""
+    return values[stem] * (1 - s * values[f"{stem}_tau_s"])
+
+
+def vdta_port_matrix(values, vdta, s):
+    """Currents into P, N, ZP, ZN and X+ for unit port voltages.
+
+    Eq. 16 of the VDTA paper gives the currents that the Z and X outputs deliver, so they enter with a
+    minus sign. Each input drives ZP with its own gain, because the gmF stage rejects the common mode of
+    P and N only in part. Two terms lie outside eq. 16: the share of ZP's conductance that comes back
+    through ZN, and the coupling of the inputs through the pair's common source."""
+    s = np.asarray(s, dtype=complex)
+    gmf, gms = values[f"{vdta}_gmf_s"], values[f"{vdta}_gms_s"]
+    matrix = np.zeros(s.shape + (5, 5), dtype=complex)
+
+    matrix[..., ZP, P] = -gain(values, f"{vdta}_beta_fp_p", s) * gmf
+    matrix[..., ZP, N] = gain(values, f"{vdta}_beta_fp_n", s) * gmf
+    matrix[..., ZN, P] = gain(values, f"{vdta}_beta_fn", s) * gmf
+    matrix[..., ZN, N] = -gain(values, f"{vdta}_beta_fn", s) * gmf
+    matrix[..., XP, ZP] = -gain(values, f"{vdta}_beta_sp", s) * gms
+
+    # parasitics of fig. 5
+    for port, stem in ((P, "p"), (N, "n"), (ZP, "zp"), (ZN, "zn"), (XP, "xp")):
+        matrix[..., port, port] += admittance(values, f"{vdta}_{stem}", s)
+    matrix[..., ZN, ZP] += admittance(values, f"{vdta}_return", s)
+    matrix[..., N, P] += admittance(values, f"{vdta}_inputs", s)
+    return matrix
+
+
+def tia_transimpedance(values, s):
+    """Open-circuit output of the TIA per unit input current, inverting, with two poles."""
+    omega = 2 * math.pi * values["tia_fn_hz"]
+    return -values["tia_rt_ohm"] / (1 + s / (omega * values["tia_q"]) + (s / omega) ** 2)
+
+
+def tia_output_impedance(values, s):
+    return values["tia_ro_ohm"] + s * values["tia_lo_h"]
+
+
+def buffer_gain(values, s):
+    return values["buffer_gain"] / (1 + s / (2 * math.pi * values["buffer_pole_hz"]))
+
+
+def mcc_matrix(values, s):
+    """Nodal admittance of the mcc with its bias lines NB and PB, which are no AC ground at the band."""
+    s = np.asarray(s, dtype=complex)
+    matrix = np.zeros(s.shape + (len(NODES), len(NODES)), dtype=complex)
+    for vdta, nodes in CONNECTIONS.items():
+        ports = vdta_port_matrix(values, vdta, s)
+        for row, row_node in enumerate(nodes):
+            for column, column_node in enumerate(nodes):
+                matrix[..., INDEX[row_node], INDEX[column_node]] += ports[..., row, column]
+
+    # C1, C2 and the coupling node of eqs. 27 to 29
+    matrix[..., INDEX["cn1"], INDEX["cn1"]] += s * values["c1_f"]
+    matrix[..., INDEX["cn2"], INDEX["cn2"]] += s * values["c2_f"]
+    matrix[..., INDEX["cpl"], INDEX["cpl"]] += values["coupling_g_s"] + admittance(values, "cpl", s)
+
+    # bias lines, each behind its own filter
+    for line in LINES:
+        index = INDEX[line]
+        matrix[..., index, index] += admittance(values, "line", s) + admittance(values, line, s)
+        for node in SIGNAL:
+            matrix[..., INDEX[node], index] += admittance(values, f"{node}_from_{line}", s)
+            matrix[..., index, INDEX[node]] += admittance(values, f"{line}_from_{node}", s)
+    return matrix
+
+
+def network(values, freq):
+    """Nodal matrix of the whole shaper and its drive: the Norton current of TIA and Rp into PORT1 per unit input current."""
+    s = 2j * math.pi * np.asarray(freq, dtype=float)
+    matrix = mcc_matrix(values, s)
+    front = 1 / (values["rp_ohm"] + tia_output_impedance(values, s))
+    port1, port2 = INDEX["port1"], INDEX["port2"]
+    matrix[..., port1, port1] += front + s * values["cp_f"]
+    matrix[..., port2, port2] += s * values["cs_f"] + 1 / values["rs_ohm"] + admittance(values, "buffer", s)
+    drive = np.zeros(s.shape + (len(NODES),), dtype=complex)
+    drive[..., port1] = tia_transimpedance(values, s) * front
+    return matrix, drive, s
+
+
+def transfer(values, freq):
+    """OUT over the element current, in ohms."""
+    matrix, drive, s = network(values, freq)
+    nodes = np.linalg.solve(matrix, drive[..., None])[..., 0]
+    return buffer_gain(values, s) * nodes[..., INDEX["port2"]]
+
+
+def band(values, freq=SWEEP_HZ):
+    return find_band(freq, np.abs(transfer(values, freq)))
+
+
+def levels(values, freqs):
+    """Output amplitudes per unit input current at the given tones."""
+    return np.abs(transfer(values, np.asarray(freqs, dtype=float)))
+
+
+def noise(values, freq):
+    """Input-referred noise current density, in A/rtHz.
+
+    The block runs give each source's density at the band, so the figure holds near FIT_HZ. The mcc's
+    short-circuit noise currents are taken as uncorrelated."""
+    matrix, drive, s = network(values, freq)
+    thermal = 4 * BOLTZMANN * values["temperature_k"]
+    inverse = np.linalg.inv(matrix)
+    to_out = buffer_gain(values, s)[..., None] * inverse[..., INDEX["port2"], :]
+    signal = to_out[..., INDEX["port1"]] * drive[..., INDEX["port1"]]
+
+    # current sources at the nodes
+    sources = np.zeros(s.shape + (len(NODES),))
+    front = 1 / (values["rp_ohm"] + tia_output_impedance(values, s))
+    sources[..., INDEX["port1"]] = thermal * front.real
+    sources[..., INDEX["port2"]] = thermal / values["rs_ohm"]
+    for node in SIGNAL:
+        sources[..., INDEX[node]] += values[f"noise_{node}_a2"]
+    for line in LINES:
+        sources[..., INDEX[line]] += thermal * values["line_g_s"]
+
+    output = np.sum(np.abs(to_out) ** 2 * sources, axis=-1)
+    output += np.abs(signal) ** 2 * values["noise_tia_a2"]
+    output += np.abs(buffer_gain(values, s)) ** 2 * values["noise_buffer_v2"]
+    return np.sqrt(output) / np.abs(signal)
+
+
+def mcc_impedance(values, freq):
+    """Two-port impedance of the mcc at PORT1 and PORT2 (eq. 4), the bias lines behind their filters."""
+    s = 2j * math.pi * np.asarray(freq, dtype=float)
+    matrix = mcc_matrix(values, s)
+    ports = [INDEX["port1"], INDEX["port2"]]
+    inner = [index for index in range(len(NODES)) if index not in ports]
+    outer = matrix[..., ports, :][..., :, ports]
+    across = matrix[..., ports, :][..., :, inner]
+    back = matrix[..., inner, :][..., :, ports]
+    rest = matrix[..., inner, :][..., :, inner]
+    reduced = outer - across @ np.linalg.solve(rest, back)
+    return np.linalg.inv(reduced)
+
+
+def inductances(values, freq=FIT_HZ):
+    """Lp, Ls, M12, M21 and k of eqs. 30 to 36 from the two-port at one frequency."""
+    impedance = mcc_impedance(values, freq)
+    s = 2j * math.pi * freq
+    lp, ls = (impedance[0, 0] / s).real, (impedance[1, 1] / s).real
+    m12, m21 = (impedance[0, 1] / s).real, (impedance[1, 0] / s).real
+    return {"lp": lp, "ls": ls, "m12": m12, "m21": m21, "k": math.sqrt(m12 * m21 / (lp * ls))}
+
+
+def ideal(c1, c2, gmf1, gmf2, gms1, gms2, resistance, rp, cp, rs, cs, temperature_k=300.15):
+    """Parameters of the ideal filter: VDTAs of eq. 1, an ideal current drive and follower, bias lines at AC ground."""
+    values = {name: 0.0 for name in parameter_names()}
+    values.update(
+        temperature_k=temperature_k,
+        tia_rt_ohm=rp, tia_fn_hz=1e15, tia_q=1.0,
+        rp_ohm=rp, cp_f=cp, cs_f=cs, rs_ohm=rs,
+        buffer_gain=1.0, buffer_pole_hz=1e15,
+        c1_f=c1, c2_f=c2, coupling_g_s=1 / resistance,
+        line_g_s=1.0,
+        vdta1_gmf_s=gmf1, vdta2_gmf_s=gmf2, vdta1_gms_s=gms1, vdta2_gms_s=gms2,
+    )
+    for vdta in CONNECTIONS:
+        for name in VDTA_GAINS:
+            values[f"{vdta}_{name}"] = 1.0
+    return check(values)
