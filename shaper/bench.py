@@ -2,14 +2,16 @@ import argparse
 import math
 import os
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from functools import partial
 from pathlib import Path
 
 # one BLAS thread, because the tool runs benches side by side and idle OpenBLAS threads spin at import
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
-from . import blocks, model, netlist, noise, ports, spice, trim  # noqa: E402
+import numpy as np  # noqa: E402
+
+from . import blocks, model, montecarlo, netlist, noise, ports, spice, trim  # noqa: E402
 from .band import find_band, magnitude_at  # noqa: E402
 from .sweep import read_sweep  # noqa: E402
 from .waveform import peak_to_peak, thd_percent  # noqa: E402
@@ -266,7 +268,7 @@ def model_parameters(setting, code, nominal=False):
     values = blocks.parameters(found, temperature + 273.15)
     comment = f"block runs at {setting.corner or 'no corner'}{', 1.2 V and 27 C' if nominal else ''}, code {code}"
     model.write_parameters(setting.folder / f"{label}_parameters.txt", values, [comment])
-    return values, found
+    return values, found, levels
 
 
 def bench_model(setting):
@@ -277,10 +279,9 @@ def bench_model(setting):
     if "in_pa" not in noise_found:
         raise spice.SpiceError(f"{folder}: noise.sp printed no in_pa")
 
-    values, found = model_parameters(setting, code)
+    values, _, _ = model_parameters(setting, code)
     model_band = model.band(values)
     model_noise = model.noise(values, [model.FIT_HZ])[0]
-    coupling = model.inductances(values)
     return {
         "code": code,
         "fc_mhz": band.fc / 1e6,
@@ -290,9 +291,65 @@ def bench_model(setting):
         "model_bw_mhz": model_band.bw / 1e6,
         "in_pa": noise_found["in_pa"],
         "model_in_pa": model_noise * 1e12,
-        "k": coupling["k"],
-        "mutual_ratio": coupling["m12"] / coupling["m21"],
-        **ports.criteria(blocks.cap_figures(found), band.f_high),
+        **port_criteria(setting, code, band.f_high),
+    }
+
+
+def bench_coupling(setting):
+    """Coupling of the mcc's two-port from the model at mid-scale code: k and the symmetry M12 / M21 of eq. 14."""
+    values, _, _ = model_parameters(setting, MID_CODE)
+    found = model.inductances(values)
+    return {"code": MID_CODE, "k": found["k"], "mutual_ratio": found["m12"] / found["m21"],
+            "lp_uh": found["lp"] * 1e6, "ls_uh": found["ls"] * 1e6}
+
+
+def bench_yield(setting):
+    """Share of model parts within 2% of 5.0 MHz after the trim, from block runs at five process points and 20 mismatch samples."""
+    draws = int(os.environ.get("SHAPER_YIELD_DRAWS", montecarlo.DRAWS))
+    names = model.parameter_names()
+    typical = setting.header.read_text()
+    codes = range(1 << trim.BITS)
+    folder = setting.folder / "yield"
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # every process point at the reference code, then its gmS stages at every code
+    points, reference_levels = {}, None
+    for point, changes in montecarlo.POINTS.items():
+        header = folder / f"{point}.spice"
+        header.write_text(montecarlo.derived_header(typical, **changes))
+        place = replace(setting, header=header, folder=folder / point)
+        values, _, levels = model_parameters(place, MID_CODE, nominal=True)
+        reference_levels = reference_levels or levels
+        deck = folder / point / "codes.sp"
+        deck.write_text(blocks.code_sweep_deck(setting.netlist, levels, spice.ROOT, codes, 1.2))
+        found = spice.run(spice.compose(deck, header=header, netlist=setting.netlist, overrides=NOMINAL), folder / point / "codes")
+        table = [blocks.at_code(values, found, code) for code in codes]
+        points[point] = np.array([[row[name] for name in names] for row in table])
+
+    # mismatch of gmS1, gmS2, C1 and C2 from 20 samples
+    samples = []
+    for seed in range(1, montecarlo.MISMATCH_SAMPLES + 1):
+        header = folder / f"mismatch_{seed}.spice"
+        header.write_text(montecarlo.derived_header(typical, mismatch=True, seed=seed))
+        deck = folder / "mismatch.sp"
+        deck.write_text(blocks.mismatch_deck(setting.netlist, reference_levels, spice.ROOT))
+        found = spice.run(spice.compose(deck, header=header, netlist=setting.netlist, overrides=NOMINAL), folder / f"mismatch_{seed}")
+        samples.append(blocks.mismatch_figures(found))
+    mismatch = {name: float(np.std([sample[name] for sample in samples], ddof=1) / np.mean([sample[name] for sample in samples]))
+                for name in montecarlo.MISMATCHED}
+
+    spread = montecarlo.Spread(names, points, mismatch)
+    nominal = montecarlo.trim_part(names, points["tt"], np.random.default_rng(montecarlo.SEED), tester_db=0.0)
+    outcomes = montecarlo.run(spread, draws)
+    figures, histogram = montecarlo.summary(outcomes, len(codes))
+    text = montecarlo.format_histogram(histogram)
+    (setting.folder / "yield_codes.txt").write_text(f"trimmed codes of {draws} model parts, seed {montecarlo.SEED}\n{text}\n")
+    print(text, file=sys.stderr)
+    return {
+        **figures,
+        "nominal_code": nominal.code,
+        "nominal_fc_mhz": nominal.fc / 1e6,
+        **{f"{name.removesuffix('_s').removesuffix('_f')}_mismatch_pct": 100 * sigma for name, sigma in mismatch.items()},
     }
 
 
@@ -306,6 +363,8 @@ BENCHES = {
     "function": partial(bench_deck, "function"),
     "headroom": bench_headroom,
     "model": bench_model,
+    "coupling": bench_coupling,
+    "yield": bench_yield,
     "ports": bench_ports,
 }
 

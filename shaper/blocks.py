@@ -309,13 +309,100 @@ def parameters(found, temperature_k):
     return model.check(values, "block runs")
 
 
-def cap_figures(found):
-    """The port deck's figures from the same runs, for the mcc's parasitic criteria."""
-    return {
-        "c_cn1": _value(found, "y_cn1_cn1").imag / OMEGA,
-        "c_cn2": _value(found, "y_cn2_cn2").imag / OMEGA,
-        "c_cpl": _value(found, "y_cpl_cpl").imag / OMEGA,
-        "cref_cn1": _value(found, "y_ref_cn1").imag / OMEGA,
-        "cref_cn2": _value(found, "y_ref_cn2").imag / OMEGA,
-        "gleg": _value(found, "y_leg").real,
-    }
+def code_sweep_deck(netlist_path, levels, root, codes, vdd):
+    """The gmS stages and X+ nodes of the mcc at every code, its ports held at the reference code's levels.
+
+    STX and PL come from a DAC, as they follow the code, and a large capacitor holds them at AC ground
+    as the held lines are in the block deck."""
+    text = read_netlist(netlist_path)
+    mcc = subcircuit(text, "mcc")
+    level = {name: levels[f"level_{name}"] for name in HELD}
+    lines = ["model block runs, code sweep"]
+    if not defines(text, "dac"):
+        lines.append(f".include {Path(root) / 'spice' / 'dac.sp'}")
+    lines.append("vdd vdd 0 {vdd}")
+    lines += [f"vc{bit} code{bit} 0 dc 0" for bit in range(5)]
+    lines.append("vnb_dac nb_dac 0 dc " + repr(level["nb"]))
+    lines.append("vpb_dac pb_dac 0 dc " + repr(level["pb"]))
+    lines.append("xdac code4 code3 code2 code1 code0 vpt_dac std_dac stx_dac pl_dac nb_dac pb_dac vdd 0 dac")
+    lines.append("cstx_dac stx_dac 0 1")
+    lines.append("cpl_dac pl_dac 0 1")
+
+    driven = ("port1", "port2", "cn1", "cn2")
+    for name in driven:
+        tag = f"d{name}"
+        nets = {"VDD": "vdd", "VSS": "0", "STX": "stx_dac", "PL": "pl_dac"}
+        for node in HELD:
+            if node.upper() in nets:
+                continue
+            ac = " ac 1" if node == name else ""
+            lines.append(f"v{node}_{tag} {node}_{tag} 0 dc {level[node]!r}{ac}")
+        lines.append(f"xmcc_{tag} {' '.join(nets.get(port.upper(), f'{port.lower()}_{tag}') for port in mcc.ports)} mcc")
+
+    lines.append(".control")
+    for code in codes:
+        for bit in range(5):
+            lines.append(f"alter vc{bit} dc = {vdd * ((code >> bit) & 1)!r}")
+        lines.append(f"ac lin 1 {LOW_HZ:g} {LOW_HZ:g}")
+        for vdta, (p, n, zp, zn, xp) in model.CONNECTIONS.items():
+            lines += _complex(f"low_{xp}_{zp}_code{code}", f"-i(v{xp}_d{zp})")
+        lines.append(f"ac lin 1 {model.FIT_HZ:g} {model.FIT_HZ:g}")
+        for vdta, (p, n, zp, zn, xp) in model.CONNECTIONS.items():
+            lines += _complex(f"y_{xp}_{zp}_code{code}", f"-i(v{xp}_d{zp})")
+            lines += _complex(f"y_{xp}_{xp}_code{code}", f"-i(v{xp}_d{xp})")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def at_code(values, found, code):
+    """Parameters at CODE: the reference set with each VDTA's gmS stage and X+ node from the code sweep."""
+    result = dict(values)
+    for vdta, (p, n, zp, zn, xp) in model.CONNECTIONS.items():
+        gms = -_value(found, f"low_{xp}_{zp}_code{code}").real
+        if gms <= 0:
+            raise BlockError(f"{vdta}: gmS {gms:g} S at code {code} is not positive")
+        result[f"{vdta}_gms_s"] = gms
+        _gain(result, f"{vdta}_beta_sp", -_value(found, f"y_{xp}_{zp}_code{code}") / gms)
+        _split(result, f"{vdta}_xp", _value(found, f"y_{xp}_{xp}_code{code}") - 1j * OMEGA * values[f"c{vdta[-1]}_f"])
+    return result
+
+
+def mismatch_deck(netlist_path, levels, root):
+    """The gmS stages and C1, C2 of one mismatch sample; the capacitors take the kit's mismatch switch."""
+    text = read_netlist(netlist_path)
+    mcc = subcircuit(text, "mcc")
+    caps, _ = ports.passives(mcc)
+    level = {name: levels[f"level_{name}"] for name in HELD}
+    lines = ["model block runs, one mismatch sample", "vdd vdd 0 {vdd}"]
+    for name in ("port1", "port2"):
+        tag = f"d{name}"
+        nets = {"VDD": "vdd", "VSS": "0"}
+        for node in HELD:
+            ac = " ac 1" if node == name else ""
+            lines.append(f"v{node}_{tag} {node}_{tag} 0 dc {level[node]!r}{ac}")
+        lines.append(f"xmcc_{tag} {' '.join(nets.get(port.upper(), f'{port.lower()}_{tag}') for port in mcc.ports)} mcc")
+
+    # the kit leaves a cap_cmim without mismatch unless mm_ok=1
+    for node, found in caps.items():
+        lines.append(f"vref_{node.lower()} ref_{node.lower()} 0 dc 0 ac 1")
+        for index, cap in enumerate(found):
+            lines.append(f"xref_{node.lower()}_{index} ref_{node.lower()} 0 cap_cmim {cap.params} mm_ok=1")
+
+    lines += [".control", f"ac lin 1 {LOW_HZ:g} {LOW_HZ:g}"]
+    for vdta, (p, n, zp, zn, xp) in model.CONNECTIONS.items():
+        lines += _complex(f"low_{xp}_{zp}", f"-i(v{xp}_d{zp})")
+    lines.append(f"ac lin 1 {model.FIT_HZ:g} {model.FIT_HZ:g}")
+    for node in caps:
+        lines += _complex(f"y_ref_{node.lower()}", f"-i(vref_{node.lower()})")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def mismatch_figures(found):
+    """gmS1, gmS2, C1 and C2 of one sample."""
+    figures = {}
+    for vdta, (p, n, zp, zn, xp) in model.CONNECTIONS.items():
+        figures[f"{vdta}_gms_s"] = -_value(found, f"low_{xp}_{zp}").real
+    figures["c1_f"] = _value(found, "y_ref_cn1").imag / OMEGA
+    figures["c2_f"] = _value(found, "y_ref_cn2").imag / OMEGA
+    return figures

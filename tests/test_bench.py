@@ -122,7 +122,7 @@ def test_level_drive_gives_up_on_a_clipped_output():
 
 
 def test_table_lists_every_bench():
-    assert sorted(BENCHES) == ["ac", "codes", "function", "headroom", "model", "noise", "ports", "supply", "thd", "trim"]
+    assert sorted(BENCHES) == ["ac", "codes", "coupling", "function", "headroom", "model", "noise", "ports", "supply", "thd", "trim", "yield"]
 
 
 def test_trim_typical(tmp_path):

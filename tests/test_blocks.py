@@ -1,0 +1,68 @@
+import pytest
+
+from shaper import blocks, model, spice
+
+LEVELS = {f"level_{name}": 0.5 + 0.01 * index for index, name in enumerate(blocks.HELD)}
+
+
+def test_terminations_of_the_shaper():
+    parts, wires = blocks.terminations((spice.ROOT / "spice" / "shaper.sp").read_text())
+    assert [part.name for part in parts["rp"]] == ["xrp"]
+    assert [part.name for part in parts["cp"]] == ["xcp"]
+    assert [part.name for part in parts["cs"]] == ["xcs"]
+    assert sorted(part.name for part in parts["legs"]) == ["xrsd", "xrsu"]
+    assert wires == {"PORT1": pytest.approx(30e-15), "PORT2": pytest.approx(30e-15), "TIA": pytest.approx(30e-15)}
+
+
+def test_shaper_without_rp_fails():
+    text = (spice.ROOT / "spice" / "shaper.sp").read_text().replace("xrp TIA PORT1", "xrp TIA PORT9")
+    with pytest.raises(blocks.BlockError, match="rp"):
+        blocks.terminations(text)
+
+
+@pytest.mark.parametrize("text, value", [("30f", 30e-15), ("2p", 2e-12), ("1.5meg", 1.5e6), ("4.7", 4.7)])
+def test_spice_numbers(text, value):
+    assert blocks.spice_number(text) == pytest.approx(value)
+
+
+def test_decks_hold_every_port(cases):
+    ac, noise = blocks.decks(cases / "ports" / "mcc.sp", spice.ROOT / "spice" / "shaper.sp", LEVELS, "ROOT")
+    for driven in blocks.DRIVEN:
+        assert f"xmcc_d{driven} " in ac
+        assert f"v{driven}_d{driven} {driven}_d{driven} 0 dc {LEVELS[f'level_{driven}']!r} ac 1" in ac
+    assert "xmcc_noise " in noise and "xmcc_noise " not in ac
+    assert "hsport1_noise sport1_noise 0 vsport1_noise 1" in noise
+    assert ac.count("cap_cmim l=36.5u w=36.5u") == 3
+    assert "xrp_a tia_a p1_a 0 rppd w=2u l=30.5u" in ac
+    assert "let noise_buffer = inoise_spectrum[1]" in noise
+    assert "let noise_cpl = onoise_spectrum[1]" in noise
+
+
+def test_decks_need_every_level(cases):
+    levels = dict(LEVELS)
+    del levels["level_pb"]
+    with pytest.raises(blocks.BlockError, match="pb"):
+        blocks.decks(cases / "ports" / "mcc.sp", spice.ROOT / "spice" / "shaper.sp", levels, "ROOT")
+
+
+def test_code_sweep_alters_every_bit(cases):
+    text = blocks.code_sweep_deck(cases / "ports" / "mcc.sp", LEVELS, "ROOT", range(3), 1.2)
+    assert "alter vc0 dc = 1.2\nalter vc1 dc = 0.0" in text
+    assert text.count("ac lin 1 5e+06 5e+06") == 3
+    assert "xmcc_dport1 port1_dport1 port2_dport1 vpt_dport1 std_dport1 stx_dac pl_dac" in text
+
+
+def test_mismatch_deck_switches_on_the_capacitor_mismatch(cases):
+    text = blocks.mismatch_deck(cases / "ports" / "mcc.sp", LEVELS, "ROOT")
+    assert text.count("mm_ok=1") == 3
+
+
+def test_missing_figure_fails():
+    with pytest.raises(blocks.BlockError, match="low_tia_b"):
+        blocks.parameters({}, 300.15)
+
+
+def test_code_out_of_the_sweep_fails():
+    values = model.ideal(10e-12, 4e-12, 1.4e-3, 0.45e-3, 0.3e-3, 0.12e-3, 1e3, 4e3, 20e-12, 16e3, 10e-12)
+    with pytest.raises(blocks.BlockError, match="code5"):
+        blocks.at_code(values, {}, 5)

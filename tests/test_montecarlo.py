@@ -1,0 +1,121 @@
+import math
+
+import numpy as np
+import pytest
+
+from shaper import model, montecarlo
+
+
+@pytest.fixture
+def header(cases):
+    return (cases / "model" / "tt_header.spice").read_text()
+
+
+def test_header_of_a_process_point(header):
+    text = montecarlo.derived_header(header, mos="ss")
+    assert ".lib models/cornerMOSlv.lib mos_ss\n" in text
+    assert ".lib models/cornerMOShv.lib mos_ss\n" in text
+    assert ".lib models/cornerRES.lib res_typ\n" in text
+    assert ".lib models/cornerHBT.lib hbt_typ\n" in text
+
+
+def test_header_of_a_mismatch_sample(header):
+    text = montecarlo.derived_header(header, mismatch=True, seed=7)
+    assert ".lib models/cornerMOSlv.lib mos_tt_mismatch\n" in text
+    assert ".lib models/cornerRES.lib res_typ_mismatch\n" in text
+    assert ".lib models/cornerCAP.lib cap_typ_mismatch\n" in text
+    assert ".option seed=7 reltol=1e-4\n" in text
+
+
+def test_header_without_typical_sections_fails(header):
+    with pytest.raises(montecarlo.HeaderError, match="res"):
+        montecarlo.derived_header(header.replace("res_typ", "res_wcs"), cap="wcs")
+
+
+def test_header_without_seed_fails(header):
+    with pytest.raises(montecarlo.HeaderError, match="seed"):
+        montecarlo.derived_header(header.replace("seed=1 ", ""), mismatch=True, seed=3)
+
+
+# an ideal shaper whose centre is 5 MHz at code 16, gmS following a dac of 6 base units
+F0 = 5e6
+NAMES = model.parameter_names()
+
+
+def ideal_table(scale_gms=1.0, scale_r=1.0, scale_c=1.0):
+    lp = 100e-6
+    cp = 1 / ((2 * math.pi * F0) ** 2 * lp)
+    rp = 2.5 / (2 * math.pi * F0 * cp)
+    gms = 280e-12 * 422.83 / 50e-6
+    rows = []
+    for code in range(32):
+        values = model.ideal(280e-12 * scale_c, 280e-12 * scale_c, 1 / 422.83, 1 / 422.83,
+                             gms * scale_gms * (6 + code) / 22, gms * scale_gms * (6 + code) / 22,
+                             422.83 * scale_r, rp * scale_r, cp * scale_c, rp * scale_r, cp * scale_c)
+        rows.append([values[name] for name in NAMES])
+    return np.array(rows)
+
+
+@pytest.fixture(scope="module")
+def spread():
+    points = {
+        "tt": ideal_table(),
+        "mos_ss": ideal_table(scale_gms=0.8),
+        "mos_ff": ideal_table(scale_gms=1.25),
+        "res_wcs": ideal_table(scale_r=1.1),
+        "cap_wcs": ideal_table(scale_c=1.1),
+    }
+    return montecarlo.Spread(NAMES, points, {"vdta1_gms_s": 0.003, "c1_f": 0.001})
+
+
+def test_trim_of_the_typical_part(spread):
+    # the tones level where the difference changes sign; mutual-inductance coupling tilts the skirts, so fc sits above 5 MHz here
+    table = spread.points["tt"]
+    outcome = montecarlo.trim_part(NAMES, table, np.random.default_rng(1), tester_db=0.0)
+
+    def difference(code):
+        low, high = model.levels(montecarlo.as_values(NAMES, table[code]), [4.167e6, 6.0e6])
+        return 20 * math.log10(low / high)
+
+    assert difference(outcome.code - 1) > 0 > difference(outcome.code + 1)
+    assert abs(difference(outcome.code)) <= min(abs(difference(outcome.code - 1)), abs(difference(outcome.code + 1)))
+    assert outcome.fc == model.band(montecarlo.as_values(NAMES, table[outcome.code])).fc
+
+
+def test_runs_repeat_with_one_seed(spread):
+    first = montecarlo.run(spread, draws=20, seed=3)
+    second = montecarlo.run(spread, draws=20, seed=3)
+    assert first == second
+
+
+def test_summary_counts_every_draw(spread):
+    outcomes = montecarlo.run(spread, draws=40, seed=5)
+    figures, histogram = montecarlo.summary(outcomes)
+    assert figures["draws"] == 40
+    assert sum(histogram) + figures["out_of_range"] == 40
+    assert 0 <= figures["yield_pct"] <= 100
+    assert figures["fc_low_mhz"] <= figures["fc_mean_mhz"] <= figures["fc_high_mhz"]
+
+
+def test_out_of_range_part_fails_the_window():
+    outcomes = [montecarlo.Outcome(-1, math.nan, True), montecarlo.Outcome(16, 5.01e6, False)]
+    figures, histogram = montecarlo.summary(outcomes)
+    assert figures["yield_pct"] == 50
+    assert figures["out_of_range"] == 1
+    assert histogram[16] == 1
+
+
+def test_missing_process_point_fails():
+    with pytest.raises(ValueError, match="mos_ff"):
+        montecarlo.Spread(NAMES, {"tt": ideal_table(), "mos_ss": ideal_table(), "res_wcs": ideal_table(), "cap_wcs": ideal_table()}, {})
+
+
+def test_mismatch_of_an_unknown_part_fails():
+    points = {point: ideal_table() for point in montecarlo.POINTS}
+    with pytest.raises(ValueError, match="rp_ohm"):
+        montecarlo.Spread(NAMES, points, {"rp_ohm": 0.01})
+
+
+def test_no_draws_fails(spread):
+    with pytest.raises(ValueError, match="one draw"):
+        montecarlo.run(spread, draws=0)
