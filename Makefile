@@ -1,6 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: tt test pytest rules signoff corners noise-table crossings gds layout-png clean
+.PHONY: tt test pytest rules signoff corners noise-table datasheet crossings gds layout-png clean
 
 # main job at the typical corner: trim search, then the response figures
 tt:
@@ -32,6 +32,10 @@ noise-table:
 	  rm -f $(NOISE_RUNS)/$$corner/noise_table.txt; \
 	  signoff sim signoff/shaper.toml noise --corner $$corner && cat $(NOISE_RUNS)/$$corner/noise_table.txt || status=1; \
 	  echo; done; exit $$status
+
+# generated parts of the datasheet from the last sign-off run, with the noise spectrum simulated at each corner
+datasheet:
+	python3 -m shaper.datasheet build/signoff/shaper
 
 # shortest benches at the crossings that the sign-off corners leave out; a design check, not run by CI
 CROSSINGS := ss_cold_high ff_hot_low ss_fast_rc ff_slow_rc
