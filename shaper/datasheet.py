@@ -386,9 +386,11 @@ def source(run, figure):
     bench = figure.split(".")[0]
     if bench in MODEL_BENCHES:
         return MODEL_BENCHES[bench]
+    if not (run.spec / bench).is_dir():
+        return "not run"
     netlists = sorted((run.spec / bench).glob("*/cells.spice"))
     if not netlists:
-        return "not run"
+        return "no netlist in the run"
     return TRANSISTORS if EXTRACTED in netlists[0].read_text(errors="replace") else SCHEMATIC
 
 

@@ -140,6 +140,7 @@ The tools signoff (the project's sign-off), ngspice 45, the IHP SG13G2 kit under
 | `make rules` | LU.b and the wide-line spacing rules on that GDS |
 | `make layout-png` | renders doc/mcc-layout.png from that GDS |
 | `make noise-table` | the noise bench at tt, slow and fast, each with every block's share of the input-referred noise at 5 MHz |
+| `make datasheet` | the datasheet's tables and plots in doc/ from the last run of signoff/shaper.toml, with a noise spectrum simulated at each corner |
 | `make crossings` | the shortest benches at the crossings of the ranges (benches/crossings.toml), a design check outside sign-off |
 | `make corners` | every bench at the three corners, one after another |
 
