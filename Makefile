@@ -1,6 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: tt test pytest rules signoff corners noise-table datasheet crossings gds layout-png clean
+.PHONY: tt test pytest rules signoff corners noise-table datasheet crossings records gds layout-png clean
 
 # main job at the typical corner: trim search, then the response figures
 tt:
@@ -46,6 +46,11 @@ crossings: gds
 	    signoff sim benches/crossings.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1 || status=1; \
 	    grep "^$$bench $$corner" build/crossings/$$bench.$$corner.log || echo "$$bench $$corner: failed, see build/crossings/$$bench.$$corner.log"; \
 	  done; done; exit $$status
+
+# records too long for sign-off, from the model and the spread that the yield bench of the last run of
+# signoff/shaper.toml saved: 20,000 parts, the trim map at each corner in a mismatch run and a long spectrum
+records:
+	python3 -m shaper.records build/signoff/shaper/spec/yield/tt --out doc/records.rst
 
 # drawn mcc core and its picture
 gds:

@@ -119,3 +119,53 @@ The first whole circuit was read as netlists and run results: its sign-off run, 
      - medium
      - Every block's current is given in the README's cell table, 2.26 mA in all at tt.
      - supply row at tt
+
+Review of the model and the yield run
+-------------------------------------
+
+The model was read against the port equations of the VDTA paper (section 3) and compared with the transistors at each corner's trimmed code: the transistors' ac and .noise runs against the model with parameters from block runs at the same corner (model bench), and, while it was built, the model with the block runs' measured admittances at every frequency against the same model with its entries fitted at 5 MHz. The yield run was read for what it draws and what it leaves out. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 19
+     - The first block runs fed the mcc from copies of the bias, the DAC and the line filters, with its ports at their own levels. The filtered VPT then sagged by 33 mV, the CN1 source took 228 uA and the measured admittances did not close the shaper's nodal equations at tt (4 to 12% residual).
+     - high
+     - A levels deck reads the shaper's own DC levels at the corner and code, and every port and line of the mcc is held at them. The measured admittances then give the shaper's centre within 0.13% at tt.
+     - model bench at every corner (levels deck, then the block decks)
+   * - 20
+     - The bias lines NB and PB are no AC ground at 5 MHz (8 pF is 4 kOhm there), and they carry the tails' and the Z loads' transconductances. With the lines held, the model's centre was 3.6% low at tt.
+     - high
+     - The model has NB and PB as nodes, with the filter's admittance and the mcc's couplings to them measured with every other port held. The other four lines move the centre by 0.13% or less and stay held.
+     - model_fc at every corner
+   * - 21
+     - Eq. 16 gives ZP one gain from P and N. The measured gains differ by about 1% (finite common-mode rejection), and with one gain the model's centre was 1.1% low at tt, because V(P) and V(N) are close in the mcc.
+     - high
+     - Each input drives ZP with its own tracking gain in the model's port matrix. The return of ZP's conductance through ZN and the coupling of P to N through the pair's source are kept too (0.2% each).
+     - model_fc at every corner; tests of the port matrix against eqs. 8 to 13, 25, 26 and 36
+   * - 22
+     - The extraction of the mcc is flat, so the admittances of ports that share a node are known only as sums: X+ and N on CN1 and CN2, P and ZN of both VDTAs on CPL.
+     - low
+     - The model lumps them as eqs. 27 to 29 do. The port-matrix function still takes every port's own admittance, and the tests give them separately.
+     - the model's parameter file names each sum
+   * - 23
+     - Every entry of the model is fitted at 5 MHz (conductance and capacitance, gains with a small delay), so the model is exact at the band and approximate at its edges.
+     - medium
+     - The centre is within 0.3, 0.02 and 0.9% of the transistors' at tt, slow and fast and the model's bandwidth 1.5 to 3% lower. The bandwidth is not gated on the model.
+     - model_fc at every corner; the model table of the datasheet
+   * - 24
+     - The model's noise takes the mcc's short-circuit noise currents at its five nodes as uncorrelated.
+     - low
+     - Measured with noise runs of the sums of two sensed currents at tt, the correlation between PORT1 and CPL is -0.03 and between PORT2 and CPL under 0.01. The model's noise is within 1.1% of the .noise figure at every corner.
+     - the model bench prints both figures at every corner
+   * - 25
+     - ngspice's notes on stderr were written into the middle of printed figures when both streams shared the run log, and a figure split that way went missing.
+     - medium
+     - Each run writes stderr to run.err of its own, and both files are searched for errors.
+     - every bench; a missing figure fails its bench

@@ -323,7 +323,7 @@ def bench_yield(setting):
         deck = folder / point / "codes.sp"
         deck.write_text(blocks.code_sweep_deck(setting.netlist, levels, spice.ROOT, codes, 1.2))
         found = spice.run(spice.compose(deck, header=header, netlist=setting.netlist, overrides=NOMINAL), folder / point / "codes")
-        table = [blocks.at_code(values, found, code) for code in codes]
+        table = [blocks.at_code(values, found, code, MID_CODE) for code in codes]
         points[point] = np.array([[row[name] for name in names] for row in table])
 
     # mismatch of gmS1, gmS2, C1 and C2 from 20 samples
@@ -339,6 +339,7 @@ def bench_yield(setting):
                 for name in montecarlo.MISMATCHED}
 
     spread = montecarlo.Spread(names, points, mismatch)
+    spread.save(setting.folder / "yield_spread.npz")
     nominal = montecarlo.trim_part(names, points["tt"], np.random.default_rng(montecarlo.SEED), tester_db=0.0)
     outcomes = montecarlo.run(spread, draws)
     figures, histogram = montecarlo.summary(outcomes, len(codes))

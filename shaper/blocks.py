@@ -343,9 +343,6 @@ def code_sweep_deck(netlist_path, levels, root, codes, vdd):
     for code in codes:
         for bit in range(5):
             lines.append(f"alter vc{bit} dc = {vdd * ((code >> bit) & 1)!r}")
-        lines.append(f"ac lin 1 {LOW_HZ:g} {LOW_HZ:g}")
-        for vdta, (p, n, zp, zn, xp) in model.CONNECTIONS.items():
-            lines += _complex(f"low_{xp}_{zp}_code{code}", f"-i(v{xp}_d{zp})")
         lines.append(f"ac lin 1 {model.FIT_HZ:g} {model.FIT_HZ:g}")
         for vdta, (p, n, zp, zn, xp) in model.CONNECTIONS.items():
             lines += _complex(f"y_{xp}_{zp}_code{code}", f"-i(v{xp}_d{zp})")
@@ -354,15 +351,18 @@ def code_sweep_deck(netlist_path, levels, root, codes, vdd):
     return "\n".join(lines) + "\n"
 
 
-def at_code(values, found, code):
-    """Parameters at CODE: the reference set with each VDTA's gmS stage and X+ node from the code sweep."""
+def at_code(values, found, code, reference):
+    """Parameters at CODE: the reference set, measured at code REFERENCE, with each VDTA's gmS stage and X+ node
+    from the code sweep. gmS scales with the in-phase part of the stage's transadmittance at the band."""
     result = dict(values)
     for vdta, (p, n, zp, zn, xp) in model.CONNECTIONS.items():
-        gms = -_value(found, f"low_{xp}_{zp}_code{code}").real
-        if gms <= 0:
-            raise BlockError(f"{vdta}: gmS {gms:g} S at code {code} is not positive")
+        admittance = -_value(found, f"y_{xp}_{zp}_code{code}")
+        base = -_value(found, f"y_{xp}_{zp}_code{reference}")
+        if admittance.real <= 0 or base.real <= 0:
+            raise BlockError(f"{vdta}: gmS at code {code} or {reference} is not positive")
+        gms = values[f"{vdta}_gms_s"] * admittance.real / base.real
         result[f"{vdta}_gms_s"] = gms
-        _gain(result, f"{vdta}_beta_sp", -_value(found, f"y_{xp}_{zp}_code{code}") / gms)
+        _gain(result, f"{vdta}_beta_sp", admittance / gms)
         _split(result, f"{vdta}_xp", _value(found, f"y_{xp}_{xp}_code{code}") - 1j * OMEGA * values[f"c{vdta[-1]}_f"])
     return result
 

@@ -42,7 +42,7 @@ SPECTRUM_TOLERANCE = 0.02
 
 EXTRACTED = "mcc, extracted by Magic"
 MODEL_FIGURES = {"model.fc_error_pct": "model and extracted layout"}
-MODEL_BENCHES = {"yield": "Python model"}
+MODEL_BENCHES = {"yield": "model", "coupling": "model of the extracted mcc"}
 TRANSISTORS = "extracted mcc, schematic rest"
 SCHEMATIC = "schematic"
 PARASITICS = {"c": "capacitance only", "rc": "resistance and capacitance"}
@@ -554,6 +554,90 @@ def supply_document(run, config, codes):
     return document(run, titled("Supply current", header, rows), paragraph(text))
 
 
+def logged_figures(log, names):
+    if not log.is_file():
+        raise DatasheetError(f"{log}: no such file")
+    found = spice.figures(log.read_text(errors="replace"))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise DatasheetError(f"{log}: no {', '.join(missing)}")
+    return found
+
+
+MODEL_COLUMNS = (
+    ("fc_mhz", "fc, transistors (MHz)", "{:.4f}"),
+    ("model_fc_mhz", "fc, model (MHz)", "{:.4f}"),
+    ("fc_error_pct", "error (%)", "{:.2f}"),
+    ("bw_mhz", "bw, transistors (MHz)", "{:.3f}"),
+    ("model_bw_mhz", "bw, model (MHz)", "{:.3f}"),
+    ("in_pa", "noise, transistors (pA/rtHz)", "{:.3f}"),
+    ("model_in_pa", "noise, model (pA/rtHz)", "{:.3f}"),
+)
+
+
+def model_document(run, codes):
+    rows = []
+    for corner in CORNERS:
+        found = logged_figures(run.spec / "model" / corner / "command.log", [name for name, _, _ in MODEL_COLUMNS])
+        rows.append([corner, str(codes[corner])] + [style.format(found[name]) for name, _, style in MODEL_COLUMNS])
+    coupling = []
+    for corner in CORNERS:
+        found = logged_figures(run.spec / "coupling" / corner / "command.log", ["k", "mutual_ratio", "lp_uh", "ls_uh"])
+        coupling.append([corner, f"{found['lp_uh']:.2f}", f"{found['ls_uh']:.2f}", f"{found['k']:.3f}", f"{found['mutual_ratio']:.3f}"])
+    text = (
+        "The model bench runs the blocks of the model at the corner's supply and temperature and its trimmed code, "
+        "and the transistors' ac and .noise runs at the same point. The centre frequency is the geometric mean of the "
+        "-3 dB edges, and the noise is the input-referred density at 5 MHz."
+    )
+    return document(
+        run,
+        titled("Model against the transistors", ["Corner", "Code", *[title for _, title, _ in MODEL_COLUMNS]], rows),
+        paragraph(text),
+        titled("Two-port of the mcc from the model at code 16", ["Corner", "Lp (uH)", "Ls (uH)", "k", "M12 / M21"], coupling),
+    )
+
+
+YIELD_FIGURES = ("yield_pct", "draws", "out_of_range", "fc_mean_mhz", "fc_sigma_pct", "fc_low_mhz", "fc_high_mhz",
+                 "nominal_code", "nominal_fc_mhz")
+
+
+def yield_document(run):
+    folder = run.spec / "yield" / "tt"
+    found = logged_figures(folder / "command.log", YIELD_FIGURES)
+    mismatch = {name: value for name, value in found.items() if name.endswith("_mismatch_pct")}
+    if len(mismatch) != 4:
+        raise DatasheetError(f"{folder / 'command.log'}: {len(mismatch)} mismatch figures, expected 4")
+    histogram = folder / "yield_codes.txt"
+    if not histogram.is_file():
+        raise DatasheetError(f"{histogram}: no such file")
+    counts = []
+    for line in histogram.read_text().splitlines()[2:]:
+        words = line.split()
+        if len(words) < 2 or not words[0].isdigit() or not words[1].isdigit():
+            raise DatasheetError(f"{histogram}: not a code and a count: {line!r}")
+        counts.append((int(words[0]), int(words[1])))
+    if len(counts) != CODES or sum(count for _, count in counts) + int(found["out_of_range"]) != int(found["draws"]):
+        raise DatasheetError(f"{histogram}: the counts do not add up to the {int(found['draws'])} draws")
+
+    rows = [
+        ["parts within 2% of 5.0 MHz after trim (%)", f"{found['yield_pct']:.1f}"],
+        ["draws", f"{int(found['draws'])}"],
+        ["out of the trim range", f"{int(found['out_of_range'])}"],
+        ["trimmed fc, mean (MHz)", f"{found['fc_mean_mhz']:.4f}"],
+        ["trimmed fc, standard deviation (%)", f"{found['fc_sigma_pct']:.2f}"],
+        ["trimmed fc, lowest to highest (MHz)", f"{found['fc_low_mhz']:.4f} to {found['fc_high_mhz']:.4f}"],
+        ["typical part: code and fc (MHz)", f"{int(found['nominal_code'])}, {found['nominal_fc_mhz']:.4f}"],
+    ]
+    rows += [[f"mismatch of {name.removesuffix('_mismatch_pct').replace('vdta', 'VDTA').replace('_gms', ' gmS')}, sigma (%)", f"{value:.3f}"]
+             for name, value in sorted(mismatch.items())]
+    histogram_rows = [[str(code), str(count)] for code, count in counts if count]
+    return document(
+        run,
+        titled("Trim yield of the model", ["Figure", "Value"], rows),
+        titled("Trimmed codes of the model parts", ["Code", "Parts"], histogram_rows),
+    )
+
+
 def figures_document(run, config, codes, spectra):
     trimmed = join([f"{corner} code {codes[corner]}" for corner in CORNERS])
     captions = [
@@ -697,6 +781,8 @@ def generate(run_folder, out, config_path, pending_path, work, spectrum=True):
         "characteristics.rst": characteristics(run, config, pending),
         "noise_table.rst": noise_document(run, tables),
         "supply_table.rst": supply_document(run, config, codes),
+        "model_table.rst": model_document(run, codes),
+        "yield.rst": yield_document(run),
     }
 
     spectra = {}

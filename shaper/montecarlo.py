@@ -85,17 +85,35 @@ class Spread:
     def codes(self):
         return self.points["tt"].shape[0]
 
-    def draw(self, generator):
-        """One part: parameters at every code, as an array of codes by names."""
-        mos, resistance, capacitance = generator.standard_normal(3)
+    def table(self, mos, resistance, capacitance, mismatch=None):
+        """Parameters at every code, as an array of codes by names, for process spreads in sigmas."""
         typical = self.points["tt"]
         corner = self.points["mos_ff"] if mos > 0 else self.points["mos_ss"]
         values = typical + (corner - typical) * abs(mos) / CORNER_SIGMAS
         values = values + (self.points["res_wcs"] - typical) * resistance / CORNER_SIGMAS
         values = values + (self.points["cap_wcs"] - typical) * capacitance / CORNER_SIGMAS
-        for name in MISMATCHED:
-            values[:, self.names.index(name)] *= 1 + self.mismatch.get(name, 0.0) * generator.standard_normal()
+        for name, sigmas in (mismatch or {}).items():
+            values[:, self.names.index(name)] *= 1 + self.mismatch.get(name, 0.0) * sigmas
         return values
+
+    def draw(self, generator):
+        """One part: global spreads of MOS, R and C, then the mismatch of the matched parts."""
+        mos, resistance, capacitance = generator.standard_normal(3)
+        return self.table(mos, resistance, capacitance, {name: generator.standard_normal() for name in MISMATCHED})
+
+    def save(self, path):
+        np.savez(path, names=np.array(self.names), mismatch_names=np.array(list(self.mismatch)),
+                 mismatch=np.array(list(self.mismatch.values())), **{f"point_{name}": array for name, array in self.points.items()})
+
+    @classmethod
+    def load(cls, path):
+        try:
+            data = np.load(path)
+            points = {name: data[f"point_{name}"] for name in POINTS}
+            mismatch = dict(zip(data["mismatch_names"].tolist(), data["mismatch"].tolist()))
+            return cls(data["names"].tolist(), points, mismatch)
+        except (OSError, KeyError, ValueError) as error:
+            raise ValueError(f"{path}: not a saved spread ({error})") from None
 
 
 def as_values(names, row):

@@ -116,21 +116,23 @@ def run(text, folder, allow=(), root=ROOT):
     (folder / ".spiceinit").write_text(spiceinit(root))
     (folder / "deck.sp").write_text(text)
     log = folder / "run.log"
+    diagnostics = folder / "run.err"
 
-    with open(log, "w") as output:
+    # stderr goes to a file of its own, because its unbuffered notes would split the printed figures
+    with open(log, "w") as output, open(diagnostics, "w") as errors:
         status = subprocess.run(
             ["ngspice", "-b", "deck.sp"],
             cwd=folder,
             stdin=subprocess.DEVNULL,
             stdout=output,
-            stderr=subprocess.STDOUT,
+            stderr=errors,
         ).returncode
     log_text = log.read_text(errors="replace")
+    error_text = diagnostics.read_text(errors="replace")
 
-    problems = failures(log_text, allow)
+    problems = failures(error_text + "\n" + log_text, allow)
     if status != 0:
-        # ngspice writes its diagnostics to stderr ahead of the buffered output, and the log opens with them
-        shown = problems or [line.strip() for line in log_text.splitlines() if line.strip()][:6]
+        shown = problems or [line.strip() for line in (error_text + "\n" + log_text).splitlines() if line.strip()][:6]
         raise SpiceError(f"{log}: ngspice exited with {status}: " + "; ".join(shown[:6]))
     if problems:
         raise SpiceError(f"{log}: " + "; ".join(problems[:6]))

@@ -65,4 +65,4 @@ def test_missing_figure_fails():
 def test_code_out_of_the_sweep_fails():
     values = model.ideal(10e-12, 4e-12, 1.4e-3, 0.45e-3, 0.3e-3, 0.12e-3, 1e3, 4e3, 20e-12, 16e3, 10e-12)
     with pytest.raises(blocks.BlockError, match="code5"):
-        blocks.at_code(values, {}, 5)
+        blocks.at_code(values, {}, 5, 16)

@@ -14,6 +14,8 @@ OUTPUTS = (
     "characteristics.rst",
     "noise_table.rst",
     "supply_table.rst",
+    "model_table.rst",
+    "yield.rst",
     "figures.rst",
     "response.png",
     "code-map.png",
@@ -134,7 +136,7 @@ def test_characteristics(generated):
     assert rows["stability"][2:6] == ["schematic", "63.87 to 73.01", "69.89 to 72.36", "61.06 to 74.82"]
     assert rows["ripple_tight"][-1] == "stretch"
     assert rows["model_fc"][2:] == ["model and extracted layout", *["not run"] * 3, "-", "2", "not run"]
-    assert rows["trim_yield"][2:] == ["Python model", "not run", "-", "-", "99", "-", "stretch, not run"]
+    assert rows["trim_yield"][2:] == ["model", "not run", "-", "-", "99", "-", "stretch, not run"]
     assert rows["out_dc"][1] == ""
     assert rows["offset"][2] == "not in the configuration"
     assert rows["offset"][-1] == "not judged"
@@ -270,3 +272,29 @@ def test_spectrum_deck_takes_the_code(tmp_path):
     assert "noise v(out) iin dec 20 1meg 20meg" in lines
     assert f"wrdata {datasheet.SPECTRUM_FILE} inoise_spectrum" in lines
     assert lines[-6:] == [".param b0=1", ".param b1=1", ".param b2=0", ".param b3=1", ".param b4=0", ".end"]
+
+
+def test_model_and_yield_tables(generated):
+    _, out = generated
+    model = tables((out / "model_table.rst").read_text())
+    assert model["Model against the transistors"]["fast"][2:5] == ["4.8250", "4.8678", "0.89"]
+    assert model["Two-port of the mcc from the model at code 16"]["tt"][-1] == "0.884"
+    found = tables((out / "yield.rst").read_text())
+    assert found["Trim yield of the model"]["draws"][1] == "10"
+    assert found["Trimmed codes of the model parts"]["11"] == ["11", "4"]
+
+
+def test_yield_counts_must_add_up(run, tmp_path, capsys):
+    path = run / "spec" / "yield" / "tt" / "yield_codes.txt"
+    path.write_text(path.read_text().replace("  11      4", "  11      5"))
+    status, error = generate(run, tmp_path / "doc", capsys, "--no-spectrum")
+    assert status == 1
+    assert "do not add up" in error
+
+
+def test_model_bench_without_noise_figure(run, tmp_path, capsys):
+    path = run / "spec" / "model" / "slow" / "command.log"
+    path.write_text(path.read_text().replace("model_in_pa", "model_noise"))
+    status, error = generate(run, tmp_path / "doc", capsys, "--no-spectrum")
+    assert status == 1
+    assert "no model_in_pa" in error

@@ -1,0 +1,120 @@
+hospitalechoshaper receive shaper
+=================================
+
+The hospitalechoshaper is the receive shaper of one channel of a wearable ultrasound patch chip, an analog hard macro on IHP SG13G2. It turns the current of a piezo element into a band-pass voltage centred on 5 MHz for the channel's ADC. A resistive-feedback TIA converts the current, a synthetic transformer of two VDTAs (the mcc) couples a primary and a secondary tank into a double-tuned band-pass, and an AC-coupled source follower drives the ADC input. A 5-bit current DAC scales the gmS stages of both VDTAs, so the trim code sets the centre frequency, and a tester procedure picks the code once at 1.2 V and 27 C.
+
+::
+
+              +-------+  Rp   PORT1 +-----------------------+ PORT2  Cc  +--------+
+   IN o---+---|  tia  |---/\/\--+---| mcc: VDTA1  VDTA2      |---+---||--+-| buffer |---o OUT
+          |   | RF|CF |         |   | C1, C2, R (rail legs)  |   |       | +--------+
+   5 pF  ===  +-------+        === Cp                       |  === Cs
+  element        REF            |   +-----------------------+   |  16 kOhm to 0.35 VDD
+                                      ^ NB, PB      ^ STX, STD, PL, VPT
+                                      +--- lines ---+
+                                      |             |
+         bias (constant-gm) ----------+             |
+         vref (0.72 VDD)                    dac <---+--- CODE[4:0]
+
+The mcc follows "Design of mutually coupled circuit employing voltage differencing transconductance amplifiers (VDTAs)" (section 2). Each VDTA has a degenerated gmF pair and a fixed-bias gmS pair whose drain currents pass through a steering quad, which sends the fraction I_DAC / I_REF to the X outputs. gmS is proportional to the DAC current and the centre frequency to its square root. The bias lines reach the mcc through 320 kOhm and 8 pF filters.
+
+Pins
+----
+
+.. table:: Pins
+
+   +-----------------+-----------+-------------------------------------------------------------------------------+
+   | Pin             | Direction | Function                                                                      |
+   +=================+===========+===============================================================================+
+   | IN              | input     | element current; the element (a current source with 5 pF) sits between IN    |
+   |                 |           | and VSS, DC at REF (0.72 VDD)                                                 |
+   +-----------------+-----------+-------------------------------------------------------------------------------+
+   | OUT             | output    | band-pass voltage, DC 0.5 VDD, 200 mVpp full scale into 2 pF                  |
+   +-----------------+-----------+-------------------------------------------------------------------------------+
+   | CODE4 to CODE0  | input     | static trim code, CMOS levels, binary, CODE4 is the MSB                       |
+   +-----------------+-----------+-------------------------------------------------------------------------------+
+   | VDD, VSS        | supply    | 1.08 to 1.32 V, 0 to 85 C                                                     |
+   +-----------------+-----------+-------------------------------------------------------------------------------+
+
+Electrical characteristics
+--------------------------
+
+Every figure below is simulated. The transistor rows simulate the drawn core mcc from its extracted layout (capacitance only) and every other cell from its schematic with junction areas and estimated wire loads. Rows that the design does not meet are marked unmet and stay on the project's list of open items with their best figures.
+
+.. include:: characteristics.rst
+
+Model against the transistors
+-----------------------------
+
+The Python model (shaper/model.py) solves the non-ideal port equations of the VDTA paper (section 3, eq. 16 and eqs. 25 to 36) for the whole shaper: each VDTA's transconductances with their tracking gains, the admittances of its ports, C1, C2 and the coupling resistor, the TIA as a two-pole transimpedance with its output impedance, the tanks, the follower and the bias lines NB and PB. Its parameters come from block runs of the extracted mcc, the TIA, the follower and the passives at the same corner and code, with every port held at the shaper's own DC level. The model bench prints the model's centre frequency against the transistors' (model_fc, 2% or less) and the model's noise beside the transistors' .noise figure.
+
+.. include:: model_table.rst
+
+The gmF stages drive ZP from P and from N with gains that differ by about 1%, and the lines NB and PB are no AC ground at 5 MHz (8 pF is 4 kOhm there). The model keeps both, because leaving out the lines puts its centre 3.6% low and forcing equal input gains 1.1% low at tt. The design of the model and its limits are in the design review.
+
+Code-to-frequency table
+-----------------------
+
+.. include:: code_table.rst
+
+Tester procedure
+----------------
+
+The trim code is set once per part at 1.2 V and 27 C.
+
+1. Apply two sine tones of equal input current to IN, one at 4.167 MHz and one at 6.0 MHz, one after the other or together, each small enough that OUT stays well inside its 200 mVpp full scale. The relative level error between the two tones, from the sources to the readout of OUT, must be 0.05 dB or less.
+2. Read the amplitude of OUT at each tone and form the difference D = 20 log10(A(4.167 MHz) / A(6.0 MHz)) in dB. D is positive while the centre lies below 5.0 MHz, and a higher code raises the centre.
+3. Read D at code 0 and at code 31. If D has the same sign at both ends, the part is out of the trim range: stop and report the end nearer to zero difference (code 0 when the centre is still above the target at code 0, code 31 when it is still below at code 31). Such a part is rejected.
+4. Bisect: keep the two codes low and high whose differences have opposite signs, read D at their middle code, and replace the end whose difference has the same sign. Stop when high and low are neighbours, or when a code reads a difference of exactly zero.
+5. Of the two neighbours, program the code with the smaller magnitude of D (neighbour rule).
+
+The search reads 7 codes at most. shaper/trim.py implements it and reads a tester log of code, A(4.167 MHz) and A(6.0 MHz). The codes to expect are 11 at tt, 23 at slow and 3 at fast (the transistors' corners, code table above), and the model parts of the yield run spread over the codes in the yield table below.
+
+Noise
+-----
+
+.. include:: noise_table.rst
+
+Supply current
+--------------
+
+.. include:: supply_table.rst
+
+Trim error budget
+-----------------
+
+The trimmed centre frequency departs from 5.0 MHz for four reasons. The figures are from the sign-off run of 2026-12-24 04:37 UTC (transistors, the codes and ac benches) and from the model where so marked.
+
+.. table:: Trim error budget at the trim point, 1.2 V and 27 C
+
+   +-----------------------------------------------------------+-----------+-----------+-----------+
+   | Cause                                                     | tt        | slow      | fast      |
+   +===========================================================+===========+===========+===========+
+   | equal-level point against 5.0 MHz (centre interpolated    | -2.85%    | -2.25%    | -3.43%    |
+   | between the two codes next to the sign change)            |           |           |           |
+   +-----------------------------------------------------------+-----------+-----------+-----------+
+   | half the step next to the trimmed code (trim_step / 2)    | 1.14%     | 0.73%     | 2.29%     |
+   +-----------------------------------------------------------+-----------+-----------+-----------+
+   | tester error of 0.05 dB, through the slope of D between   | 0.17%     | 0.14%     | 0.19%     |
+   | the two codes next to the sign change                     |           |           |           |
+   +-----------------------------------------------------------+-----------+-----------+-----------+
+   | result: fc_trim against 5.0 MHz                           | -1.78%    | -1.60%    | -2.04%    |
+   +-----------------------------------------------------------+-----------+-----------+-----------+
+
+The equal-level point lies below the centre because mutual-inductance coupling tilts the skirts of the double-tuned response: the transfer falls faster above the band than below it, so the tones level at a centre below their geometric mean. The drift with supply and temperature after the trim is the fc_pvt row. The yield run below draws the process spread, the mismatch and the tester error together.
+
+Trim yield
+----------
+
+The yield bench draws model parts and trims each with the procedure above. Each part takes the MOS spread between the slow and fast block runs (the kit's ss and ff sections at 3 sigma), a global spread of R and of C of 10% at 3 sigma (the kit's wcs sections), the mismatch of gmS1, gmS2, C1 and C2 from 20 mismatch samples of the mcc, and a level error of 0.05 dB at 3 sigma in each reading. All block runs are at 1.2 V and 27 C. The stretch row trim_yield asks for 99% of the parts within 2% of 5.0 MHz.
+
+.. include:: yield.rst
+
+Figures
+-------
+
+.. include:: figures.rst
+
+.. figure:: mcc-layout.png
+
+   The drawn core mcc, from layout/mcc.py (make layout-png).

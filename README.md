@@ -68,6 +68,14 @@ Figures from `signoff run signoff/mcc.toml` and `make rules` on the commit that 
 
 layout/rules.py measures two of the kit's rules on the GDS apart from the kit's deck: every part of an N+ area outside a well within 20 um of a contacted substrate tie (LU.b), and the space beside a wide line (0.22 um beside Metal1 wider than 0.3 um, 0.24 um beside Metal2 to Metal5 wider than 0.39 um, over a parallel run above 1 um; 0.6 um where width and run both pass 10 um; 5 um beside TopMetal2 wider than 5 um over a run above 50 um). It prints each violation with its place and what it measured, and exits non-zero on any violation and on a missing or unreadable GDS.
 
+## Model
+
+shaper/model.py computes the transfer and the input-referred noise of the whole shaper from the non-ideal port equations of "Design of mutually coupled circuit employing voltage differencing transconductance amplifiers (VDTAs)" (section 3). One function gives a VDTA's port matrix (eq. 16 with the tracking gains and the port admittances of its fig. 5), one assembles the network (both VDTAs, C1, C2, the coupling resistor, the TIA as a two-pole transimpedance with its output impedance, Rp, Cp, Cs, the secondary legs, the follower and the bias lines NB and PB behind their filters), and one sums the noise. Each input of a gmF stage has its own gain into ZP, and the lines NB and PB are nodes of the network, because either simplification moves the centre by more than 1% (doc/design_review.rst, items 20 and 21).
+
+The parameters come from block runs (shaper/blocks.py) through $SIGNOFF_HEADER and $SIGNOFF_NETLIST at the corner's supply, temperature and code: a levels deck reads the shaper's DC levels, then the extracted mcc is held at them with one port driven at a time, and the TIA, the follower and the passives run alone. Every entry is fitted at 5 MHz and written to a parameter file beside the run. The model bench prints fc_error_pct (the model's centre against the transistors' ac run) and the model's noise beside the transistors' .noise figure. The coupling bench prints the mcc's k and M12 / M21 at mid-scale code, which the C2 fault (tests/faults/c2_three_units.patch) moves out of its row.
+
+The yield bench trims model parts with the tester procedure of shaper/trim.py and counts those within 2% of 5.0 MHz (stretch row trim_yield). It runs the block runs at five process points of the kit at 1.2 V and 27 C (tt, MOS ss and ff, res wcs, cap wcs), sweeps the gmS stages over all 32 codes at each, and sizes the mismatch of gmS1, gmS2, C1 and C2 from 20 mismatch samples. Each of its 2,000 parts (seed 1) draws MOS, R and C in sigmas of those corners, the mismatch, and a level error of 0.05 dB at 3 sigma in every reading. doc/datasheet.rst gives the figures.
+
 ## Results
 
 Figures from `signoff run signoff/shaper.toml`, run on 2026-12-24 on the commit before the one that added this table (which changed only documents, the pending list and a comment), printed by `python3 -m shaper.results build/signoff/shaper`. Every row is measured at the code the trim procedure picks for that process at 1.2 V and 27 C (tt code 11, slow 23, fast 3). Ranges cover the supply and temperature combinations, the element capacitances or the 20 mismatch samples. Rows that fail are on signoff/pending with their best figures.
@@ -140,12 +148,15 @@ The tools signoff (the project's sign-off), ngspice 45, the IHP SG13G2 kit under
 | `make rules` | LU.b and the wide-line spacing rules on that GDS |
 | `make layout-png` | renders doc/mcc-layout.png from that GDS |
 | `make noise-table` | the noise bench at tt, slow and fast, each with every block's share of the input-referred noise at 5 MHz |
+| `make records` | records too long for sign-off, from the model and the yield bench's saved spread of the last run: 20,000 parts, the trim map at each corner in a mismatch run and a long spectrum, into doc/records.rst |
 | `make datasheet` | the datasheet's tables and plots in doc/ from the last run of signoff/shaper.toml, with a noise spectrum simulated at each corner |
 | `make crossings` | the shortest benches at the crossings of the ranges (benches/crossings.toml), a design check outside sign-off |
 | `make corners` | every bench at the three corners, one after another |
 
 ## Documents
 
+- doc/datasheet.rst: the datasheet, with the characteristics, the code-to-frequency table, the tester procedure, the trim budget and yield, and the generated tables and plots of `make datasheet`.
+- doc/records.rst: the records of `make records`.
 - doc/design_review.rst: the reviews of the design, with the run or test that covers each case.
 - notes/design-failures.md: each design failure met, with its cause and fix, and every attempt at a limit still open.
 - notes/crossings.md: the runs at the crossings of the ranges.

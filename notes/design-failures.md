@@ -148,3 +148,15 @@ With the drawn core and the levelled drive, `signoff run signoff/shaper.toml` to
 
 ## Trim step at the fast code with base 6
 With the base at 6 units the fast corner trims at code 3 and the step next to it is 4.58% (codes bench, fast), against 2.28% at tt and 1.46% at slow. The map needs about 3.3 times of DAC current (8.7 to 28.5 units, interpolated) from fast to slow with the filtered lines, against the 2.8 times that a linear DAC with a step of 3% or less at the fast code can hold (see "Trim resolution"). Bases of 5 and 7 moved every code by one and gave the same centres.
+
+## Model blocks fed by their own bias and DAC
+The first block runs of the model drove each mcc copy from its own bias, DAC and line filters, with the signal ports held at the shaper's levels. The filtered VPT sagged by 33 mV against the DAC's output and the CN1 source took 228 uA, so the gmS pair ran unbalanced, and the measured admittances left 4 to 12% of the shaper's node currents unexplained at tt. The levels deck now reads every port and line of the mcc from the shaper's own operating point at the corner and code, and the block runs hold them there. The measured admittances then reproduce the shaper's centre within 0.13%.
+
+## Model without the bias lines
+With every line held at AC ground the model's centre came out 3.6% low at tt (4.736 against 4.911 MHz). NB and PB carry the tails' and the Z loads' transconductances, and 8 pF is only 4 kOhm at 5 MHz, so the signal moves them by about 1%. The model has both lines as nodes with their filters, which brings it to -0.10%. The other four lines move the centre by 0.13% or less.
+
+## Model with one gain into ZP
+With the two inputs of each gmF stage given one gain, as eq. 16 of the VDTA paper has it, the model's centre came out 1.1% low at tt although the gains differ by only about 1%. V(CN1) and V(CPL) are close in the mcc, so a small common-mode gain weighs much. Each input now has its own gain.
+
+## Figures split by ngspice's notes
+In the code sweep of the yield bench a figure went missing: ngspice wrote "Note: Starting dynamic gmin stepping" to stderr in the middle of a printed line, because both streams shared the run log. Each run now writes stderr to a file of its own.
