@@ -169,3 +169,28 @@ The model was read against the port equations of the VDTA paper (section 3) and 
      - medium
      - Each run writes stderr to run.err of its own, and both files are searched for errors.
      - every bench; a missing figure fails its bench
+   * - 26
+     - The yield run draws the MOS spread as one variable between the kit's ss and ff sections taken as 3 sigma, so parts with skewed NMOS and PMOS (sf, fs) are not drawn, and the parameters of every process point are added linearly.
+     - medium
+     - Kept, and stated with the figures. The block runs at each process point are at 1.2 V and 27 C, where the trim is made, and the typical part of the model trims to code 11 at 4.919 MHz against the transistors' code 11 at 4.911 MHz.
+     - yield bench (nominal_code, nominal_fc_mhz) against the codes and trim benches at tt
+   * - 27
+     - The kit's cap_cmim has no mismatch unless an instance sets mm_ok=1, which the drawn core's capacitors do not, so a mismatch run of the mcc shows no C1 or C2 mismatch.
+     - medium
+     - The mismatch deck of the yield bench instantiates C1 and C2 again from the extracted netlist's sizes with mm_ok=1, and takes their spread from those (0.012 and 0.020% at 1 sigma, against 0.56 and 0.60% for gmS1 and gmS2).
+     - yield bench (c1_mismatch_pct, c2_mismatch_pct)
+   * - 28
+     - gmS at each code is swept with the mcc's ports held at the mid-scale code's levels, and only the gmS stages and X+ nodes follow the code in the model.
+     - low
+     - The DAC sets STX and PL in the sweep, as it does in the shaper. The code map of the model's typical part follows the transistors' map near the trimmed code (code 11 against 11).
+     - yield bench; make records (trim maps)
+   * - 29
+     - With 2,000 parts the model trims 39.8% within 2% of 5.0 MHz (mean 4.888 MHz, 0.67% standard deviation), short of the 99% of the stretch row trim_yield. The equal-level point of the procedure lies 2 to 3% below the band's centre (item 15), so most parts land just under 4.9 MHz.
+     - high
+     - Open with item 15. The yield will follow once the trim point is re-centred.
+     - trim_yield (stretch) in the yield bench
+   * - 30
+     - The symmetric coupling of eq. 14 is 12% off in the drawn design: the model's M12 / M21 is 0.88 at tt, because gmS1 / gmS2 is 2.8 while C1 / C2 with their parasitics is 2.5.
+     - low
+     - Kept: unequal mutual terms scale the gain between the ports and leave k, which sets the band, as it is. The coupling_symmetry row (0.8 to 1.25) catches a miscounted C1 or C2 unit, and the C2 fault moves it to about 0.6.
+     - coupling_symmetry at every corner; fault tests/faults/c2_three_units.patch

@@ -284,17 +284,13 @@ def test_model_and_yield_tables(generated):
     assert found["Trimmed codes of the model parts"]["11"] == ["11", "4"]
 
 
-def test_yield_counts_must_add_up(run, tmp_path, capsys):
-    path = run / "spec" / "yield" / "tt" / "yield_codes.txt"
-    path.write_text(path.read_text().replace("  11      4", "  11      5"))
+@pytest.mark.parametrize("path, old, new, message", [
+    ("yield/tt/yield_codes.txt", "  11      4", "  11      5", "do not add up"),
+    ("model/slow/command.log", "model_in_pa", "model_noise", "no model_in_pa"),
+])
+def test_broken_model_or_yield_log(run, tmp_path, capsys, path, old, new, message):
+    log = run / "spec" / path
+    log.write_text(log.read_text().replace(old, new))
     status, error = generate(run, tmp_path / "doc", capsys, "--no-spectrum")
     assert status == 1
-    assert "do not add up" in error
-
-
-def test_model_bench_without_noise_figure(run, tmp_path, capsys):
-    path = run / "spec" / "model" / "slow" / "command.log"
-    path.write_text(path.read_text().replace("model_in_pa", "model_noise"))
-    status, error = generate(run, tmp_path / "doc", capsys, "--no-spectrum")
-    assert status == 1
-    assert "no model_in_pa" in error
+    assert message in error
