@@ -21,20 +21,25 @@ The mcc follows "Design of mutually coupled circuit employing voltage differenci
 Pins
 ----
 
-.. table:: Pins
+.. list-table:: Pins
+   :header-rows: 1
+   :widths: 16 10 74
 
-   +-----------------+-----------+-------------------------------------------------------------------------------+
-   | Pin             | Direction | Function                                                                      |
-   +=================+===========+===============================================================================+
-   | IN              | input     | element current; the element (a current source with 5 pF) sits between IN    |
-   |                 |           | and VSS, DC at REF (0.72 VDD)                                                 |
-   +-----------------+-----------+-------------------------------------------------------------------------------+
-   | OUT             | output    | band-pass voltage, DC 0.5 VDD, 200 mVpp full scale into 2 pF                  |
-   +-----------------+-----------+-------------------------------------------------------------------------------+
-   | CODE4 to CODE0  | input     | static trim code, CMOS levels, binary, CODE4 is the MSB                       |
-   +-----------------+-----------+-------------------------------------------------------------------------------+
-   | VDD, VSS        | supply    | 1.08 to 1.32 V, 0 to 85 C                                                     |
-   +-----------------+-----------+-------------------------------------------------------------------------------+
+   * - Pin
+     - Direction
+     - Function
+   * - IN
+     - input
+     - element current; the element (a current source with 5 pF) sits between IN and VSS, DC at REF (0.72 VDD)
+   * - OUT
+     - output
+     - band-pass voltage, DC 0.5 VDD, 200 mVpp full scale into 2 pF
+   * - CODE4 to CODE0
+     - input
+     - static trim code, CMOS levels, binary, CODE4 is the MSB
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V, 0 to 85 C
 
 Electrical characteristics
 --------------------------
@@ -85,21 +90,30 @@ Trim error budget
 
 The trimmed centre frequency departs from 5.0 MHz for four reasons. The figures are from the sign-off run of 2026-12-24 04:37 UTC (transistors, the codes and ac benches) and from the model where so marked.
 
-.. table:: Trim error budget at the trim point, 1.2 V and 27 C
+.. list-table:: Trim error budget at the trim point, 1.2 V and 27 C
+   :header-rows: 1
+   :widths: 58 14 14 14
 
-   +-----------------------------------------------------------+-----------+-----------+-----------+
-   | Cause                                                     | tt        | slow      | fast      |
-   +===========================================================+===========+===========+===========+
-   | equal-level point against 5.0 MHz (centre interpolated    | -2.85%    | -2.25%    | -3.43%    |
-   | between the two codes next to the sign change)            |           |           |           |
-   +-----------------------------------------------------------+-----------+-----------+-----------+
-   | half the step next to the trimmed code (trim_step / 2)    | 1.14%     | 0.73%     | 2.29%     |
-   +-----------------------------------------------------------+-----------+-----------+-----------+
-   | tester error of 0.05 dB, through the slope of D between   | 0.17%     | 0.14%     | 0.19%     |
-   | the two codes next to the sign change                     |           |           |           |
-   +-----------------------------------------------------------+-----------+-----------+-----------+
-   | result: fc_trim against 5.0 MHz                           | -1.78%    | -1.60%    | -2.04%    |
-   +-----------------------------------------------------------+-----------+-----------+-----------+
+   * - Cause
+     - tt
+     - slow
+     - fast
+   * - equal-level point against 5.0 MHz (centre interpolated between the two codes next to the sign change)
+     - -2.85%
+     - -2.25%
+     - -3.43%
+   * - half the step next to the trimmed code (trim_step / 2)
+     - 1.14%
+     - 0.73%
+     - 2.29%
+   * - tester error of 0.05 dB, through the slope of D between the two codes next to the sign change
+     - 0.17%
+     - 0.14%
+     - 0.19%
+   * - result: fc_trim against 5.0 MHz
+     - -1.78%
+     - -1.60%
+     - -2.04%
 
 The equal-level point lies below the centre because mutual-inductance coupling tilts the skirts of the double-tuned response: the transfer falls faster above the band than below it, so the tones level at a centre below their geometric mean. The drift with supply and temperature after the trim is the fc_pvt row. The yield run below draws the process spread, the mismatch and the tester error together.
 

@@ -415,6 +415,12 @@ def row_order(run, config):
     return names + [name for name in run.rows if name not in names]
 
 
+def stretch_verdict(row, values):
+    found = [value for corner in values.values() for value in corner]
+    low, high = row.get("min", float("-inf")), row.get("max", float("inf"))
+    return "met" if all(low <= value <= high for value in found) else "missed"
+
+
 def characteristics(run, config, pending):
     header = ["Row", "Unit", "Source", *CORNERS, "Min", "Max", "Status"]
     rows, notes = [], []
@@ -446,7 +452,7 @@ def characteristics(run, config, pending):
             status = "unmet"
             notes.append([name, figure_text(reason)])
         if row.get("stretch"):
-            status = "stretch" if values else "stretch, not run"
+            status = f"stretch, {stretch_verdict(row, values)}" if values else "stretch, not run"
 
         rows.append([
             name,
@@ -628,7 +634,8 @@ def yield_document(run):
         ["trimmed fc, lowest to highest (MHz)", f"{found['fc_low_mhz']:.4f} to {found['fc_high_mhz']:.4f}"],
         ["typical part: code and fc (MHz)", f"{int(found['nominal_code'])}, {found['nominal_fc_mhz']:.4f}"],
     ]
-    rows += [[f"mismatch of {name.removesuffix('_mismatch_pct').replace('vdta', 'VDTA').replace('_gms', ' gmS')}, sigma (%)", f"{value:.3f}"]
+    parts = {"vdta1_gms": "gmS1", "vdta2_gms": "gmS2", "c1": "C1", "c2": "C2"}
+    rows += [[f"mismatch of {parts.get(name.removesuffix('_mismatch_pct'), name)}, sigma (%)", f"{value:.3f}"]
              for name, value in sorted(mismatch.items())]
     histogram_rows = [[str(code), str(count)] for code, count in counts if count]
     return document(

@@ -1,10 +1,13 @@
 import argparse
 import sys
+from datetime import datetime, timezone
 from pathlib import Path
 
 import numpy as np
 
 from . import model, montecarlo
+from .band import magnitude_at
+from .sweep import read_sweep
 
 LONG_DRAWS = 20000
 LONG_SEED = 2
@@ -12,7 +15,7 @@ MAP_SAMPLES = 20
 
 # process corners of the trim map in sigmas of MOS, R and C, as the sign-off corners set them
 CORNERS = {"tt": (0, 0, 0), "slow": (-3, 3, 3), "fast": (3, -3, -3)}
-SPECTRUM_HZ = np.geomspace(1e5, 1e8, 13)
+SPECTRUM_HZ = np.array([1, 2, 3, 4, 4.5, 5, 5.5, 6, 7, 8, 10, 15, 20]) * 1e6
 
 
 def centres(spread, table):
@@ -44,14 +47,15 @@ def trim_maps(spread, samples=MAP_SAMPLES, seed=LONG_SEED):
     return rows
 
 
-def spectrum(spread):
-    """Transfer and input-referred noise of the typical part at its trimmed code over three decades."""
+def spectrum(spread, sweep):
+    """Transfer and input-referred noise of the typical part at its trimmed code across the band, beside the transistors' ac sweep at tt."""
     table = spread.points["tt"]
     part = montecarlo.trim_part(spread.names, table, np.random.default_rng(LONG_SEED), tester_db=0.0)
     values = montecarlo.as_values(spread.names, table[part.code])
-    transfer = np.abs(model.transfer(values, SPECTRUM_HZ))
-    density = model.noise(values, SPECTRUM_HZ)
-    return part.code, [(frequency, 20 * np.log10(gain), noise * 1e12) for frequency, gain, noise in zip(SPECTRUM_HZ, transfer, density)]
+    transfer = 20 * np.log10(np.abs(model.transfer(values, SPECTRUM_HZ)))
+    density = model.noise(values, SPECTRUM_HZ) * 1e12
+    transistors = 20 * np.log10([magnitude_at(sweep.scale, sweep.values, frequency) for frequency in SPECTRUM_HZ])
+    return part.code, list(zip(SPECTRUM_HZ, transfer, transistors, density))
 
 
 def grid(header, rows):
@@ -81,10 +85,17 @@ def document(source, draws, figures, histogram, maps, code, points):
     rows = [[row["corner"], f"{row['span'][0]:.3f} to {row['span'][1]:.3f}", f"{row['smallest_step_pct']:.2f}",
              f"{row['largest_step_pct']:.2f}", f"{row['monotonic']} of {row['samples']}"] for row in maps]
     lines += grid(["Corner", "f(31) / f(0)", "smallest step (%)", "largest step (%)", "monotonic"], rows) + [""]
-    lines += ["Long spectrum", "-------------", ""]
-    lines += [f"The typical part at its trimmed code {code}, from the model.", ""]
-    rows = [[f"{frequency / 1e6:.3g}", f"{gain:.2f}", f"{noise:.3f}"] for frequency, gain, noise in points]
-    lines += grid(["Frequency (MHz)", "Transfer (dBOhm)", "Input noise (pA/rtHz)"], rows)
+    lines += ["Spectrum across the band", "------------------------", ""]
+    lines += [
+        f"The model's typical part at its trimmed code {code} beside the transistors' ac run at tt (1.2 V, 27 C, "
+        "the trimmed code of the sign-off run). Every entry of the model is fitted at 5 MHz, so the model holds near "
+        "the band and drifts away from it towards its ends. Its noise sources are the block runs' at 5 MHz and at the mid-scale code 16, "
+        "so its noise here lies above the model bench's figure at the trimmed code.",
+        "",
+    ]
+    rows = [[f"{frequency / 1e6:.3g}", f"{gain:.2f}", f"{reference:.2f}", f"{gain - reference:+.2f}", f"{noise:.3f}"]
+            for frequency, gain, reference, noise in points]
+    lines += grid(["Frequency (MHz)", "Model (dBOhm)", "Transistors (dBOhm)", "Difference (dB)", "Model noise (pA/rtHz)"], rows)
     return "\n".join(lines) + "\n"
 
 
@@ -94,16 +105,22 @@ def main(argv=None):
     parser.add_argument("--out", default="doc/records.rst")
     parser.add_argument("--draws", type=int, default=LONG_DRAWS)
     arguments = parser.parse_args(argv)
+    report = Path(arguments.run).resolve().parents[2] / "report.json"
     try:
+        if not report.is_file():
+            raise ValueError(f"{report}: no such file, so the run cannot be named")
+        stamp = datetime.fromtimestamp(report.stat().st_mtime, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
         spread = montecarlo.Spread.load(Path(arguments.run) / "yield_spread.npz")
         outcomes = montecarlo.run(spread, arguments.draws, LONG_SEED)
         figures, histogram = montecarlo.summary(outcomes, spread.codes)
         maps = trim_maps(spread)
-        code, points = spectrum(spread)
-    except (ValueError, np.linalg.LinAlgError) as error:
+        sweep = read_sweep(report.parent / "spec" / "ac" / "tt" / "ac" / "ac.txt", "vm(out)", scale="frequency")
+        code, points = spectrum(spread, sweep)
+    except (ValueError, OSError, np.linalg.LinAlgError) as error:
         print(f"records: {error}", file=sys.stderr)
         return 1
-    Path(arguments.out).write_text(document("the yield bench of the sign-off run", arguments.draws, figures, histogram, maps, code, points))
+    source = f"the yield bench of the sign-off run {report.parent.name} of {stamp}"
+    Path(arguments.out).write_text(document(source, arguments.draws, figures, histogram, maps, code, points))
     print(f"records: wrote {arguments.out}", file=sys.stderr)
     return 0
 

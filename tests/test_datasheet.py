@@ -134,7 +134,7 @@ def test_characteristics(generated):
     assert rows["noise"][-1] == "pass"
     assert rows["supply"][3:6] == ["2.259", "-", "-"]
     assert rows["stability"][2:6] == ["schematic", "63.87 to 73.01", "69.89 to 72.36", "61.06 to 74.82"]
-    assert rows["ripple_tight"][-1] == "stretch"
+    assert rows["ripple_tight"][-1] == "stretch, missed"
     assert rows["model_fc"][2:] == ["model and extracted layout", *["not run"] * 3, "-", "2", "not run"]
     assert rows["trim_yield"][2:] == ["model", "not run", "-", "-", "99", "-", "stretch, not run"]
     assert rows["out_dc"][1] == ""

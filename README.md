@@ -78,7 +78,7 @@ The yield bench trims model parts with the tester procedure of shaper/trim.py an
 
 ## Results
 
-Figures from `signoff run signoff/shaper.toml`, run on 2026-12-24 on the commit before the one that added this table (which changed only documents, the pending list and a comment), printed by `python3 -m shaper.results build/signoff/shaper`. Every row is measured at the code the trim procedure picks for that process at 1.2 V and 27 C (tt code 11, slow 23, fast 3). Ranges cover the supply and temperature combinations, the element capacitances or the 20 mismatch samples. Rows that fail are on signoff/pending with their best figures.
+Figures from `signoff run signoff/shaper.toml`, run on 2026-12-24 at 05:23 UTC (25 minutes on 8 cores) on the commit that took the model, yield, model fault and datasheet off the pending list (the commits after it changed documents, tests and the generators of the datasheet and the records, and no bench), printed by `python3 -m shaper.results build/signoff/shaper`. Every row is measured at the code the trim procedure picks for that process at 1.2 V and 27 C (tt code 11, slow 23, fast 3). Ranges cover the supply and temperature combinations, the element capacitances or the 20 mismatch samples. Rows that fail are on signoff/pending with their best figures. The stretch rows ripple_tight and trim_yield gate nothing.
 
 The source column says what was simulated. "Extracted core" means the mcc from its extracted layout (capacitance only) with every other cell from its schematic with junction areas and estimated wire loads. The tool's own values table labels every row "schematic", because the configuration is of kind models, but each run's cells.spice opens with the mcc extracted by Magic.
 
@@ -100,7 +100,7 @@ The source column says what was simulated. "Extracted core" means the mcc from i
 | headroom | mV | extracted core | - | 11.95 | - | pass |
 | cap_ratio |  | extracted core | 12.33 | 13.72 | 10.99 | pass |
 | pole_ratio |  | extracted core | 14.55 | 14.45 | 15.15 | pass |
-| model_fc |  | model | - | - | - | not built |
+| model_fc | % | model against extracted core | 0.2931 | 0.02402 | 0.8869 | pass |
 | function_tt | dBohm | extracted core | 87.64 | - | - | pass |
 | function | dBohm | extracted core | 87.64 | 89.04 | 85.87 | pass |
 | stability | deg | schematic | 63.87 to 73.01 | 69.89 to 72.36 | 61.06 to 74.82 | pass |
@@ -109,9 +109,11 @@ The source column says what was simulated. "Extracted core" means the mcc from i
 | stability_element | deg | schematic | 63.87 to 77.7 | 64.77 to 77.23 | 61.06 to 79.03 | pass |
 | trim_step | % | extracted core | 2.284 | 1.46 | 4.575 | fail |
 | headroom_mismatch | mV | extracted core | - | 1.054 to 17.39 | - | pass |
-| ripple_tight | dB | extracted core | 0 | 0 | 0 | not run |
+| coupling_symmetry |  | model of the extracted core | 0.8836 | 0.909 | 0.9062 | pass |
+| ripple_tight | dB | extracted core | 0 | 0 | 0 | stretch, met |
+| trim_yield | % | model | 39.8 | - | - | stretch, missed |
 
-The stretch row trim_yield is not measured because the model is not built, and ripple_tight is a stretch row that gates nothing. cap_ratio and pole_ratio here come from the model bench on the whole macro; the locked cap_ratio of the drawn core alone is in the Layout section.
+model_fc compares the model's centre with the transistors' at each corner's trimmed code (model bench), and coupling_symmetry is the model's M12 / M21 at mid-scale code (coupling bench). cap_ratio and pole_ratio come from the model bench's port deck on the whole macro; the locked cap_ratio of the drawn core alone is in the Layout section. The model's own figures are in doc/datasheet.rst.
 
 Input-referred noise at 5 MHz by block, as the noise bench of the same run writes it (make noise-table prints the same tables). The extraction names the mcc's devices by number, so the mcc is one block here.
 
@@ -138,7 +140,7 @@ The shortest benches were also run outside sign-off at four crossings of the ran
 
 ## Use
 
-The tools signoff (the project's sign-off), ngspice 45, the IHP SG13G2 kit under $PDK_ROOT and the klayout Python module are needed. Python 3.11 with numpy and scipy runs the measurement and trim code, and pytest its tests. Only SIGNOFF PASS is signed off. While rows stand on signoff/pending the run ends in SIGNOFF OPEN.
+The tools signoff (the project's sign-off), ngspice 45, the IHP SG13G2 kit under $PDK_ROOT and the klayout Python module are needed. Python 3.11 with numpy and scipy runs the measurement, trim and model code, matplotlib draws the datasheet's plots, and pytest runs the tests. Only SIGNOFF PASS is signed off. While rows stand on signoff/pending the run ends in SIGNOFF OPEN.
 
 | Command | What it does |
 |---|---|
