@@ -16,7 +16,9 @@ from .band import find_band, magnitude_at  # noqa: E402
 from .sweep import read_sweep  # noqa: E402
 from .waveform import peak_to_peak, thd_percent  # noqa: E402
 
-NOMINAL = (".temp 27", ".param vdd=1.2")
+NOMINAL_TEMP = 27.0
+NOMINAL_VDD = 1.2
+NOMINAL = (f".temp {NOMINAL_TEMP:g}", f".param vdd={NOMINAL_VDD:g}")
 THD_TONE_HZ = 5e6
 OUT_AMPLITUDE = 0.1
 MID_CODE = 16
@@ -108,6 +110,15 @@ class Setting:
         for line, replacement in (lines or {}).items():
             text = text.replace(f"\n{line}\n", f"\n{replacement}\n")
         return spice.run(text, folder), folder
+
+    def run_generated(self, text, label, params=None, nominal=False):
+        """Run a deck that the bench wrote, in its own subfolder, with the header and netlist as the plain decks get them."""
+        folder = self.folder / label
+        folder.mkdir(parents=True, exist_ok=True)
+        path = folder / "generated.sp"
+        path.write_text(text)
+        overrides = NOMINAL if nominal else self.overrides
+        return spice.run(spice.compose(path, header=self.header, netlist=self.netlist, overrides=overrides, params=params), folder)
 
     def levels(self, code):
         found, folder = self.simulate("trim", f"search/code_{code:02d}", code_bits(code), nominal=True)
@@ -234,12 +245,8 @@ def bench_noise(setting):
 
 
 def port_criteria(setting, code, f_high=None):
-    folder = setting.folder / "ports"
-    folder.mkdir(parents=True, exist_ok=True)
-    deck_path = folder / "ports_deck.sp"
-    deck_path.write_text(ports.deck(setting.netlist, spice.ROOT))
-    text = spice.compose(deck_path, header=setting.header, netlist=setting.netlist, overrides=setting.overrides, params=code_bits(code))
-    return ports.criteria(spice.run(text, folder), f_high)
+    text = ports.deck(setting.netlist, spice.ROOT)
+    return ports.criteria(setting.run_generated(text, "ports", code_bits(code)), f_high)
 
 
 def bench_ports(setting):
@@ -250,23 +257,19 @@ def bench_ports(setting):
 def model_parameters(setting, code, nominal=False):
     """The model's parameters from block runs at the corner and CODE, written beside the runs."""
     if nominal:
-        temperature = 27.0
+        temperature = NOMINAL_TEMP
     elif os.environ.get("SIGNOFF_TEMP"):
         temperature = float(os.environ["SIGNOFF_TEMP"])
     else:
         raise ValueError("SIGNOFF_TEMP not set, so the model has no temperature for its thermal noise")
     label = "model_nominal" if nominal else "model"
     levels, _ = setting.simulate("blocks/levels", f"{label}/levels", code_bits(code), nominal=nominal)
-    overrides = NOMINAL if nominal else setting.overrides
     found = {}
     texts = blocks.decks(setting.netlist, spice.ROOT / "spice" / "shaper.sp", levels, spice.ROOT)
     for part, text in zip(("ac", "noise"), texts):
-        folder = setting.folder / label / part
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "blocks_deck.sp").write_text(text)
-        found.update(spice.run(spice.compose(folder / "blocks_deck.sp", header=setting.header, netlist=setting.netlist, overrides=overrides), folder))
+        found.update(setting.run_generated(text, f"{label}/{part}", nominal=nominal))
     values = blocks.parameters(found, temperature + 273.15)
-    comment = f"block runs at {setting.corner or 'no corner'}{', 1.2 V and 27 C' if nominal else ''}, code {code}"
+    comment = f"block runs at {setting.corner or 'no corner'}{f', {NOMINAL_VDD:g} V and {NOMINAL_TEMP:g} C' if nominal else ''}, code {code}"
     model.write_parameters(setting.folder / f"{label}_parameters.txt", values, [comment])
     return values, found, levels
 
@@ -320,21 +323,19 @@ def bench_yield(setting):
         place = replace(setting, header=header, folder=folder / point)
         values, _, levels = model_parameters(place, MID_CODE, nominal=True)
         reference_levels = reference_levels or levels
-        deck = folder / point / "codes.sp"
-        deck.write_text(blocks.code_sweep_deck(setting.netlist, levels, spice.ROOT, codes, 1.2))
-        found = spice.run(spice.compose(deck, header=header, netlist=setting.netlist, overrides=NOMINAL), folder / point / "codes")
+        text = blocks.code_sweep_deck(setting.netlist, levels, spice.ROOT, codes, NOMINAL_VDD)
+        found = place.run_generated(text, "codes", nominal=True)
         table = [blocks.at_code(values, found, code, MID_CODE) for code in codes]
         points[point] = np.array([[row[name] for name in names] for row in table])
 
     # mismatch of gmS1, gmS2, C1 and C2 from 20 samples
     samples = []
+    text = blocks.mismatch_deck(setting.netlist, reference_levels)
     for seed in range(1, montecarlo.MISMATCH_SAMPLES + 1):
         header = folder / f"mismatch_{seed}.spice"
         header.write_text(montecarlo.derived_header(typical, mismatch=True, seed=seed))
-        deck = folder / "mismatch.sp"
-        deck.write_text(blocks.mismatch_deck(setting.netlist, reference_levels, spice.ROOT))
-        found = spice.run(spice.compose(deck, header=header, netlist=setting.netlist, overrides=NOMINAL), folder / f"mismatch_{seed}")
-        samples.append(blocks.mismatch_figures(found))
+        place = replace(setting, header=header, folder=folder)
+        samples.append(blocks.mismatch_figures(place.run_generated(text, f"mismatch_{seed}", nominal=True)))
     mismatch = {name: float(np.std([sample[name] for sample in samples], ddof=1) / np.mean([sample[name] for sample in samples]))
                 for name in montecarlo.MISMATCHED}
 

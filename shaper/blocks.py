@@ -39,17 +39,10 @@ def terminations(shaper_text):
 
     # wire loads are plain capacitors in the cell
     wires = {"PORT1": 0.0, "PORT2": 0.0, "TIA": 0.0}
-    inside = False
-    for line in shaper_text.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == "shaper"
-        elif inside and words[0].lower().startswith(".ends"):
-            inside = False
-        elif inside and words[0][0] in "cC" and len(words) == 4 and words[1].upper() in wires and words[2].upper() == "VSS":
-            wires[words[1].upper()] += float(spice_number(words[3]))
+    for part in cell.capacitors:
+        node, ground = (node.upper() for node in part.nodes)
+        if node in wires and ground == "VSS":
+            wires[node] += spice_number(part.params)
     return found, wires
 
 
@@ -68,52 +61,64 @@ def _complex(name, vector):
     return [f"let {name}_re = real({vector})", f"let {name}_im = imag({vector})", f"print {name}_re {name}_im"]
 
 
+def held_copy(mcc, level, tag, driven=None, sensed=(), nets=None):
+    """One mcc with every port held at its level, one port driven, the SENSED ports through noiseless current sensors."""
+    nets = {"VDD": "vdd", "VSS": "0", **(nets or {})}
+    lines = []
+    for name in HELD:
+        node = f"{name}_{tag}"
+        if name.upper() in nets:
+            continue
+        if name in sensed:
+            lines.append(f"vh{name}_{tag} h{name}_{tag} 0 dc {level[name]!r}")
+            lines.append(f"vs{name}_{tag} {node} h{name}_{tag} dc 0")
+            lines.append(f"hs{name}_{tag} s{name}_{tag} 0 vs{name}_{tag} 1")
+        else:
+            ac = " ac 1" if name == driven else ""
+            lines.append(f"v{name}_{tag} {node} 0 dc {level[name]!r}{ac}")
+    lines.append(f"xmcc_{tag} {' '.join(nets.get(port.upper(), f'{port.lower()}_{tag}') for port in mcc.ports)} mcc")
+    return lines
+
+
+def reference_caps(caps, options=""):
+    """C1 and C2 again, alone and driven, at the sizes of the mcc's own capacitors."""
+    lines = []
+    for node, found in caps.items():
+        lines.append(f"vref_{node.lower()} ref_{node.lower()} 0 dc 0 ac 1")
+        for index, cap in enumerate(found):
+            lines.append(f"xref_{node.lower()}_{index} ref_{node.lower()} 0 cap_cmim {cap.params}{options}")
+    return lines
+
+
+def held_levels(levels):
+    missing = [name for name in HELD if f"level_{name}" not in levels]
+    if missing:
+        raise BlockError(f"levels deck printed no {', '.join(missing)}")
+    return {name: levels[f"level_{name}"] for name in HELD}
+
+
 def decks(netlist_path, shaper_path, levels, root):
     """Two decks with the blocks of the model, each held at the shaper's own dc levels: the ac runs and the noise runs."""
     text = read_netlist(netlist_path)
     mcc = subcircuit(text, "mcc")
     caps, legs = ports.passives(mcc)
     parts, wires = terminations(read_netlist(shaper_path))
-    missing = [name for name in HELD if f"level_{name}" not in levels]
-    if missing:
-        raise BlockError(f"levels deck printed no {', '.join(missing)}")
-    level = {name: levels[f"level_{name}"] for name in HELD}
+    level = held_levels(levels)
 
     common = [f".include {Path(root) / 'spice' / 'tia.sp'}"]
     for block in ("bias", "vref", "buffer", "lines"):
         if not defines(text, block):
             common.append(f".include {Path(root) / 'spice' / f'{block}.sp'}")
     common.append("vdd vdd 0 {vdd}")
-    lines = []
-
-    # mcc copies: every port held, one driven
-    def mcc_copy(tag, driven=None, sensed=()):
-        nets = {"VDD": "vdd", "VSS": "0"}
-        for name in HELD:
-            node = f"{name}_{tag}"
-            ac = " ac 1" if name == driven else ""
-            if name in sensed:
-                lines.append(f"vh{name}_{tag} h{name}_{tag} 0 dc {level[name]!r}")
-                lines.append(f"vs{name}_{tag} {node} h{name}_{tag} dc 0")
-                lines.append(f"hs{name}_{tag} s{name}_{tag} 0 vs{name}_{tag} 1")
-            else:
-                lines.append(f"v{name}_{tag} {node} 0 dc {level[name]!r}{ac}")
-        lines.append(f"xmcc_{tag} {' '.join(nets.get(port.upper(), f'{port.lower()}_{tag}') for port in mcc.ports)} mcc")
 
     # noise copy: the short-circuit current of each signal node through a noiseless sensor
-    mcc_copy("noise", sensed=SIGNAL)
-    lines.append("vquiet quiet 0 dc 0 ac 1")
-    lines.append("rquiet quiet 0 1k")
-    quiet, lines = lines, []
+    quiet = held_copy(mcc, level, "noise", sensed=SIGNAL) + ["vquiet quiet 0 dc 0 ac 1", "rquiet quiet 0 1k"]
 
-    for name in DRIVEN:
-        mcc_copy(f"d{name}", driven=name)
+    # mcc copies: every port held, one driven
+    lines = [line for name in DRIVEN for line in held_copy(mcc, level, f"d{name}", driven=name)]
 
     # C1, C2 and the coupling legs alone
-    for node, found in caps.items():
-        lines.append(f"vref_{node.lower()} ref_{node.lower()} 0 dc 0 ac 1")
-        for index, cap in enumerate(found):
-            lines.append(f"xref_{node.lower()}_{index} ref_{node.lower()} 0 cap_cmim {cap.params}")
+    lines += reference_caps(caps)
     lines.append(f"vleg leg 0 dc {level['cpl']!r} ac 1")
     for index, leg in enumerate(legs):
         ends = {"CPL": "leg", "VDD": "vdd", "VSS": "0"}
@@ -316,7 +321,7 @@ def code_sweep_deck(netlist_path, levels, root, codes, vdd):
     as the held lines are in the block deck."""
     text = read_netlist(netlist_path)
     mcc = subcircuit(text, "mcc")
-    level = {name: levels[f"level_{name}"] for name in HELD}
+    level = held_levels(levels)
     lines = ["model block runs, code sweep"]
     if not defines(text, "dac"):
         lines.append(f".include {Path(root) / 'spice' / 'dac.sp'}")
@@ -328,16 +333,8 @@ def code_sweep_deck(netlist_path, levels, root, codes, vdd):
     lines.append("cstx_dac stx_dac 0 1")
     lines.append("cpl_dac pl_dac 0 1")
 
-    driven = ("port1", "port2", "cn1", "cn2")
-    for name in driven:
-        tag = f"d{name}"
-        nets = {"VDD": "vdd", "VSS": "0", "STX": "stx_dac", "PL": "pl_dac"}
-        for node in HELD:
-            if node.upper() in nets:
-                continue
-            ac = " ac 1" if node == name else ""
-            lines.append(f"v{node}_{tag} {node}_{tag} 0 dc {level[node]!r}{ac}")
-        lines.append(f"xmcc_{tag} {' '.join(nets.get(port.upper(), f'{port.lower()}_{tag}') for port in mcc.ports)} mcc")
+    for name in ("port1", "port2", "cn1", "cn2"):
+        lines += held_copy(mcc, level, f"d{name}", driven=name, nets={"STX": "stx_dac", "PL": "pl_dac"})
 
     lines.append(".control")
     for code in codes:
@@ -367,26 +364,18 @@ def at_code(values, found, code, reference):
     return result
 
 
-def mismatch_deck(netlist_path, levels, root):
+def mismatch_deck(netlist_path, levels):
     """The gmS stages and C1, C2 of one mismatch sample; the capacitors take the kit's mismatch switch."""
     text = read_netlist(netlist_path)
     mcc = subcircuit(text, "mcc")
     caps, _ = ports.passives(mcc)
-    level = {name: levels[f"level_{name}"] for name in HELD}
+    level = held_levels(levels)
     lines = ["model block runs, one mismatch sample", "vdd vdd 0 {vdd}"]
     for name in ("port1", "port2"):
-        tag = f"d{name}"
-        nets = {"VDD": "vdd", "VSS": "0"}
-        for node in HELD:
-            ac = " ac 1" if node == name else ""
-            lines.append(f"v{node}_{tag} {node}_{tag} 0 dc {level[node]!r}{ac}")
-        lines.append(f"xmcc_{tag} {' '.join(nets.get(port.upper(), f'{port.lower()}_{tag}') for port in mcc.ports)} mcc")
+        lines += held_copy(mcc, level, f"d{name}", driven=name)
 
     # the kit leaves a cap_cmim without mismatch unless mm_ok=1
-    for node, found in caps.items():
-        lines.append(f"vref_{node.lower()} ref_{node.lower()} 0 dc 0 ac 1")
-        for index, cap in enumerate(found):
-            lines.append(f"xref_{node.lower()}_{index} ref_{node.lower()} 0 cap_cmim {cap.params} mm_ok=1")
+    lines += reference_caps(caps, " mm_ok=1")
 
     lines += [".control", f"ac lin 1 {LOW_HZ:g} {LOW_HZ:g}"]
     for vdta, (p, n, zp, zn, xp) in model.CONNECTIONS.items():

@@ -1,5 +1,5 @@
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -17,6 +17,7 @@ class Instance:
 class Subcircuit:
     ports: list
     instances: list
+    capacitors: list = field(default_factory=list)
 
 
 def read_netlist(path, seen=None):
@@ -53,6 +54,8 @@ def subcircuit(text, name):
             continue
         if found is not None and keyword.startswith(".ends"):
             return found
+        if found is not None and keyword[0] == "c" and len(words) == 4:
+            found.capacitors.append(Instance(words[0], words[1:3], "c", words[3]))
         if found is not None and keyword[0] == "x":
             split = next((k for k, word in enumerate(words) if "=" in word), len(words))
             found.instances.append(Instance(words[0], words[1:split - 1], words[split - 1].lower(), " ".join(words[split:])))

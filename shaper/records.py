@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from . import model, montecarlo
+from .datasheet import grid
 from .band import magnitude_at
 from .sweep import read_sweep
 
@@ -56,16 +57,6 @@ def spectrum(spread, sweep):
     density = model.noise(values, SPECTRUM_HZ) * 1e12
     transistors = 20 * np.log10([magnitude_at(sweep.scale, sweep.values, frequency) for frequency in SPECTRUM_HZ])
     return part.code, list(zip(SPECTRUM_HZ, transfer, transistors, density))
-
-
-def grid(header, rows):
-    widths = [max(len(str(cells[column])) for cells in [header, *rows]) for column in range(len(header))]
-    rule = "+" + "+".join("-" * (width + 2) for width in widths) + "+"
-
-    def line(cells):
-        return "| " + " | ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)) + " |"
-
-    return [rule, line(header), rule.replace("-", "="), *[item for cells in rows for item in (line(cells), rule)]]
 
 
 def document(source, draws, figures, histogram, maps, code, points):

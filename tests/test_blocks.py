@@ -53,7 +53,7 @@ def test_code_sweep_alters_every_bit(cases):
 
 
 def test_mismatch_deck_switches_on_the_capacitor_mismatch(cases):
-    text = blocks.mismatch_deck(cases / "ports" / "mcc.sp", LEVELS, "ROOT")
+    text = blocks.mismatch_deck(cases / "ports" / "mcc.sp", LEVELS)
     assert text.count("mm_ok=1") == 3
 
 
