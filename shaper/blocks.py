@@ -22,20 +22,23 @@ class BlockError(ValueError):
 
 
 def terminations(shaper_text):
-    """Rp, Cp, Cs, the secondary legs and the wire loads of the shaper, by the nodes they sit on."""
+    """The front from the TIA into PORT1, the primary's damping legs, Cp, Cs, the secondary legs and the wire loads
+    of the shaper, by the nodes they sit on."""
     cell = subcircuit(shaper_text, "shaper")
-    found = {"rp": [], "cp": [], "cs": [], "legs": []}
+    found = {"front": [], "damping": [], "cp": [], "cs": [], "legs": []}
     for part in cell.instances:
-        nodes = [node.upper() for node in part.nodes]
-        if part.cell == "rppd" and set(nodes[:2]) == {"TIA", "PORT1"}:
-            found["rp"].append(part)
+        nodes = [node.upper() for node in part.nodes[:2]]
+        if part.cell in ("rppd", "cap_cmim") and set(nodes) == {"TIA", "PORT1"}:
+            found["front"].append(part)
         elif part.cell == "cap_cmim" and nodes[0] in ("PORT1", "PORT2"):
             found["cp" if nodes[0] == "PORT1" else "cs"].append(part)
-        elif part.cell == "rppd" and "PORT2" in nodes[:2]:
+        elif part.cell == "rppd" and "PORT1" in nodes:
+            found["damping"].append(part)
+        elif part.cell == "rppd" and "PORT2" in nodes:
             found["legs"].append(part)
-    empty = [name for name, parts in found.items() if not parts]
-    if empty or len(found["rp"]) != 1:
-        raise BlockError(f"shaper: no single {', '.join(empty) or 'rp'} found among its instances")
+    empty = [name for name, parts in found.items() if not parts and name != "damping"]
+    if empty:
+        raise BlockError(f"shaper: no {', '.join(empty)} found among its instances")
 
     # wire loads are plain capacitors in the cell
     wires = {"PORT1": 0.0, "PORT2": 0.0, "TIA": 0.0}
@@ -132,9 +135,8 @@ def decks(netlist_path, shaper_path, levels, root):
     lines.append("xline " + " ".join(f"line_{name.lower()}" for name in ("NB", "PB", "PL", "STX", "STD", "VPT"))
                  + " " + " ".join(f"filt_{name.lower()}" for name in ("NB", "PB", "PL", "STX", "STD", "VPT")) + " vdd 0 lines")
 
-    # tia: a drives the input with Rp into held PORT1, b drives the output
+    # tia: a drives the input with its front into held PORT1, b drives the output
     alone, lines = lines, []
-    rp = parts["rp"][0]
     for tag in ("a", "b"):
         lines.append(f"xbias_t{tag} vdd 0 nb_t{tag} pb_t{tag} bias")
         lines.append(f"xvref_t{tag} vdd 0 ref_t{tag} vref")
@@ -142,7 +144,8 @@ def decks(netlist_path, shaper_path, levels, root):
         lines.append(f"cel_{tag} in_{tag} 0 {ELEMENT}")
         lines.append(f"cw_{tag} tia_{tag} 0 {wires['TIA']!r}")
         ends = {"TIA": f"tia_{tag}", "PORT1": f"p1_{tag}", "VSS": "0"}
-        lines.append(f"xrp_{tag} {' '.join(ends[node.upper()] for node in rp.nodes)} rppd {rp.params}")
+        for index, part in enumerate(parts["front"]):
+            lines.append(f"xfront_{tag}{index} {' '.join(ends[node.upper()] for node in part.nodes)} {part.cell} {part.params}")
         lines.append(f"vp1_{tag} p1_{tag} 0 dc {level['port1']!r}")
     lines.append("iin_a 0 in_a dc 0 ac 1")
     lines.append("iout_b 0 tia_b dc 0 ac 1")
@@ -155,10 +158,11 @@ def decks(netlist_path, shaper_path, levels, root):
             ends = {node: tag, "VSS": "0", "VDD": "vdd"}
             lines.append(f"x{tag}_{index} {' '.join(ends[item.upper()] for item in part.nodes)} cap_cmim {part.params}")
         lines.append(f"cw{tag} {tag} 0 {wires[node]!r}")
-    lines.append(f"vlegs legs 0 dc {level['port2']!r} ac 1")
-    for index, part in enumerate(parts["legs"]):
-        ends = {"PORT2": "legs", "VSS": "0", "VDD": "vdd"}
-        lines.append(f"xlegs_{index} {' '.join(ends[item.upper()] for item in part.nodes)} rppd {part.params}")
+    for tag, node, key in (("legs", "PORT2", "legs"), ("damping", "PORT1", "damping")):
+        lines.append(f"v{tag} {tag} 0 dc {level[node.lower()]!r} ac 1")
+        for index, part in enumerate(parts[key]):
+            ends = {node: tag, "VSS": "0", "VDD": "vdd"}
+            lines.append(f"x{tag}_{index} {' '.join(ends[item.upper()] for item in part.nodes)} rppd {part.params}")
 
     # buffer with the adc's load
     lines.append("xbias_u vdd 0 nb_u pb_u bias")
@@ -201,7 +205,7 @@ def decks(netlist_path, shaper_path, levels, root):
     lines += _complex("y_leg", "-i(vleg)")
     lines += _complex("y_line", "-i(vfilt_nb)")
     lines += _complex("tia_a", "v(tia_a)") + _complex("tia_b", "v(tia_b)") + _complex("rp_b", "i(vp1_b)")
-    lines += _complex("y_cp", "-i(vcp)") + _complex("y_cs", "-i(vcs)") + _complex("y_legs", "-i(vlegs)")
+    lines += _complex("y_cp", "-i(vcp)") + _complex("y_cs", "-i(vcs)") + _complex("y_legs", "-i(vlegs)") + _complex("y_damping", "-i(vdamping)")
     lines += _complex("buffer", "v(out_u)") + _complex("y_buffer", "-i(vp2_u)")
 
     lines += [".endc", ".end"]
@@ -234,12 +238,13 @@ def parameters(found, temperature_k):
     def y(node, driven):
         return _value(found, f"y_{node}_{driven}")
 
-    # tia: open-circuit gain and output impedance, from the two drives
-    rp_low = _value(found, "low_tia_b") / _value(found, "low_rp")
-    rp = _value(found, "tia_b") / _value(found, "rp_b")
+    # tia: open-circuit gain and output impedance, from the two drives; the front is the impedance between the
+    # tia's output and PORT1, a series capacitor where its reactance is capacitive
+    front_low = _value(found, "low_tia_b") / _value(found, "low_rp")
+    front = _value(found, "tia_b") / _value(found, "rp_b")
     output = _value(found, "tia_b") / (1 - _value(found, "rp_b"))
-    open_low = _value(found, "low_tia") * (1 + (_value(found, "low_tia_b") / (1 - _value(found, "low_rp"))) / rp_low)
-    open_band = _value(found, "tia_a") * (1 + output / rp)
+    open_low = _value(found, "low_tia") * (1 + (_value(found, "low_tia_b") / (1 - _value(found, "low_rp"))) / front_low)
+    open_band = _value(found, "tia_a") * (1 + output / front)
     values["tia_rt_ohm"] = -open_low.real
     denominator = -values["tia_rt_ohm"] / open_band
     if not 0 < denominator.real < 1 or denominator.imag <= 0:
@@ -249,12 +254,16 @@ def parameters(found, temperature_k):
     values["tia_q"] = detuning / denominator.imag
     values["tia_ro_ohm"] = output.real
     values["tia_lo_h"] = output.imag / OMEGA
-    values["rp_ohm"] = rp.real
+    if front.real <= 0:
+        raise BlockError(f"the front's resistance at {model.FIT_HZ:g} Hz is not positive: {front:.4g} Ohm")
+    values["front_r_ohm"] = front.real
+    values["front_c_f"] = -1 / (OMEGA * front.imag) if front.imag < 0 else 0.0
 
     # tanks
     values["cp_f"] = _value(found, "y_cp").imag / OMEGA
     values["cs_f"] = _value(found, "y_cs").imag / OMEGA
     values["rs_ohm"] = 1 / _value(found, "y_legs").real
+    values["damping_g_s"] = _value(found, "y_damping").real
 
     # buffer
     gain = _value(found, "buffer")

@@ -37,7 +37,7 @@ def _admittance_names(stem):
 def parameter_names():
     names = ["temperature_k"]
     names += ["tia_rt_ohm", "tia_fn_hz", "tia_q", "tia_ro_ohm", "tia_lo_h"]
-    names += ["rp_ohm", "cp_f", "cs_f", "rs_ohm"]
+    names += ["front_r_ohm", "front_c_f", "damping_g_s", "cp_f", "cs_f", "rs_ohm"]
     names += ["buffer_gain", "buffer_pole_hz"] + _admittance_names("buffer")
     names += ["c1_f", "c2_f", "coupling_g_s"] + _admittance_names("cpl")
     names += _admittance_names("line")
@@ -94,7 +94,10 @@ def check(values, where="parameters"):
         raise ParameterError(f"{where}: missing {', '.join(missing[:8])}{' and more' if len(missing) > 8 else ''}")
     if unknown:
         raise ParameterError(f"{where}: unknown {', '.join(unknown[:8])}")
-    for name in ("temperature_k", "tia_rt_ohm", "tia_fn_hz", "tia_q", "rp_ohm", "cp_f", "cs_f", "rs_ohm",
+    for name in ("front_c_f", "damping_g_s"):
+        if values[name] < 0:
+            raise ParameterError(f"{where}: {name} = {values[name]:g} must not be negative")
+    for name in ("temperature_k", "tia_rt_ohm", "tia_fn_hz", "tia_q", "front_r_ohm", "cp_f", "cs_f", "rs_ohm",
                  "buffer_gain", "c1_f", "c2_f", "coupling_g_s", "vdta1_gmf_s", "vdta2_gmf_s", "vdta1_gms_s", "vdta2_gms_s"):
         if values[name] <= 0:
             raise ParameterError(f"{where}: {name} = {values[name]:g} must be positive")
@@ -183,24 +186,41 @@ def mcc_matrix(values, s):
     return matrix
 
 
+def front_admittance(values, s):
+    """Drive from the TIA's output into PORT1: the TIA's output impedance, the front's series resistance and,
+    where there is one, its series capacitor."""
+    impedance = tia_output_impedance(values, s) + values["front_r_ohm"]
+    if values["front_c_f"] > 0:
+        impedance = impedance + 1 / (s * values["front_c_f"])
+    return 1 / impedance
+
+
 def network(values, freq):
-    """Nodal matrix of the whole shaper and its drive: the Norton current of TIA and Rp into PORT1 per unit input current."""
+    """Nodal matrix of the whole shaper and its drive: the Norton current of the TIA and its front into PORT1 per unit input current."""
     s = 2j * math.pi * np.asarray(freq, dtype=float)
     matrix = mcc_matrix(values, s)
-    front = 1 / (values["rp_ohm"] + tia_output_impedance(values, s))
+    front = front_admittance(values, s)
     port1, port2 = INDEX["port1"], INDEX["port2"]
-    matrix[..., port1, port1] += front + s * values["cp_f"]
+    matrix[..., port1, port1] += front + s * values["cp_f"] + values["damping_g_s"]
     matrix[..., port2, port2] += s * values["cs_f"] + 1 / values["rs_ohm"] + admittance(values, "buffer", s)
     drive = np.zeros(s.shape + (len(NODES),), dtype=complex)
     drive[..., port1] = tia_transimpedance(values, s) * front
     return matrix, drive, s
 
 
-def transfer(values, freq):
-    """OUT over the element current, in ohms."""
+def node_voltages(values, freq):
+    """Every node of the network and the TIA's output, per unit input current."""
     matrix, drive, s = network(values, freq)
     nodes = np.linalg.solve(matrix, drive[..., None])[..., 0]
-    return buffer_gain(values, s) * nodes[..., INDEX["port2"]]
+    open_circuit = tia_transimpedance(values, s)
+    current = (open_circuit - nodes[..., INDEX["port1"]]) * front_admittance(values, s)
+    return nodes, open_circuit - tia_output_impedance(values, s) * current
+
+
+def transfer(values, freq):
+    """OUT over the element current, in ohms."""
+    nodes, _ = node_voltages(values, freq)
+    return buffer_gain(values, 2j * math.pi * np.asarray(freq, dtype=float)) * nodes[..., INDEX["port2"]]
 
 
 def band(values, freq=SWEEP_HZ):
@@ -225,8 +245,8 @@ def noise(values, freq):
 
     # current sources at the nodes
     sources = np.zeros(s.shape + (len(NODES),))
-    front = 1 / (values["rp_ohm"] + tia_output_impedance(values, s))
-    sources[..., INDEX["port1"]] = thermal * front.real
+    front = front_admittance(values, s)
+    sources[..., INDEX["port1"]] = thermal * (front.real + values["damping_g_s"])
     sources[..., INDEX["port2"]] = thermal / values["rs_ohm"]
     for node in SIGNAL:
         sources[..., INDEX[node]] += values[f"noise_{node}_a2"]
@@ -263,12 +283,13 @@ def inductances(values, freq=FIT_HZ):
 
 
 def ideal(c1, c2, gmf1, gmf2, gms1, gms2, resistance, rp, cp, rs, cs, temperature_k=300.15):
-    """Parameters of the ideal filter: VDTAs of eq. 1, an ideal current drive and follower, bias lines at AC ground."""
+    """Parameters of the ideal filter: VDTAs of eq. 1, an ideal current drive with Rp across the primary and an
+    ideal follower, bias lines at AC ground."""
     values = {name: 0.0 for name in parameter_names()}
     values.update(
         temperature_k=temperature_k,
         tia_rt_ohm=rp, tia_fn_hz=1e15, tia_q=1.0,
-        rp_ohm=rp, cp_f=cp, cs_f=cs, rs_ohm=rs,
+        front_r_ohm=rp, cp_f=cp, cs_f=cs, rs_ohm=rs,
         buffer_gain=1.0, buffer_pole_hz=1e15,
         c1_f=c1, c2_f=c2, coupling_g_s=1 / resistance,
         line_g_s=1.0,
@@ -278,3 +299,14 @@ def ideal(c1, c2, gmf1, gmf2, gms1, gms2, resistance, rp, cp, rs, cs, temperatur
         for name in VDTA_GAINS:
             values[f"{vdta}_{name}"] = 1.0
     return check(values)
+
+
+def capacitive_drive(values, capacitance, damping_ohm, series_ohm=1.0):
+    """The same network with the primary driven through a series capacitor and damped by a resistor to AC ground.
+
+    The total capacitance at PORT1 stays what it was, so cp_f loses the drive capacitor."""
+    if not 0 < capacitance < values["cp_f"]:
+        raise ParameterError(f"drive capacitor {capacitance:g} F must be positive and below cp_f = {values['cp_f']:g} F")
+    changed = dict(values, front_r_ohm=series_ohm, front_c_f=capacitance,
+                   cp_f=values["cp_f"] - capacitance, damping_g_s=1 / damping_ohm)
+    return check(changed)

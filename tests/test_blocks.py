@@ -7,17 +7,28 @@ LEVELS = {f"level_{name}": 0.5 + 0.01 * index for index, name in enumerate(block
 
 def test_terminations_of_the_shaper():
     parts, wires = blocks.terminations((spice.ROOT / "spice" / "shaper.sp").read_text())
-    assert [part.name for part in parts["rp"]] == ["xrp"]
+    assert [part.name for part in parts["front"]] == ["xcina", "xcinb"]
+    assert sorted(part.name for part in parts["damping"]) == ["xrpd", "xrpu"]
     assert [part.name for part in parts["cp"]] == ["xcp"]
-    assert [part.name for part in parts["cs"]] == ["xcs"]
+    assert [part.name for part in parts["cs"]] == ["xcsa", "xcsb", "xcsc"]
     assert sorted(part.name for part in parts["legs"]) == ["xrsd", "xrsu"]
     assert wires == {"PORT1": pytest.approx(30e-15), "PORT2": pytest.approx(30e-15), "TIA": pytest.approx(30e-15)}
 
 
-def test_shaper_without_rp_fails():
-    text = (spice.ROOT / "spice" / "shaper.sp").read_text().replace("xrp TIA PORT1", "xrp TIA PORT9")
-    with pytest.raises(blocks.BlockError, match="rp"):
+def test_shaper_without_front_fails():
+    text = (spice.ROOT / "spice" / "shaper.sp").read_text()
+    text = text.replace("xcina PORT1 TIA", "xcina PORT9 TIA").replace("xcinb PORT1 TIA", "xcinb PORT9 TIA")
+    with pytest.raises(blocks.BlockError, match="front"):
         blocks.terminations(text)
+
+
+def test_resistive_front_has_no_damping_legs():
+    text = (spice.ROOT / "spice" / "shaper.sp").read_text()
+    text = text.replace("xcina PORT1 TIA cap_cmim", "xrin PORT1 TIA rppd").replace("xcinb", "* xcinb")
+    text = text.replace("xrpu VDD PORT1", "* xrpu").replace("xrpd PORT1", "* xrpd")
+    parts, _ = blocks.terminations(text)
+    assert [part.name for part in parts["front"]] == ["xrin"]
+    assert parts["damping"] == []
 
 
 @pytest.mark.parametrize("text, value", [("30f", 30e-15), ("2p", 2e-12), ("1.5meg", 1.5e6), ("4.7", 4.7)])
@@ -33,7 +44,8 @@ def test_decks_hold_every_port(cases):
     assert "xmcc_noise " in noise and "xmcc_noise " not in ac
     assert "hsport1_noise sport1_noise 0 vsport1_noise 1" in noise
     assert ac.count("cap_cmim l=36.5u w=36.5u") == 3
-    assert "xrp_a tia_a p1_a 0 rppd w=2u l=30.5u" in ac
+    assert "xfront_a0 p1_a tia_a cap_cmim w=68.3u l=68.3u" in ac
+    assert "xdamping_0 vdd damping 0 rppd w=2u l=37.83u" in ac
     assert "let noise_buffer = inoise_spectrum[1]" in noise
     assert "let noise_cpl = onoise_spectrum[1]" in noise
 

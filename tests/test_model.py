@@ -43,7 +43,7 @@ def test_published_tanks():
     found = model.inductances(values, 1e6)
     omega = 1 / math.sqrt(found["lp"] * values["cp_f"])
     assert omega == pytest.approx(1e7, rel=1e-9)
-    assert omega * values["cp_f"] * values["rp_ohm"] == pytest.approx(5, rel=1e-9)
+    assert omega * values["cp_f"] * values["front_r_ohm"] == pytest.approx(5, rel=1e-9)
     assert 1 / math.sqrt(found["ls"] * values["cs_f"]) == pytest.approx(1e7, rel=1e-9)
 
 
@@ -172,3 +172,29 @@ def test_unknown_parameter_fails(tmp_path):
 def test_factor_of_two_is_seen():
     halved = published(gms1=GMS / 2)
     assert model.inductances(halved, 1e6)["lp"] == pytest.approx(200e-6, rel=1e-9)
+
+
+def test_capacitive_drive_keeps_the_port_capacitance():
+    values = model.capacitive_drive(published(), 40e-12, 5e3)
+    assert values["cp_f"] + values["front_c_f"] == pytest.approx(100e-12)
+    assert values["damping_g_s"] == pytest.approx(1 / 5e3)
+    s = 2j * math.pi * 1e6
+    assert model.front_admittance(values, s) == pytest.approx(1 / (1.0 + 1 / (s * 40e-12)), rel=1e-9)
+    with pytest.raises(model.ParameterError, match="below cp_f"):
+        model.capacitive_drive(published(), 100e-12, 5e3)
+
+
+def test_capacitive_drive_adds_a_factor_s():
+    # far below the band both drives see the same tanks, so the ratio of the outputs is s Cin Rp
+    resistive = published()
+    capacitive = model.capacitive_drive(resistive, 1e-12, 5e3)
+    freq = np.array([1e3, 2e3])
+    ratio = model.transfer(capacitive, freq) / model.transfer(resistive, freq)
+    np.testing.assert_allclose(np.abs(ratio), 2 * math.pi * freq * 1e-12 * 5e3, rtol=1e-3)
+
+
+def test_tia_output_of_an_ideal_tia_is_its_transimpedance():
+    values = published()
+    freq = np.array([1e6, 1.6e6])
+    _, tia = model.node_voltages(values, freq)
+    np.testing.assert_allclose(tia, model.tia_transimpedance(values, 2j * math.pi * freq), rtol=1e-12)
