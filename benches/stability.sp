@@ -5,11 +5,14 @@ xref vdd 0 ref vref
 .include spice/tia.sp
 xtia in out fb ref nb pb vdd 0 tia
 
-* element and primary tank load
+* element and primary tank load as in the shaper: cin into cp with the damping legs
 .param cel=5p
 celement in 0 {cel}
-xrp out port 0 rppd w=1u l=15.3u
-xcp port 0 cap_cmim w=115.4u l=115.4u
+xcina port out cap_cmim w=68.3u l=68.3u
+xcinb port out cap_cmim w=68.3u l=68.3u
+xcp port 0 cap_cmim w=63.2u l=63.2u
+xrpu vdd port 0 rppd w=2u l=37.83u
+xrpd port 0 0 rppd w=2u l=70.49u
 
 * tian probe between out and fb
 vprobe out fb dc 0 ac 0

@@ -22,8 +22,8 @@ VDTA2 = {
 # capacitor arrays as unit side in um and units, coupling legs as width and length in um
 C1 = (36.5, 5)
 C2 = (36.5, 2)
-LEG_UP = (4, 21.1)
-LEG_DOWN = (4, 54.4)
+LEG_UP = (4, 25.45)
+LEG_DOWN = (4, 65.87)
 PORTS = ["PORT1", "PORT2", "VPT", "STD", "STX", "PL", "NB", "PB", "VDD", "VSS", "CN1", "CN2", "CPL"]
 
 LAYERS = {

@@ -29,7 +29,7 @@ xs4 STX g4 s4 VDD sg13_lv_pmos w=4u l=0.13u
 * steering replica: the diode carries I_DAC of the 60 uA tail, so STX - STD sets the steered fraction
 xrx STX STX sr VSS sg13_lv_nmos w=60u l=1u ng=12
 xrd VDD STD sr VSS sg13_lv_nmos w=60u l=1u ng=12
-xrt sr NB VSS VSS sg13_lv_nmos w=12u l=1u ng=6
+xrt sr NB VSS VSS sg13_lv_nmos w=10u l=1u ng=5
 
 * load replica: a 30 uA half circuit steered as in the vdta, its x current sets PL
 xlt sl NB VSS VSS sg13_lv_nmos w=6u l=1u ng=3

@@ -20,9 +20,9 @@ xc1e CN1 VSS cap_cmim w=36.5u l=36.5u
 xc2a CN2 VSS cap_cmim w=36.5u l=36.5u
 xc2b CN2 VSS cap_cmim w=36.5u l=36.5u
 
-* coupling resistor as its thevenin equivalent: 1.0 kOhm at 0.72 VDD
+* coupling resistor as its thevenin equivalent: 1.2 kOhm at 0.72 VDD
 * sized for the band at slow, where the ports' own losses are lowest; less coupling would move the trim point up but narrow the band
-xrup VDD CPL VSS rppd w=4u l=21.1u
-xrdn CPL VSS VSS rppd w=4u l=54.4u
+xrup VDD CPL VSS rppd w=4u l=25.45u
+xrdn CPL VSS VSS rppd w=4u l=65.87u
 
 .ends mcc

@@ -7,14 +7,24 @@ xvref VDD VSS REF vref
 * front end, its feedback tap tied to the output
 xtia IN TIA TIA REF NB PB VDD VSS tia
 
-* primary tank: Rp sets Q_p = 2.5 against Cp
-xrp TIA PORT1 VSS rppd w=2u l=30.5u
-xcp PORT1 VSS cap_cmim w=115.5u l=115.5u
+* primary drive through cin, so that the drive current goes as s v(tia) ahead of every nonlinear stage
+* the bottom plates (MINUS) face the tia output, which drives them
+xcina PORT1 TIA cap_cmim w=68.3u l=68.3u
+xcinb PORT1 TIA cap_cmim w=68.3u l=68.3u
 
-* secondary tank: Cs with 16 kOhm to 0.35 VDD as its damping, made as rail legs like the coupling resistor
-xcs PORT2 VSS cap_cmim w=81.6u l=81.6u
-xrsu VDD PORT2 VSS rppd w=1u l=175.8u
-xrsd PORT2 VSS VSS rppd w=1u l=94.7u
+* primary tank: cp and cin make its 20 pF, legs of 3.2 kohm to 0.65 vdd damp it (Q_p near 2)
+* the legs sit at the level the gyrator holds PORT1 at, so they carry no dc into the port
+xcp PORT1 VSS cap_cmim w=63.2u l=63.2u
+xrpu VDD PORT1 VSS rppd w=2u l=37.83u
+xrpd PORT1 VSS VSS rppd w=2u l=70.49u
+
+* secondary tank: cs tuned below the primary and 20 kohm legs to 0.35 vdd
+* the tuning and the unequal damping make the response geometrically symmetric for any rc
+xcsa PORT2 VSS cap_cmim w=62u l=62u
+xcsb PORT2 VSS cap_cmim w=62u l=62u
+xcsc PORT2 VSS cap_cmim w=62u l=62u
+xrsu VDD PORT2 VSS rppd w=1u l=222.1u
+xrsd PORT2 VSS VSS rppd w=1u l=119.5u
 
 * synthetic transformer and its trim
 * the mcc takes its gate lines through the line filters
