@@ -24,10 +24,10 @@ cadc out 0 2p
 
 .option method=gear reltol=1e-4
 .control
-save v(out)
+save v(out) v(xdut.tia)
 tran 0.25n 4u 0 0.25n
 set wr_vecnames
 set wr_singlescale
-wrdata thd.txt v(out)
+wrdata thd.txt v(out) v(xdut.tia)
 .endc
 .end

@@ -153,7 +153,7 @@ class Setting:
             params = {**code_bits(code), "iin": iin}
             found, folder = self.simulate(deck, f"{deck}/level_{next(runs)}", params, output=output, lines=lines)
             record = read_sweep(folder / output, "v(out)", scale="time")
-            return peak_to_peak(record.scale, record.values, THD_TONE_HZ), (found, record)
+            return peak_to_peak(record.scale, record.values, THD_TONE_HZ), (found, record, folder / output)
 
         return level_drive(measure, self.drive(code, "ac"))
 
@@ -193,10 +193,14 @@ def bench_codes(setting):
 
 
 def bench_thd(setting):
+    """THD at OUT for 200 mVpp, and the swing and THD that the TIA's output carries for it."""
     code = setting.search()
-    _, vpp, (_, record) = setting.full_scale(code)
+    _, vpp, (_, record, path) = setting.full_scale(code)
     distortion = thd_percent(record.scale, record.values, THD_TONE_HZ)
-    return {"code": code, "thd_pct": distortion.thd_pct, "out_vpp_mv": vpp * 1e3}
+    tia = read_sweep(path, "v(xdut.tia)", scale="time")
+    return {"code": code, "thd_pct": distortion.thd_pct, "out_vpp_mv": vpp * 1e3,
+            "tia_vpp_mv": peak_to_peak(tia.scale, tia.values, THD_TONE_HZ) * 1e3,
+            "tia_thd_pct": thd_percent(tia.scale, tia.values, THD_TONE_HZ).thd_pct}
 
 
 def probe_lists(setting, deck):
@@ -224,7 +228,7 @@ def bench_deck(name, setting):
 def bench_headroom(setting):
     """Least Vds - Vdsat at full scale; the deck levels its own drive, to spare a transient per level."""
     code = setting.search()
-    _, vpp, (found, _) = setting.full_scale(code, "headroom", "out.txt", probe_lists(setting, "headroom"))
+    _, vpp, (found, _, _) = setting.full_scale(code, "headroom", "out.txt", probe_lists(setting, "headroom"))
     if "margin_mv" not in found:
         raise spice.SpiceError(f"{setting.folder / 'headroom'}: headroom.sp printed no margin_mv")
     return {"code": code, **found, "out_vpp_mv": vpp * 1e3}
@@ -294,6 +298,7 @@ def bench_model(setting):
         "model_bw_mhz": model_band.bw / 1e6,
         "in_pa": noise_found["in_pa"],
         "model_in_pa": model_noise * 1e12,
+        **model.own_losses(values),
         **port_criteria(setting, code, band.f_high),
     }
 

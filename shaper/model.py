@@ -259,6 +259,17 @@ def noise(values, freq):
     return np.sqrt(output) / np.abs(signal)
 
 
+def own_losses(values, freq=FIT_HZ):
+    """Each C node's and each port's own conductance in percent of its node's admittance: gmS at a C node, w0 C at a port."""
+    omega = 2 * math.pi * freq
+    return {
+        "loss_cn1_pct": 100 * values["vdta1_xp_g_s"] / values["vdta1_gms_s"],
+        "loss_cn2_pct": 100 * values["vdta2_xp_g_s"] / values["vdta2_gms_s"],
+        "loss_port1_pct": 100 * values["vdta1_zp_g_s"] / (omega * (values["cp_f"] + values["front_c_f"])),
+        "loss_port2_pct": 100 * values["vdta2_zp_g_s"] / (omega * values["cs_f"]),
+    }
+
+
 def mcc_impedance(values, freq):
     """Two-port impedance of the mcc at PORT1 and PORT2 (eq. 4), the bias lines behind their filters."""
     s = 2j * math.pi * np.asarray(freq, dtype=float)

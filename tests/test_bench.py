@@ -207,6 +207,8 @@ def test_thd_typical(tmp_path):
     v = CUBIC_LEVEL
     assert found["thd_pct"] == pytest.approx(100 * v**3 / (v + 3 * v**3), rel=2e-3)
     assert found["out_vpp_mv"] == pytest.approx(2 * (v + 4 * v**3) * 1e3, abs=0.1)
+    assert found["tia_vpp_mv"] == pytest.approx(2 * v * 1e3, abs=0.1)
+    assert found["tia_thd_pct"] < 0.01
     assert sorted(path.name for path in (tmp_path / "thd").iterdir()) == ["level_0", "level_1"]
     assert "iin=" in (tmp_path / "thd" / "level_1" / "deck.sp").read_text().splitlines()[-2]
 

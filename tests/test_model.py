@@ -198,3 +198,13 @@ def test_tia_output_of_an_ideal_tia_is_its_transimpedance():
     freq = np.array([1e6, 1.6e6])
     _, tia = model.node_voltages(values, freq)
     np.testing.assert_allclose(tia, model.tia_transimpedance(values, 2j * math.pi * freq), rtol=1e-12)
+
+
+def test_own_losses_against_their_nodes():
+    values = dict(published(), vdta1_xp_g_s=0.1 * GMS, vdta2_xp_g_s=0.05 * GMS, vdta1_zp_g_s=30e-6)
+    omega = 2 * math.pi * 5e6
+    found = model.own_losses(values)
+    assert found["loss_cn1_pct"] == pytest.approx(10)
+    assert found["loss_cn2_pct"] == pytest.approx(5)
+    assert found["loss_port1_pct"] == pytest.approx(100 * 30e-6 / (omega * 100e-12))
+    assert found["loss_port2_pct"] == 0

@@ -15,4 +15,7 @@ r2 load 0 {rsource/g3}
 * cubic output stage, so the thd bench has a known answer
 bout out 0 v=v(load) + a3*v(load)*v(load)*v(load)
 rout out 0 1meg
+* linear copy of the stage input where the shaper has its tia output
+btia tia 0 v=v(load)
+rtia tia 0 1meg
 .ends lcband

@@ -7,6 +7,6 @@ xdut in out lcband b0={b0} b1={b1} b2={b2} b3={b3} b4={b4}
 tran 0.25n 6u 0 0.25n
 set wr_vecnames
 set wr_singlescale
-wrdata thd.txt v(out)
+wrdata thd.txt v(out) v(xdut.tia)
 .endc
 .end
