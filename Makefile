@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: tt test pytest rules signoff corners noise-table datasheet crossings records gds layout-png clean
 
 # main job at the typical corner: trim search, then the response figures
-tt:
+tt: gds
 	signoff sim signoff/shaper.toml trim --corner tt
 	signoff sim signoff/shaper.toml ac --corner tt
 
@@ -20,14 +20,14 @@ signoff: gds
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 # every bench at the three corners, one after another, for design work
-corners:
+corners: gds
 	@for bench in trim ac noise thd supply codes headroom function model stability startup; do \
 	  for corner in tt slow fast; do signoff sim signoff/shaper.toml $$bench --corner $$corner; done; done
 
 # noise by block at each corner's trimmed code; a corner whose run fails leaves no table and fails the target
 NOISE_RUNS := build/signoff/shaper.sim.noise/spec/noise
 
-noise-table:
+noise-table: gds
 	@status=0; for corner in tt slow fast; do \
 	  rm -f $(NOISE_RUNS)/$$corner/noise_table.txt; \
 	  signoff sim signoff/shaper.toml noise --corner $$corner && cat $(NOISE_RUNS)/$$corner/noise_table.txt || status=1; \
