@@ -160,3 +160,8 @@ With the two inputs of each gmF stage given one gain, as eq. 16 of the VDTA pape
 
 ## Figures split by ngspice's notes
 In the code sweep of the yield bench a figure went missing: ngspice wrote "Note: Starting dynamic gmin stepping" to stderr in the middle of a printed line, because both streams shared the run log. Each run now writes stderr to a file of its own.
+
+## Stability operating point from the transient fallback
+At slow the stability bench found its operating point only through ngspice's transient fallback, before the first ac run of each loop. Newton iteration from zero volts, gmin stepping and source stepping all failed (stability bench, slow). At tt and fast it needed dynamic gmin stepping. The bias core alone converges directly, and with NB and PB taken from ideal sources the deck still needed gmin stepping, as did the TIA alone and the closed buffer alone. The opamp and the buffers' replica loops lead the iteration astray, and a start on NB and PB alone still ended in source stepping. A start on four nodes converged at some levels and failed at others 5 mV away.
+
+The deck now gives a .nodeset on the lines, the TIA's nodes and the inner nodes of the opamp and both buffer stages, at the slow corner's operating point rounded to 10 mV. The operating point then converges directly at tt, slow and fast and at the four crossings, and in six trials at each of the three corners with every level moved at random by up to 25 mV. The phase margins moved by 0.01 degree or less (69.877 against 69.886 degrees for the replica loop at slow). The deck also prints nb_v, the NB level of the operating point, which is 0.413, 0.439 and 0.387 V at tt, slow and fast.
