@@ -1,49 +1,0 @@
-vdta gmS and gmF stages at their full-scale swings
-.param b0=0 b1=0 b2=0 b3=0 b4=0
-.param swing1=81m swing2=108m cswing1=82m cswing2=94m
-
-vdd vdd 0 {vdd}
-xbias vdd 0 nb pb bias
-vc4 code4 0 {b4*vdd}
-vc3 code3 0 {b3*vdd}
-vc2 code2 0 {b2*vdd}
-vc1 code1 0 {b1*vdd}
-vc0 code0 0 {b0*vdd}
-xdac code4 code3 code2 code1 code0 vpt std stx pl nb pb vdd 0 dac
-
-* ports swing around VPT, the level the gyrator holds them at; every other node is held at its dc level
-* the x+ sources take the stage's output current, so their harmonics are the stage's own
-vport1 port1 vpt dc 0 sin(0 {swing1} 5meg)
-vport2 port2 vpt dc 0 sin(0 {swing2} 5meg)
-vcpl cpl 0 {0.725*vdd}
-vcn1 cn1 0 {0.74*vdd}
-vcn2 cn2 0 {0.69*vdd}
-vx1 x1 0 {0.74*vdd}
-vx2 x2 0 {0.69*vdd}
-
-xv1 cpl cn1 port1 cpl x1 vdd vpt std stx pl nb pb vdd 0 vdta
-+ wf=86u lf=0.8u ntf=25 nlf=25 rdf=0.3u ws=40u nts=15 rds=0.6u wst=150u nlx=15
-xv2 cpl cn2 port2 cpl x2 vdd vpt std stx pl nb pb vdd 0 vdta
-+ wf=35u lf=0.8u ntf=14 nlf=14 rdf=5.5u ws=40u nts=8 rds=6.4u wst=80u nlx=8
-
-* gmF stages: N swings at the c-node amplitude, ZP is held at the dc level of VPT and takes the stage's current
-vcf1 cf1 cn1 dc 0 sin(0 {cswing1} 5meg)
-vcf2 cf2 cn2 dc 0 sin(0 {cswing2} 5meg)
-vzp1 zp1 0 {0.649*vdd}
-vzp2 zp2 0 {0.649*vdd}
-vxf1 xf1 0 {0.74*vdd}
-vxf2 xf2 0 {0.69*vdd}
-xf1 cpl cf1 zp1 cpl xf1 vdd vpt std stx pl nb pb vdd 0 vdta
-+ wf=86u lf=0.8u ntf=25 nlf=25 rdf=0.3u ws=40u nts=15 rds=0.6u wst=150u nlx=15
-xf2 cpl cf2 zp2 cpl xf2 vdd vpt std stx pl nb pb vdd 0 vdta
-+ wf=35u lf=0.8u ntf=14 nlf=14 rdf=5.5u ws=40u nts=8 rds=6.4u wst=80u nlx=8
-
-.option method=gear reltol=1e-4
-.control
-save i(vx1) i(vx2) i(vzp1) i(vzp2)
-tran 0.25n 2u 0 0.25n
-set wr_vecnames
-set wr_singlescale
-wrdata gms.txt i(vx1) i(vx2) i(vzp1) i(vzp2)
-.endc
-.end

@@ -100,7 +100,7 @@ With the gmF2 tails below, fc_trim is 4.896, 4.919 and 4.875 MHz at tt, slow and
 The trim step next to the fast corner's code is 3.95% (code 1, codes bench at fast), 3.3 to 4.2% in the mismatch run. It is 2.0% at tt and 1.4% at slow. The DAC current needed at the trim point spans 3.2 times from fast to slow (8.8 to 28.0 units in a map with a base of 3). Crossings give 2.73 times for the passives alone (tt MOS with wcs and bcs R and C) and 1.18 for the MOS alone (ss at 0 C against ff at 85 C with typical R and C). A linear DAC with steps of 3% or less at the fast code holds at most (17 + 31)/17 = 2.8 times, so the passives alone use it up. The 1u/1u unit finger carries 1.150, 1.125 and 1.175 times an eighth of an 8u/1u finger at tt, ss and ff, so narrow-width effects are not the MOS share (eight 8u/1u fingers in series track to 0.8%). Open: a trim law steeper than linear in the DAC current is needed for the step row.
 
 ## Distortion from VDTA2's gmF stage
-THD at full scale was 2.36, 3.22 and 2.52% at tt, slow and fast with the 1.0 kOhm coupling resistor, almost all second harmonic. The node bench (benches/blocks/nodes.sp, tt, code 11) gave HD2 of 0.20% at the TIA output, 1.57% at PORT1, 1.69% at the C1 node, 0.22% at the coupling node and 2.39% at PORT2, the C2 node and OUT. The stage bench (benches/blocks/gms.sp, each stage alone at its full-scale swing, code 11 at tt and 25 at slow, where the swings are 92, 108, 110 and 120 mV) placed it:
+THD at full scale was 2.36, 3.22 and 2.52% at tt, slow and fast with the 1.0 kOhm coupling resistor, almost all second harmonic. The node bench (benches/blocks/nodes.sp, tt, code 11) gave HD2 of 0.20% at the TIA output, 1.57% at PORT1, 1.69% at the C1 node, 0.22% at the coupling node and 2.39% at PORT2, the C2 node and OUT. The stage bench (the deck that shaper/stages.py writes with the sizes of spice/mcc.sp, each stage alone at its full-scale swing, code 11 at tt and 25 at slow, where the swings are 92, 108, 110 and 120 mV) placed it:
 
 | Stage | Swing, tt | HD2 tt | HD3 tt | HD2 slow | HD3 slow |
 |---|---|---|---|---|---|
