@@ -44,9 +44,13 @@ xstu VDD STD VSS rppd w=0.5u l=55.4u
 xstm STD VPT VSS rppd w=0.5u l=41.5u
 xstd VPT VSS VSS rppd w=0.5u l=180u
 xcstd STD VSS cap_cmim w=60u l=60u
-xcvpt VPT VSS cap_cmim w=100u l=100u
-xcvpt2 VPT VSS cap_cmim w=100u l=100u
-xcvpt3 VPT VSS cap_cmim w=100u l=100u
+* 45 pF on VPT as six 70.7 um units, because one MIM may hold at most 5625 um2
+xcvpt1 VPT VSS cap_cmim w=70.7u l=70.7u
+xcvpt2 VPT VSS cap_cmim w=70.7u l=70.7u
+xcvpt3 VPT VSS cap_cmim w=70.7u l=70.7u
+xcvpt4 VPT VSS cap_cmim w=70.7u l=70.7u
+xcvpt5 VPT VSS cap_cmim w=70.7u l=70.7u
+xcvpt6 VPT VSS cap_cmim w=70.7u l=70.7u
 
 * wire loads
 cwstx STX VSS 50f
