@@ -15,7 +15,7 @@ With the pair's reference gate and the steering gates both at VREF, the pair's d
 A PMOS follower from the replica's drain to STX was meant to give the DAC cells more headroom, but its Vsg exceeds the replica device's Vgs, so the replica ran at 12 mV of Vds. The replica device is diode-connected instead.
 
 ## Secondary overdamped
-With X-2 on PORT2 as the planned damping, the ports' own output conductance (about 50 uS at PORT2, 140 uS at PORT1) added to gmS2 and the band came out 3.6 MHz wide with 80 dBOhm. X-2 now goes to VDD and the secondary is damped by 16 kOhm of rppd legs to 0.65 VDD. Note that Q_p and Q_s now depend on transistor output conductance, so the bandwidth follows the process (open at slow).
+With X-2 on PORT2 as the planned damping, the ports' own output conductance (about 50 uS at PORT2, 140 uS at PORT1) added to gmS2 and the band came out 3.6 MHz wide with 80 dBOhm. X-2 now goes to VDD and the secondary is damped by 16 kOhm of rppd legs to 0.35 VDD. Note that Q_p and Q_s now depend on transistor output conductance, so the bandwidth follows the process (open at slow).
 
 ## Trim point 2.8% low
 The equal-amplitude search left the centre at 4.86 MHz. Moving the RF CF pole either way changed it by less than 0.3%, because the tilt also moves the upper edge. Less coupling moves the trim point up: the coupling resistor went from 0.90 to 0.75 kOhm, which gives 4.92 MHz at a bandwidth of 2.64 MHz.
