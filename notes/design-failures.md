@@ -9,7 +9,7 @@ A PMOS of w=80u l=1u with one finger, on the gate of an 8u/1u reference at 10 uA
 The gmF tails (NB) and loads (PB) of both VDTAs differed by about 20%, and the split-tail pair passes the whole difference of both sides into ZN, so the coupling node sat at 0.77 V instead of 0.86 V. The cause was the finger widths above. With matched fingers the residual is under 5 uA per VDTA.
 
 ## gmS pair in triode
-With the pair's reference gate and the steering gates both at VREF, the pair's drain sat 0.09 V above its source (vdsat 0.15 V) and gmS was a third below target. The steering quad now has its own line STD and the pair compares ZP with a lower port reference VPT, both made by one divider in the dac (0.77 VDD and 0.65 VDD). VPT is decoupled with 30 pF because it is a signal reference of the gmS pairs.
+With the pair's reference gate and the steering gates both at VREF, the pair's drain sat 0.09 V above its source (vdsat 0.15 V) and gmS was a third below target. The steering quad now has its own line STD and the pair compares ZP with a lower port reference VPT, both made by one divider in the dac (0.77 VDD and 0.65 VDD). VPT is decoupled with 45 pF, six MIM units of 70.7 um, because it is a signal reference of the gmS pairs.
 
 ## Steering replica in triode
 A PMOS follower from the replica's drain to STX was meant to give the DAC cells more headroom, but its Vsg exceeds the replica device's Vgs, so the replica ran at 12 mV of Vds. The replica device is diode-connected instead.
