@@ -112,7 +112,7 @@ The first whole circuit was read as netlists and run results: its sign-off run, 
    * - 17
      - THD of 2.3% at tt, almost all second harmonic, made by both VDTAs. VDTA2's gmF stage gave the largest share, because its ZP output takes one side of the pair alone and its even harmonics follow the modulation of that side.
      - high
-     - VDTA2's gmF tails carry 140 uA a side with more degeneration, which brought that stage from 2.43 to 1.30% at tt. The gmS stages (0.9 to 1.4%) remain, and THD is 1.87, 1.77 and 3.95% at tt, slow and fast. Open.
+     - VDTA2's gmF tails carry about 132 uA a side at tt with more degeneration, which brought that stage from 2.43 to 1.30% at tt. The gmS stages (0.9 to 1.4%) remain, and THD is 1.87, 1.77 and 3.95% at tt, slow and fast. Open.
      - thd row at every corner; benches/blocks/nodes.sp and the stage deck of shaper/stages.py place the harmonics by node and by stage
    * - 18
      - The current that a higher steered fraction frees was counted twice over; the faster opamp costs about 0.15 mA.

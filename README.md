@@ -42,7 +42,7 @@ Each block is one hand-written subcircuit in spice/. The leaf cells bias, vref, 
 
 The currents are from a transient of the whole macro with one supply source per block, at tt, 1.2 V and 27 C, with the extracted core and code 11, averaged 40 to 45 us after the end of the supply ramp. The supply bench gives 2.259 mA for the whole macro.
 
-The mcc follows the mutually coupled circuit of "Design of mutually coupled circuit employing voltage differencing transconductance amplifiers (VDTAs)" (section 2). Each VDTA has a degenerated gmF pair with split tails and a fixed-bias gmS pair whose drain currents pass through a steering quad. The quad sends the fraction I_DAC / I_REF of each drain current to the X outputs, so gmS is proportional to the DAC current. The gmS pairs compare ZP with the port reference VPT, and the quad compares STX with STD. The DAC's replica steering pair sets STX and its load replica sets the X load line PL. X- of both VDTAs goes to VDD. The secondary is damped by rppd legs of 16 kOhm to 0.35 VDD, and VDTA2's gmF tails carry about 140 uA per side, because its ZP output takes one side of the pair alone and the second harmonic follows the modulation of that side.
+The mcc follows the mutually coupled circuit of "Design of mutually coupled circuit employing voltage differencing transconductance amplifiers (VDTAs)" (section 2). Each VDTA has a degenerated gmF pair with split tails and a fixed-bias gmS pair whose drain currents pass through a steering quad. The quad sends the fraction I_DAC / I_REF of each drain current to the X outputs, so gmS is proportional to the DAC current. The gmS pairs compare ZP with the port reference VPT, and the quad compares STX with STD. The DAC's replica steering pair sets STX and its load replica sets the X load line PL. X- of both VDTAs goes to VDD. The secondary is damped by rppd legs of 16 kOhm to 0.35 VDD, and VDTA2's gmF tails carry about 132 uA per side at tt, because its ZP output takes one side of the pair alone and the second harmonic follows the modulation of that side.
 
 The gate lines reach the mcc through the cell lines, so the noise of the bias core and the DAC's replicas is filtered near 62 kHz. The opamp, dac, buffer and vref take the raw lines. RF at 80 kOhm refers every contribution after the TIA to the input through twice the gain.
 

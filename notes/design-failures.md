@@ -109,10 +109,10 @@ THD at full scale was 2.36, 3.22 and 2.52% at tt, slow and fast with the 1.0 kOh
 | VDTA1 gmF (C1 node to ZP) | 82 mV | 0.58% | 0.99% | 1.10% | 3.01% |
 | VDTA2 gmF (C2 node to ZP) | 94 mV | 2.43% | 0.71% | 5.25% | 2.11% |
 
-VDTA2's gmF stage takes one side of its split-tail pair alone at ZP, so that half's even harmonics are not cancelled, and its signal current was 42 uA against 100 uA per side. Its tails and loads went to 14 fingers (about 140 uA per side) with rdf at 5.5u to hold gmF2. The 80 uA are paid by the coupling legs (68 uA less at 1.0 kOhm), a 30 uA load replica in the dac (was 40) and a divider 1.2 times longer. The stage bench then gives HD2 of 1.30% at tt and 2.92% at slow for that stage (codes 10 and 23), against 1.22 and 1.41% for the two gmS stages at tt. THD is now 1.66% at tt and 1.68% at slow. Two other tries: 13 fingers with rdf at 5.2u gave 1.78 and 1.91%, and 14 fingers with rdf at 7u gave 1.50 and 1.48% but narrowed the band at slow to 2.65 MHz.
+VDTA2's gmF stage takes one side of its split-tail pair alone at ZP, so that half's even harmonics are not cancelled, and its signal current was 42 uA against 100 uA per side. Its tails and loads went to 14 fingers (about 132 uA per side at tt) with rdf at 5.5u to hold gmF2. The 80 uA are paid by the coupling legs (68 uA less at 1.0 kOhm), a 30 uA load replica in the dac (was 40) and a divider 1.2 times longer. The stage bench then gives HD2 of 1.30% at tt and 2.92% at slow for that stage (codes 10 and 23), against 1.22 and 1.41% for the two gmS stages at tt. THD is now 1.66% at tt and 1.68% at slow. Two other tries: 13 fingers with rdf at 5.2u gave 1.78 and 1.91%, and 14 fingers with rdf at 7u gave 1.50 and 1.48% but narrowed the band at slow to 2.65 MHz.
 
 ## Headroom of the gmS2 pair device
-With the gmF2 tails at 140 uA the gmS2 pair device on PORT2 (xmsa) reached -5.7 mV at the PORT2 peak at slow. Its drain sits one steering Vgs below STD, so STD went from 0.77 to 0.80 VDD (the X+ steering devices keep 34 mV). The least margin at slow is then 16.1 mV, and 5.2 to 23.8 mV in the mismatch run.
+With the gmF2 tails at about 132 uA the gmS2 pair device on PORT2 (xmsa) reached -5.7 mV at the PORT2 peak at slow. Its drain sits one steering Vgs below STD, so STD went from 0.77 to 0.80 VDD (the X+ steering devices keep 34 mV). The least margin at slow is then 16.1 mV, and 5.2 to 23.8 mV in the mismatch run.
 
 ## Open: distortion at fast
 THD stays at about 3% at fast (code 1), and with the filtered lines and the drawn core it is 3.95% at fast (code 3), 1.87% at tt and 1.77% at slow (thd bench). A larger, more degenerated gmS1 stage did not change the total and cost 200 uA and C1's parasitic ratio, so it was taken back. The port node is both the gmF drain and the gmS gate, so raising or lowering VPT moves the deficit from one stack to the other. Listed on signoff/pending.
