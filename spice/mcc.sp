@@ -8,7 +8,7 @@ xv1 CPL CN1 PORT1 CPL CN1 VDD VPT STD STX PL NB PB VDD VSS vdta
 * gmF2 tails at about 132 uA at tt: ZP2 takes one side of the pair alone, and its second harmonic follows the modulation
 * x-2 goes to VDD as on the primary: with its gmS2 on PORT2 the secondary was overdamped by the ports' own output conductance
 xv2 CPL CN2 PORT2 CPL CN2 VDD VPT STD STX PL NB PB VDD VSS vdta
-+ wf=35u lf=0.8u ntf=14 nlf=14 rdf=5.5u ws=40u nts=8 rds=6.4u wst=80u nlx=8
++ wf=35u lf=0.8u ntf=14 nlf=14 wdf=2u rdf=5.5u ws=40u nts=8 rds=6.4u wst=80u nlx=8
 
 * tau = C1/gmS1 = C2/gmS2 = 1/w0
 * both are arrays of one unit, because a single MIM may not exceed 5625 um2

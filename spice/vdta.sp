@@ -1,5 +1,5 @@
 .subckt vdta P N ZP ZN XP XM VPT STD STX PL NB PB VDD VSS
-+ wf=54u lf=0.5u ntf=25 nlf=25 wdf=2u rdf=0.3u ws=40u nts=15 rds=0.6u wst=75u nlx=15
++ wf=54u lf=0.5u ntf=25 nlf=25 wdf=2.7u rdf=0.5u ws=40u nts=15 rds=0.6u wst=75u nlx=15
 
 * gmF stage: the drain of the N-side device is ZP, so I(ZP) = gmF (V(P) - V(N))
 * tails and loads use the bias references' own finger widths (2u nmos, 8u pmos) to mirror exactly
