@@ -68,8 +68,8 @@ Tester procedure
 The trim code is set once per part at 1.2 V and 27 C.
 
 1. Apply two sine tones of equal input current to IN, one at 4.167 MHz and one at 6.0 MHz, one after the other or together, each small enough that OUT stays well inside its 200 mVpp full scale. The relative level error between the two tones, from the sources to the readout of OUT, must be 0.05 dB or less.
-2. Read the amplitude of OUT at each tone and form the difference D = 20 log10(A(4.167 MHz) / A(6.0 MHz)) in dB. D is positive while the centre lies below 5.0 MHz, and a higher code raises the centre.
-3. Read D at code 0 and at code 31. If D has the same sign at both ends, the part is out of the trim range: stop and report the end nearer to zero difference (code 0 when the centre is still above the target at code 0, code 31 when it is still below at code 31). Such a part is rejected.
+2. Read the amplitude of OUT at each tone and form the difference D = 20 log10(A(4.167 MHz) / A(6.0 MHz)) in dB. A higher code raises the centre and lowers D. D is zero at the equal-level point, which lies below 5.0 MHz by the first row of the trim error budget, so D is positive while the centre lies below that point and already negative between it and 5.0 MHz.
+3. Read D at code 0 and at code 31. If D has the same sign at both ends, the part is out of the trim range: stop and report the end nearer to zero difference (code 0 when D is still negative at code 0, code 31 when it is still positive at code 31). Such a part is rejected.
 4. Bisect: keep the two codes low and high whose differences have opposite signs, read D at their middle code, and replace the end whose difference has the same sign. Stop when high and low are neighbours, or when a code reads a difference of exactly zero.
 5. Of the two neighbours, program the code with the smaller magnitude of D (neighbour rule).
 
