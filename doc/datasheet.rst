@@ -44,7 +44,7 @@ Pins
 Electrical characteristics
 --------------------------
 
-Every figure below is simulated. The transistor rows simulate the drawn core mcc from its extracted layout (capacitance only) and every other cell from its schematic with junction areas and estimated wire loads. Rows that the design does not meet are marked unmet and stay on the project's list of open items with their best figures.
+Every figure below is simulated. The transistor rows simulate the drawn core mcc from its extracted layout (capacitance only) and every other cell from its schematic with junction areas and estimated wire loads. Only stability and stability_element come from schematics alone, because their bench holds the TIA and the follower without the mcc, and the model rows (model_fc, coupling_symmetry and trim_yield) come from the model with block runs of the extracted core. Rows that the design does not meet are marked unmet and stay on the project's list of open items with their best figures.
 
 .. include:: characteristics.rst
 
@@ -88,7 +88,7 @@ Supply current
 Trim error budget
 -----------------
 
-The trimmed centre frequency departs from 5.0 MHz for four reasons. The figures are from the sign-off run of 2026-12-24 04:37 UTC (transistors, the codes and ac benches) and from the model where so marked.
+The trimmed centre frequency departs from 5.0 MHz for four reasons. The figures are from the sign-off run of 2026-12-24 05:23 UTC, the run of the tables above (transistors, the trim and codes benches).
 
 .. list-table:: Trim error budget at the trim point, 1.2 V and 27 C
    :header-rows: 1
