@@ -9,13 +9,13 @@ A PMOS of w=80u l=1u with one finger, on the gate of an 8u/1u reference at 10 uA
 The gmF tails (NB) and loads (PB) of both VDTAs differed by about 20%, and the split-tail pair passes the whole difference of both sides into ZN, so the coupling node sat at 0.77 V instead of 0.86 V. The cause was the finger widths above. With matched fingers the residual is under 5 uA per VDTA.
 
 ## gmS pair in triode
-With the pair's reference gate and the steering gates both at VREF, the pair's drain sat 0.09 V above its source (vdsat 0.15 V) and gmS was a third below target. The steering quad now has its own line STD and the pair compares ZP with a lower port reference VPT, both made by one divider in the dac (0.77 VDD and 0.65 VDD). VPT is decoupled with 30 pF because it is a signal reference of the gmS pairs.
+With the pair's reference gate and the steering gates both at VREF, the pair's drain sat 0.09 V above its source (vdsat 0.15 V) and gmS was a third below target. The steering quad now has its own line STD and the pair compares ZP with a lower port reference VPT, both made by one divider in the dac (0.77 VDD and 0.65 VDD). VPT is decoupled with 45 pF, six MIM units of 70.7 um, because it is a signal reference of the gmS pairs.
 
 ## Steering replica in triode
 A PMOS follower from the replica's drain to STX was meant to give the DAC cells more headroom, but its Vsg exceeds the replica device's Vgs, so the replica ran at 12 mV of Vds. The replica device is diode-connected instead.
 
 ## Secondary overdamped
-With X-2 on PORT2 as the planned damping, the ports' own output conductance (about 50 uS at PORT2, 140 uS at PORT1) added to gmS2 and the band came out 3.6 MHz wide with 80 dBOhm. X-2 now goes to VDD and the secondary is damped by 16 kOhm of rppd legs to 0.65 VDD. Note that Q_p and Q_s now depend on transistor output conductance, so the bandwidth follows the process (open at slow).
+With X-2 on PORT2 as the planned damping, the ports' own output conductance (about 50 uS at PORT2, 140 uS at PORT1) added to gmS2 and the band came out 3.6 MHz wide with 80 dBOhm. X-2 now goes to VDD and the secondary is damped by 16 kOhm of rppd legs to 0.35 VDD. Note that Q_p and Q_s now depend on transistor output conductance, so the bandwidth follows the process (open at slow).
 
 ## Trim point 2.8% low
 The equal-amplitude search left the centre at 4.86 MHz. Moving the RF CF pole either way changed it by less than 0.3%, because the tilt also moves the upper edge. Less coupling moves the trim point up: the coupling resistor went from 0.90 to 0.75 kOhm, which gives 4.92 MHz at a bandwidth of 2.64 MHz.
@@ -100,7 +100,7 @@ With the gmF2 tails below, fc_trim is 4.896, 4.919 and 4.875 MHz at tt, slow and
 The trim step next to the fast corner's code is 3.95% (code 1, codes bench at fast), 3.3 to 4.2% in the mismatch run. It is 2.0% at tt and 1.4% at slow. The DAC current needed at the trim point spans 3.2 times from fast to slow (8.8 to 28.0 units in a map with a base of 3). Crossings give 2.73 times for the passives alone (tt MOS with wcs and bcs R and C) and 1.18 for the MOS alone (ss at 0 C against ff at 85 C with typical R and C). A linear DAC with steps of 3% or less at the fast code holds at most (17 + 31)/17 = 2.8 times, so the passives alone use it up. The 1u/1u unit finger carries 1.150, 1.125 and 1.175 times an eighth of an 8u/1u finger at tt, ss and ff, so narrow-width effects are not the MOS share (eight 8u/1u fingers in series track to 0.8%). Open: a trim law steeper than linear in the DAC current is needed for the step row.
 
 ## Distortion from VDTA2's gmF stage
-THD at full scale was 2.36, 3.22 and 2.52% at tt, slow and fast with the 1.0 kOhm coupling resistor, almost all second harmonic. The node bench (benches/blocks/nodes.sp, tt, code 11) gave HD2 of 0.20% at the TIA output, 1.57% at PORT1, 1.69% at the C1 node, 0.22% at the coupling node and 2.39% at PORT2, the C2 node and OUT. The stage bench (benches/blocks/gms.sp, each stage alone at its full-scale swing, code 11 at tt and 25 at slow, where the swings are 92, 108, 110 and 120 mV) placed it:
+THD at full scale was 2.36, 3.22 and 2.52% at tt, slow and fast with the 1.0 kOhm coupling resistor, almost all second harmonic. The node bench (benches/blocks/nodes.sp, tt, code 11) gave HD2 of 0.20% at the TIA output, 1.57% at PORT1, 1.69% at the C1 node, 0.22% at the coupling node and 2.39% at PORT2, the C2 node and OUT. The stage bench (the deck that shaper/stages.py writes with the sizes of spice/mcc.sp, each stage alone at its full-scale swing, code 11 at tt and 25 at slow, where the swings are 92, 108, 110 and 120 mV) placed it:
 
 | Stage | Swing, tt | HD2 tt | HD3 tt | HD2 slow | HD3 slow |
 |---|---|---|---|---|---|
@@ -109,10 +109,10 @@ THD at full scale was 2.36, 3.22 and 2.52% at tt, slow and fast with the 1.0 kOh
 | VDTA1 gmF (C1 node to ZP) | 82 mV | 0.58% | 0.99% | 1.10% | 3.01% |
 | VDTA2 gmF (C2 node to ZP) | 94 mV | 2.43% | 0.71% | 5.25% | 2.11% |
 
-VDTA2's gmF stage takes one side of its split-tail pair alone at ZP, so that half's even harmonics are not cancelled, and its signal current was 42 uA against 100 uA per side. Its tails and loads went to 14 fingers (about 140 uA per side) with rdf at 5.5u to hold gmF2. The 80 uA are paid by the coupling legs (68 uA less at 1.0 kOhm), a 30 uA load replica in the dac (was 40) and a divider 1.2 times longer. The stage bench then gives HD2 of 1.30% at tt and 2.92% at slow for that stage (codes 10 and 23), against 1.22 and 1.41% for the two gmS stages at tt. THD is now 1.66% at tt and 1.68% at slow. Two other tries: 13 fingers with rdf at 5.2u gave 1.78 and 1.91%, and 14 fingers with rdf at 7u gave 1.50 and 1.48% but narrowed the band at slow to 2.65 MHz.
+VDTA2's gmF stage takes one side of its split-tail pair alone at ZP, so that half's even harmonics are not cancelled, and its signal current was 42 uA against 100 uA per side. Its tails and loads went to 14 fingers (about 132 uA per side at tt) with rdf at 5.5u to hold gmF2. The 80 uA are paid by the coupling legs (68 uA less at 1.0 kOhm), a 30 uA load replica in the dac (was 40) and a divider 1.2 times longer. The stage bench then gives HD2 of 1.30% at tt and 2.92% at slow for that stage (codes 10 and 23), against 1.22 and 1.41% for the two gmS stages at tt. THD is now 1.66% at tt and 1.68% at slow. Two other tries: 13 fingers with rdf at 5.2u gave 1.78 and 1.91%, and 14 fingers with rdf at 7u gave 1.50 and 1.48% but narrowed the band at slow to 2.65 MHz.
 
 ## Headroom of the gmS2 pair device
-With the gmF2 tails at 140 uA the gmS2 pair device on PORT2 (xmsa) reached -5.7 mV at the PORT2 peak at slow. Its drain sits one steering Vgs below STD, so STD went from 0.77 to 0.80 VDD (the X+ steering devices keep 34 mV). The least margin at slow is then 16.1 mV, and 5.2 to 23.8 mV in the mismatch run.
+With the gmF2 tails at about 132 uA the gmS2 pair device on PORT2 (xmsa) reached -5.7 mV at the PORT2 peak at slow. Its drain sits one steering Vgs below STD, so STD went from 0.77 to 0.80 VDD (the X+ steering devices keep 34 mV). The least margin at slow is then 16.1 mV, and 5.2 to 23.8 mV in the mismatch run.
 
 ## Open: distortion at fast
 THD stays at about 3% at fast (code 1), and with the filtered lines and the drawn core it is 3.95% at fast (code 3), 1.87% at tt and 1.77% at slow (thd bench). A larger, more degenerated gmS1 stage did not change the total and cost 200 uA and C1's parasitic ratio, so it was taken back. The port node is both the gmF drain and the gmS gate, so raising or lowering VPT moves the deficit from one stack to the other. Listed on signoff/pending.
@@ -160,3 +160,8 @@ With the two inputs of each gmF stage given one gain, as eq. 16 of the VDTA pape
 
 ## Figures split by ngspice's notes
 In the code sweep of the yield bench a figure went missing: ngspice wrote "Note: Starting dynamic gmin stepping" to stderr in the middle of a printed line, because both streams shared the run log. Each run now writes stderr to a file of its own.
+
+## Stability operating point from the transient fallback
+At slow the stability bench found its operating point only through ngspice's transient fallback, before the first ac run of each loop. Newton iteration from zero volts, gmin stepping and source stepping all failed (stability bench, slow). At tt and fast it needed dynamic gmin stepping. The bias core alone converges directly, and with NB and PB taken from ideal sources the deck still needed gmin stepping, as did the TIA alone and the closed buffer alone. The opamp and the buffers' replica loops lead the iteration astray, and a start on NB and PB alone still ended in source stepping. A start on four nodes converged at some levels and failed at others 5 mV away.
+
+The deck now gives a .nodeset on the lines, the TIA's nodes and the inner nodes of the opamp and both buffer stages, at the slow corner's operating point rounded to 10 mV. The operating point then converges directly at tt, slow and fast and at the four crossings, and in six trials at each of the three corners with every level moved at random by up to 25 mV. The phase margins moved by 0.01 degree or less (69.877 against 69.886 degrees for the replica loop at slow). The deck also prints nb_v, the NB level of the operating point, which is 0.413, 0.439 and 0.387 V at tt, slow and fast.
