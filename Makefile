@@ -1,6 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: tt test pytest rules signoff corners noise-table datasheet crossings records gds layout-png clean
+.PHONY: tt test pytest rules signoff corners noise-table datasheet crossings design records gds layout-png clean
 
 # main job at the typical corner: trim search, then the response figures
 tt: gds
@@ -46,6 +46,20 @@ crossings: gds
 	    signoff sim benches/crossings.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1 || status=1; \
 	    grep "^$$bench $$corner" build/crossings/$$bench.$$corner.log || echo "$$bench $$corner: failed, see build/crossings/$$bench.$$corner.log"; \
 	  done; done; exit $$status
+
+# the model's parameter sets at the three corners and the two crossings of MOS against R and C, and the filter
+# as built over them; a design check, not run by CI
+DESIGN_SETS := tt:signoff/shaper.toml:tt slow:signoff/shaper.toml:slow fast:signoff/shaper.toml:fast \
+  ss_fast_rc:benches/crossings.toml:ss_fast_rc ff_slow_rc:benches/crossings.toml:ff_slow_rc
+
+design: gds
+	@mkdir -p build/design; sets=""; for set in $(DESIGN_SETS); do \
+	  name=$${set%%:*}; rest=$${set#*:}; config=$${rest%%:*}; corner=$${rest#*:}; stem=$$(basename $$config .toml); \
+	  rm -f build/signoff/$$stem.sim.model/spec/model/$$corner/model_parameters.txt; \
+	  signoff sim $$config model --corner $$corner --samples 0 > build/design/$$name.log 2>&1; \
+	  cp build/signoff/$$stem.sim.model/spec/model/$$corner/model_parameters.txt build/design/$$name.txt || exit 1; \
+	  sets="$$sets $$name=build/design/$$name.txt"; done; \
+	python3 -m shaper.design $$sets --as-built > build/design/table.md && cat build/design/table.md
 
 # records too long for sign-off, from the model and the spread that the yield bench of the last run of
 # signoff/shaper.toml saved: 20,000 parts, the trim map at each corner in a mismatch run and a long spectrum

@@ -8,8 +8,9 @@ xtia in out fb ref nb pb vdd 0 tia
 * element and primary tank load as in the shaper: cin into cp with the damping legs
 .param cel=5p
 celement in 0 {cel}
-xcina port out cap_cmim w=68.3u l=68.3u
-xcinb port out cap_cmim w=68.3u l=68.3u
+xriso out drive 0 rppd w=2u l=1.7u
+xcina port drive cap_cmim w=68.3u l=68.3u
+xcinb port drive cap_cmim w=68.3u l=68.3u
 xcp port 0 cap_cmim w=63.2u l=63.2u
 xrpu vdd port 0 rppd w=2u l=37.83u
 xrpd port 0 0 rppd w=2u l=70.49u

@@ -22,13 +22,13 @@ class BlockError(ValueError):
 
 
 def terminations(shaper_text):
-    """The front from the TIA into PORT1, the primary's damping legs, Cp, Cs, the secondary legs and the wire loads
+    """The front from the TIA into PORT1 (directly or through DRIVE), the primary's damping legs, Cp, Cs, the secondary legs and the wire loads
     of the shaper, by the nodes they sit on."""
     cell = subcircuit(shaper_text, "shaper")
     found = {"front": [], "damping": [], "cp": [], "cs": [], "legs": []}
     for part in cell.instances:
         nodes = [node.upper() for node in part.nodes[:2]]
-        if part.cell in ("rppd", "cap_cmim") and set(nodes) == {"TIA", "PORT1"}:
+        if part.cell in ("rppd", "cap_cmim") and set(nodes) in ({"TIA", "PORT1"}, {"TIA", "DRIVE"}, {"DRIVE", "PORT1"}):
             found["front"].append(part)
         elif part.cell == "cap_cmim" and nodes[0] in ("PORT1", "PORT2"):
             found["cp" if nodes[0] == "PORT1" else "cs"].append(part)
@@ -143,7 +143,7 @@ def decks(netlist_path, shaper_path, levels, root):
         lines.append(f"xtia_{tag} in_{tag} tia_{tag} tia_{tag} ref_t{tag} nb_t{tag} pb_t{tag} vdd 0 tia")
         lines.append(f"cel_{tag} in_{tag} 0 {ELEMENT}")
         lines.append(f"cw_{tag} tia_{tag} 0 {wires['TIA']!r}")
-        ends = {"TIA": f"tia_{tag}", "PORT1": f"p1_{tag}", "VSS": "0"}
+        ends = {"TIA": f"tia_{tag}", "DRIVE": f"drive_{tag}", "PORT1": f"p1_{tag}", "VSS": "0"}
         for index, part in enumerate(parts["front"]):
             lines.append(f"xfront_{tag}{index} {' '.join(ends[node.upper()] for node in part.nodes)} {part.cell} {part.params}")
         lines.append(f"vp1_{tag} p1_{tag} 0 dc {level['port1']!r}")

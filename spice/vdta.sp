@@ -1,5 +1,5 @@
 .subckt vdta P N ZP ZN XP XM VPT STD STX PL NB PB VDD VSS
-+ wf=54u lf=0.5u ntf=25 nlf=25 wdf=2.7u rdf=0.5u ws=40u nts=15 rds=0.6u wst=75u nlx=15
++ wf=54u lf=0.5u ntf=25 nlf=25 wdf=2.7u rdf=0.5u ws=40u nts=15 wds=1u rds=0.6u wst=75u nlx=15
 
 * gmF stage: the drain of the N-side device is ZP, so I(ZP) = gmF (V(P) - V(N))
 * tails and loads use the bias references' own finger widths (2u nmos, 8u pmos) to mirror exactly
@@ -15,7 +15,7 @@ xmlzn ZN PB VDD VDD sg13_lv_pmos w={8u*nlf} l=1u ng={nlf}
 * VPT sits below the x nodes so the pair drain and the x output both stay saturated
 xmsa da ZP ssa VSS sg13_lv_nmos w={ws} l=0.5u ng={floor(ws/5u+0.5)}
 xmsb db VPT ssb VSS sg13_lv_nmos w={ws} l=0.5u ng={floor(ws/5u+0.5)}
-xrds ssa ssb VSS rppd w=1u l={rds}
+xrds ssa ssb VSS rppd w={wds} l={rds}
 xmtsa ssa NB VSS VSS sg13_lv_nmos w={2u*nts} l=1u ng={nts}
 xmtsb ssb NB VSS VSS sg13_lv_nmos w={2u*nts} l=1u ng={nts}
 

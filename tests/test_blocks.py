@@ -7,7 +7,7 @@ LEVELS = {f"level_{name}": 0.5 + 0.01 * index for index, name in enumerate(block
 
 def test_terminations_of_the_shaper():
     parts, wires = blocks.terminations((spice.ROOT / "spice" / "shaper.sp").read_text())
-    assert [part.name for part in parts["front"]] == ["xcina", "xcinb"]
+    assert [part.name for part in parts["front"]] == ["xriso", "xcina", "xcinb"]
     assert sorted(part.name for part in parts["damping"]) == ["xrpd", "xrpu"]
     assert [part.name for part in parts["cp"]] == ["xcp"]
     assert [part.name for part in parts["cs"]] == ["xcsa", "xcsb", "xcsc"]
@@ -17,14 +17,15 @@ def test_terminations_of_the_shaper():
 
 def test_shaper_without_front_fails():
     text = (spice.ROOT / "spice" / "shaper.sp").read_text()
-    text = text.replace("xcina PORT1 TIA", "xcina PORT9 TIA").replace("xcinb PORT1 TIA", "xcinb PORT9 TIA")
+    text = text.replace("xcina PORT1 DRIVE", "xcina PORT9 DRIVE").replace("xcinb PORT1 DRIVE", "xcinb PORT9 DRIVE")
+    text = text.replace("xriso TIA DRIVE", "xriso TIA DRIVE9")
     with pytest.raises(blocks.BlockError, match="front"):
         blocks.terminations(text)
 
 
 def test_resistive_front_has_no_damping_legs():
     text = (spice.ROOT / "spice" / "shaper.sp").read_text()
-    text = text.replace("xcina PORT1 TIA cap_cmim", "xrin PORT1 TIA rppd").replace("xcinb", "* xcinb")
+    text = text.replace("xcina PORT1 DRIVE cap_cmim", "xrin PORT1 TIA rppd").replace("xcinb", "* xcinb").replace("xriso", "* xriso")
     text = text.replace("xrpu VDD PORT1", "* xrpu").replace("xrpd PORT1", "* xrpd")
     parts, _ = blocks.terminations(text)
     assert [part.name for part in parts["front"]] == ["xrin"]
@@ -44,7 +45,8 @@ def test_decks_hold_every_port(cases):
     assert "xmcc_noise " in noise and "xmcc_noise " not in ac
     assert "hsport1_noise sport1_noise 0 vsport1_noise 1" in noise
     assert ac.count("cap_cmim l=36.5u w=36.5u") == 3
-    assert "xfront_a0 p1_a tia_a cap_cmim w=68.3u l=68.3u" in ac
+    assert "xfront_a0 tia_a drive_a 0 rppd w=2u l=3.6u" in ac
+    assert "xfront_a1 p1_a drive_a cap_cmim w=68.3u l=68.3u" in ac
     assert "xdamping_0 vdd damping 0 rppd w=2u l=37.83u" in ac
     assert "let noise_buffer = inoise_spectrum[1]" in noise
     assert "let noise_cpl = onoise_spectrum[1]" in noise
