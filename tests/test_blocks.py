@@ -45,7 +45,7 @@ def test_decks_hold_every_port(cases):
     assert "xmcc_noise " in noise and "xmcc_noise " not in ac
     assert "hsport1_noise sport1_noise 0 vsport1_noise 1" in noise
     assert ac.count("cap_cmim l=36.5u w=36.5u") == 3
-    assert "xfront_a0 tia_a drive_a 0 rppd w=2u l=3.6u" in ac
+    assert "xfront_a0 tia_a drive_a 0 rppd w=2u l=1.7u" in ac
     assert "xfront_a1 p1_a drive_a cap_cmim w=68.3u l=68.3u" in ac
     assert "xdamping_0 vdd damping 0 rppd w=2u l=37.83u" in ac
     assert "let noise_buffer = inoise_spectrum[1]" in noise
