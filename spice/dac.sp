@@ -12,8 +12,8 @@ xip3 g3 CODE3 VDD VDD sg13_lv_pmos w=1u l=0.13u
 xin4 g4 CODE4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xip4 g4 CODE4 VDD VDD sg13_lv_pmos w=1u l=0.13u
 
-* binary cells of 1u/1u unit fingers on PB, base of 6 units always on
-xcb sb PB VDD VDD sg13_lv_pmos w=6u l=1u ng=6
+* binary cells of 1u/1u unit fingers on PB, base of 7 units always on
+xcb sb PB VDD VDD sg13_lv_pmos w=7u l=1u ng=7
 xc0 s0 PB VDD VDD sg13_lv_pmos w=1u l=1u ng=1
 xc1 s1 PB VDD VDD sg13_lv_pmos w=2u l=1u ng=2
 xc2 s2 PB VDD VDD sg13_lv_pmos w=4u l=1u ng=4
