@@ -8,12 +8,12 @@ xtia in out fb ref nb pb vdd 0 tia
 * element and primary tank load as in the shaper: cin into cp with the damping legs
 .param cel=5p
 celement in 0 {cel}
-xriso out drive 0 rppd w=2u l=1.7u
-xcina port drive cap_cmim w=68.3u l=68.3u
-xcinb port drive cap_cmim w=68.3u l=68.3u
-xcp port 0 cap_cmim w=63.2u l=63.2u
-xrpu vdd port 0 rppd w=2u l=37.83u
-xrpd port 0 0 rppd w=2u l=70.49u
+xriso out drive 0 rppd w=2u l=2.95u
+xcina port drive cap_cmim w=52.9u l=52.9u
+xcinb port drive cap_cmim w=52.9u l=52.9u
+xcp port 0 cap_cmim w=48.9u l=48.9u
+xrpu vdd port 0 rppd w=2u l=63.23u
+xrpd port 0 0 rppd w=2u l=117.66u
 
 * tian probe between out and fb
 vprobe out fb dc 0 ac 0

@@ -12,8 +12,8 @@ xip3 g3 CODE3 VDD VDD sg13_lv_pmos w=1u l=0.13u
 xin4 g4 CODE4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xip4 g4 CODE4 VDD VDD sg13_lv_pmos w=1u l=0.13u
 
-* binary cells of 1u/1u unit fingers on PB, base of 7 units always on
-xcb sb PB VDD VDD sg13_lv_pmos w=7u l=1u ng=7
+* binary cells of 1u/1u unit fingers on PB, base of 6 units always on
+xcb sb PB VDD VDD sg13_lv_pmos w=6u l=1u ng=6
 xc0 s0 PB VDD VDD sg13_lv_pmos w=1u l=1u ng=1
 xc1 s1 PB VDD VDD sg13_lv_pmos w=2u l=1u ng=2
 xc2 s2 PB VDD VDD sg13_lv_pmos w=4u l=1u ng=4
@@ -26,10 +26,10 @@ xs2 STX g2 s2 VDD sg13_lv_pmos w=4u l=0.13u
 xs3 STX g3 s3 VDD sg13_lv_pmos w=4u l=0.13u
 xs4 STX g4 s4 VDD sg13_lv_pmos w=4u l=0.13u
 
-* steering replica: the diode carries I_DAC of the 60 uA tail, so STX - STD sets the steered fraction
+* steering replica: the diode carries I_DAC of the 70 uA tail, so STX - STD sets the steered fraction
 xrx STX STX sr VSS sg13_lv_nmos w=60u l=1u ng=12
 xrd VDD STD sr VSS sg13_lv_nmos w=60u l=1u ng=12
-xrt sr NB VSS VSS sg13_lv_nmos w=10u l=1u ng=5
+xrt sr NB VSS VSS sg13_lv_nmos w=14u l=1u ng=7
 
 * load replica: a 30 uA half circuit steered as in the vdta, its x current sets PL
 xlt sl NB VSS VSS sg13_lv_nmos w=6u l=1u ng=3

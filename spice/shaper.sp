@@ -8,25 +8,24 @@ xvref VDD VSS REF vref
 xtia IN TIA TIA REF NB PB VDD VSS tia
 
 * primary drive through cin, so that the drive current goes as s v(tia) ahead of every nonlinear stage
-* 250 ohm outside the tia loop keeps the series cin and cp off the opamp's output, which lost 20 degrees to them
+* 417 ohm outside the tia loop keeps the series cin and cp off the opamp's output, which lost 20 degrees to them
 * the bottom plates (MINUS) face the drive, which is the low-impedance side
-xriso TIA DRIVE VSS rppd w=2u l=1.7u
-xcina PORT1 DRIVE cap_cmim w=68.3u l=68.3u
-xcinb PORT1 DRIVE cap_cmim w=68.3u l=68.3u
+xriso TIA DRIVE VSS rppd w=2u l=2.95u
+xcina PORT1 DRIVE cap_cmim w=52.9u l=52.9u
+xcinb PORT1 DRIVE cap_cmim w=52.9u l=52.9u
 
-* primary tank: cp and cin make its 20 pF, legs of 3.2 kohm to 0.65 vdd damp it (Q_p near 2)
+* primary tank: cp and cin make its 12 pF, legs of 5.3 kohm to 0.65 vdd damp it
 * the legs sit at the level the gyrator holds PORT1 at, so they carry no dc into the port
-xcp PORT1 VSS cap_cmim w=63.2u l=63.2u
-xrpu VDD PORT1 VSS rppd w=2u l=37.83u
-xrpd PORT1 VSS VSS rppd w=2u l=70.49u
+xcp PORT1 VSS cap_cmim w=48.9u l=48.9u
+xrpu VDD PORT1 VSS rppd w=2u l=63.23u
+xrpd PORT1 VSS VSS rppd w=2u l=117.66u
 
-* secondary tank: cs tuned below the primary and 13 kohm legs to 0.35 vdd
-* the tuning and the unequal damping make the response geometrically symmetric for any rc
-xcsa PORT2 VSS cap_cmim w=63.9u l=63.9u
-xcsb PORT2 VSS cap_cmim w=63.9u l=63.9u
-xcsc PORT2 VSS cap_cmim w=63.9u l=63.9u
-xrsu VDD PORT2 VSS rppd w=1u l=144.3u
-xrsd PORT2 VSS VSS rppd w=1u l=77.57u
+* secondary tank: cs tunes it below the primary, and 21.7 kohm legs to 0.35 vdd damp it three times less
+* with that tuning and damping the trim tones level close to the centre of the band at every corner
+xcsa PORT2 VSS cap_cmim w=60.5u l=60.5u
+xcsb PORT2 VSS cap_cmim w=60.5u l=60.5u
+xrsu VDD PORT2 VSS rppd w=1u l=240.7u
+xrsd PORT2 VSS VSS rppd w=1u l=129.5u
 
 * synthetic transformer and its trim
 * the mcc takes its gate lines through the line filters

@@ -10,7 +10,7 @@ def test_terminations_of_the_shaper():
     assert [part.name for part in parts["front"]] == ["xriso", "xcina", "xcinb"]
     assert sorted(part.name for part in parts["damping"]) == ["xrpd", "xrpu"]
     assert [part.name for part in parts["cp"]] == ["xcp"]
-    assert [part.name for part in parts["cs"]] == ["xcsa", "xcsb", "xcsc"]
+    assert [part.name for part in parts["cs"]] == ["xcsa", "xcsb"]
     assert sorted(part.name for part in parts["legs"]) == ["xrsd", "xrsu"]
     assert wires == {"PORT1": pytest.approx(30e-15), "PORT2": pytest.approx(30e-15), "TIA": pytest.approx(30e-15)}
 
@@ -45,9 +45,9 @@ def test_decks_hold_every_port(cases):
     assert "xmcc_noise " in noise and "xmcc_noise " not in ac
     assert "hsport1_noise sport1_noise 0 vsport1_noise 1" in noise
     assert ac.count("cap_cmim l=36.5u w=36.5u") == 3
-    assert "xfront_a0 tia_a drive_a 0 rppd w=2u l=1.7u" in ac
-    assert "xfront_a1 p1_a drive_a cap_cmim w=68.3u l=68.3u" in ac
-    assert "xdamping_0 vdd damping 0 rppd w=2u l=37.83u" in ac
+    assert "xfront_a0 tia_a drive_a 0 rppd w=2u l=2.95u" in ac
+    assert "xfront_a1 p1_a drive_a cap_cmim w=52.9u l=52.9u" in ac
+    assert "xdamping_0 vdd damping 0 rppd w=2u l=63.23u" in ac
     assert "let noise_buffer = inoise_spectrum[1]" in noise
     assert "let noise_cpl = onoise_spectrum[1]" in noise
 
