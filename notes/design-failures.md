@@ -165,3 +165,10 @@ In the code sweep of the yield bench a figure went missing: ngspice wrote "Note:
 At slow the stability bench found its operating point only through ngspice's transient fallback, before the first ac run of each loop. Newton iteration from zero volts, gmin stepping and source stepping all failed (stability bench, slow). At tt and fast it needed dynamic gmin stepping. The bias core alone converges directly, and with NB and PB taken from ideal sources the deck still needed gmin stepping, as did the TIA alone and the closed buffer alone. The opamp and the buffers' replica loops lead the iteration astray, and a start on NB and PB alone still ended in source stepping. A start on four nodes converged at some levels and failed at others 5 mV away.
 
 The deck now gives a .nodeset on the lines, the TIA's nodes and the inner nodes of the opamp and both buffer stages, at the slow corner's operating point rounded to 10 mV. The operating point then converges directly at tt, slow and fast and at the four crossings, and in six trials at each of the three corners with every level moved at random by up to 25 mV. The phase margins moved by 0.01 degree or less (69.877 against 69.886 degrees for the replica loop at slow). The deck also prints nb_v, the NB level of the operating point, which is 0.413, 0.439 and 0.387 V at tt, slow and fast.
+
+## Ports' own conductance with longer Z loads
+The model bench gives these own losses for the built core at tt: 12.13% for the C1 node and 18.89% for the C2 node, each against its gmS, and 15.76% for PORT1 and 6.54% for PORT2, each against w0 C of its tank. At fast they are 17.20, 27.85, 22.74 and 8.91%. At slow the bench's search stops at code 31 with the centre still below the target, so it gives no figures there. The aim is 6% for each.
+
+Held-level runs of the mcc at tt and code 14 split PORT1's 99 uS into 28 uS from the ZP load and about 71 uS from the gmF N-side device. With a fixed gmF the degenerated device gives about gmF gds / gm, so its share falls only with its intrinsic gain. Its Vds is 0.32 V, and longer channels at the same W/L barely help: 1.0, 1.2 and 1.6 um took PORT1 to 96, 93 and 89 uS and added 0.14 to 0.75 pF on CN1. The C nodes are mostly the X+ steering device, which cascodes by only about 2. A steering quad of 2 um by twice the width took the C1 node from 12.1 to 10.3% and added about 120 fF on CN1, and X loads of 8u by 2u fingers took it to 11.3%. Neither fits the cap_ratio margin at fast.
+
+Z loads of 8u by 2u fingers, 47 and 26 of them to match the 8u by 1u PB reference at tt, gave 14.08 and 5.51% at the ports at tt and 19.48 and 7.33% at fast. The drawn core passed its sign-off with cap_ratio 12.71, 14.45 and 10.64. They were not kept. pole_ratio fell to 9.95 at tt, because the ZN loads add their drain capacitance to the coupling node. The finger also carries about 3% less than half of a reference finger at fast, so the coupling node and CN2 sit 26 and 37 mV lower there. VDTA2's X+ steering device then goes into triode, and the C2 node loss rose to 36.3% at fast. Fingers of 8u by 1.5u, 36 and 20 of them, gave 14.72 and 5.89% at tt and 20.76 and 7.92% at fast, with pole_ratio 10.14 at tt. The C2 node rose from 27.85 to 30.67% at fast for the same reason, so they were not kept either. That steering device has only about 20 mV above its Vdsat at fast in the built core, so any change that lowers the coupling node there costs the C2 node first. Open.
