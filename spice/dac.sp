@@ -37,11 +37,11 @@ xlx PL STX sl VSS sg13_lv_nmos w=30u l=1u ng=6
 xld VDD STD sl VSS sg13_lv_nmos w=30u l=1u ng=6
 xlp PL PL VDD VDD sg13_lv_pmos w=24u l=1u ng=3
 
-* steering line at 0.80 VDD and port reference at 0.65 VDD
+* steering line at 0.815 VDD and port reference at 0.65 VDD
 * the steering line sits high for the gmS2 pair device, whose drain must clear PORT2's peak at slow
 * the port reference feeds the gmS pairs directly, so its pole sits near 100 kHz
-xstu VDD STD VSS rppd w=0.5u l=55.4u
-xstm STD VPT VSS rppd w=0.5u l=41.5u
+xstu VDD STD VSS rppd w=0.5u l=51.2u
+xstm STD VPT VSS rppd w=0.5u l=45.7u
 xstd VPT VSS VSS rppd w=0.5u l=180u
 xcstd STD VSS cap_cmim w=60u l=60u
 * 45 pF on VPT as six 70.7 um units, because one MIM may hold at most 5625 um2

@@ -167,8 +167,26 @@ At slow the stability bench found its operating point only through ngspice's tra
 The deck now gives a .nodeset on the lines, the TIA's nodes and the inner nodes of the opamp and both buffer stages, at the slow corner's operating point rounded to 10 mV. The operating point then converges directly at tt, slow and fast and at the four crossings, and in six trials at each of the three corners with every level moved at random by up to 25 mV. The phase margins moved by 0.01 degree or less (69.877 against 69.886 degrees for the replica loop at slow). The deck also prints nb_v, the NB level of the operating point, which is 0.413, 0.439 and 0.387 V at tt, slow and fast.
 
 ## Ports' own conductance with longer Z loads
-The model bench gives these own losses for the built core at tt: 12.13% for the C1 node and 18.89% for the C2 node, each against its gmS, and 15.76% for PORT1 and 6.54% for PORT2, each against w0 C of its tank. At fast they are 17.20, 27.85, 22.74 and 8.91%. At slow the bench's search stops at code 31 with the centre still below the target, so it gives no figures there. The aim is 6% for each.
+With 20 pF and 18.4 pF tanks (before their impedance level was raised), the model bench gave these own losses at tt: 12.13% for the C1 node and 18.89% for the C2 node, each against its gmS, and 15.76% for PORT1 and 6.54% for PORT2, each against w0 C of its tank. At fast they are 17.20, 27.85, 22.74 and 8.91%. At slow the bench's search stops at code 31 with the centre still below the target, so it gives no figures there. The aim is 6% for each.
 
 Held-level runs of the mcc at tt and code 14 split PORT1's 99 uS into 28 uS from the ZP load and about 71 uS from the gmF N-side device. With a fixed gmF the degenerated device gives about gmF gds / gm, so its share falls only with its intrinsic gain. Its Vds is 0.32 V, and longer channels at the same W/L barely help: 1.0, 1.2 and 1.6 um took PORT1 to 96, 93 and 89 uS and added 0.14 to 0.75 pF on CN1. The C nodes are mostly the X+ steering device, which cascodes by only about 2. A steering quad of 2 um by twice the width took the C1 node from 12.1 to 10.3% and added about 120 fF on CN1, and X loads of 8u by 2u fingers took it to 11.3%. Neither fits the cap_ratio margin at fast.
 
 Z loads of 8u by 2u fingers, 47 and 26 of them to match the 8u by 1u PB reference at tt, gave 14.08 and 5.51% at the ports at tt and 19.48 and 7.33% at fast. The drawn core passed its sign-off with cap_ratio 12.71, 14.45 and 10.64. They were not kept. pole_ratio fell to 9.95 at tt, because the ZN loads add their drain capacitance to the coupling node. The finger also carries about 3% less than half of a reference finger at fast, so the coupling node and CN2 sit 26 and 37 mV lower there. VDTA2's X+ steering device then goes into triode, and the C2 node loss rose to 36.3% at fast. Fingers of 8u by 1.5u, 36 and 20 of them, gave 14.72 and 5.89% at tt and 20.76 and 7.92% at fast, with pole_ratio 10.14 at tt. The C2 node rose from 27.85 to 30.67% at fast for the same reason, so they were not kept either. That steering device has only about 20 mV above its Vdsat at fast in the built core, so any change that lowers the coupling node there costs the C2 node first. Open.
+
+## Trim point below the centre of the band
+The equal-level point of the trim tones sat 2.3 to 3.4% below 5.0 MHz with the primary driven through Rp, so fc_trim missed at fast and fc_pvt at slow and fast. The mutually coupled pair's transfer, s M over a fourth-order D(s), is not geometrically symmetric, and with a fractional bandwidth near 0.6 the tones lie inside the passband, where a tilt of about 0.24 dB between them moves the equal-level point by 1%.
+
+Driven through a capacitor, the primary takes a current s Cin V(TIA) and the transfer becomes s^2 Gm / (Cp Cs P(s)) with P(s) = (s^2 + g1 s + w1^2)(s^2 + g2 s + w2^2) - k^2 w1^2 w2^2. Here w1 and w2 are the tanks' resonances with the other port shorted and g1 and g2 their damping rates G/C. The response is geometrically symmetric when P is self-reciprocal, that is when g1 w2^2 + g2 w1^2 = W^2 (g1 + g2) with W^4 = w1^2 w2^2 (1 - k^2). Equal tanks miss this by the factor sqrt(1 - k^2), which is why a drive capacitor alone leaves ideal tanks at k 0.40 and Q 2.5 3.0% low. With unequal damping the condition is met by a secondary tuned below the primary, at w2 / w1 = y with g1 y^2 - sqrt(1 - k^2)(g1 + g2) y + g2 = 0. That has a real root once (g1 + g2)^2 (1 - k^2) >= 4 g1 g2, for a secondary damped about 2.3 times less than the primary or more at k 0.40. Because it depends on k and on g1 / g2 only, it holds whatever R and C do to both damping resistors. Ideal tanks at k 0.40 with Q 1.4 and 4.2 and y = 0.811 stay at 0.00% for R C at 0.79, 1 and 1.21, with 2.86 to 2.99 MHz of bandwidth (tests/test_design.py holds the same case on the model's ideal VDTAs).
+
+The search in the model (shaper/design.py) ran over the parameter sets of tt, slow, fast and the crossings of ss MOS with bcs R and C and of ff MOS with wcs R and C, with the secondary capacitor tuned to centre tt. The first point built was a drive of 14 pF into a 20 pF primary, damping legs of 3.2 kOhm, an 17.4 pF secondary with 20 kOhm legs and 1.2 kOhm of coupling. The trim bench then gave 5.001, 4.997 and 5.045 MHz at tt, slow and fast (codes 14, 29 and 4).
+
+Three changes followed:
+
+1. The series capacitors on the opamp's output took the TIA loop's phase margin with a 3 pF element from 63.9 to 43.9 degrees at tt. A resistor between the TIA's output and the drive capacitors, outside the loop, restored it: 250 Ohm gave 53.8, 52.3 and 56.0 degrees at tt, slow and fast, 500 Ohm 60.3 degrees at tt and 1 kOhm 63.9 degrees. Its damping rises with frequency (w^2 Cin^2 R), so it moved the trim up by about three codes and cost about 0.2 MHz of bandwidth at slow in the model.
+2. The trim then ran out of the map at slow (still +0.39 dB at code 31), because the 20 pF primary and the 18.4 pF secondary needed about 1.6 times the gmS of the first cut. Less gmS degeneration and a DAC base of 7 units brought slow back to code 30, but the X loads then carried so much steered current that the headroom bench read -67.4 mV at slow, and THD rose to 3.17% at slow (the TIA's own output 9.5% at 387 mVpp, from the drive capacitors' current).
+3. Both tanks went to 0.6 of their capacitance with every resistor of the tanks 1/0.6 times larger: 8.4 pF of drive behind 417 Ohm, 12 pF in the primary with 5.3 kOhm legs to 0.65 VDD, 11 pF in the secondary with 21.7 kOhm legs to 0.35 VDD. The shape in the model is the same, the trim needs 0.6 of the gmS, and the gmS stages and the steered fraction are back near the first cut's. The replica tail went to 70 uA so that fast and slow trim at codes 3 and 25. The model gives -0.53, +0.56 and -0.65% of offset at tt, slow and fast for this point (d sets of the search), and -0.14 and -2.24% at the two crossings.
+
+The trim bench on this design gives 5.013, 5.024 and 5.065 MHz at tt, slow and fast (codes 11, 25 and 3). The offset of 0.2% at every corner that the trim budget asks for is not reached: the model's spread between slow and fast stays near 1.2% over every point of the search, and the crossing of ff MOS with slow R and C sits 2 to 3.5% low in every one.
+
+## Bandwidth and PORT2 over the TIA's output
+The own conductances of the ports and the C nodes were cut neither at the ports nor at the C nodes (see "Ports' own conductance with longer Z loads"), so the coupling was raised with the coupling legs only. 1.3 kOhm is as far as pole_ratio allows: the model bench gives 10.8 at tt and slow. In the model, bandwidth at slow and PORT2 over the TIA's output pull in opposite directions through the secondary's damping: 10 kOhm of secondary legs (20 pF tanks) gave 2.66 MHz at slow with 0.35 at tt, and 20 kOhm gave 2.36 MHz with 0.52. The built point gives 2.96, 2.70 and 3.10 MHz at tt, slow and fast (ac bench), and PORT2 over the TIA's output near 0.4 at tt, so the TIA swings about 510 mVpp at full scale there (thd bench, tia_vpp_mv). The 0.55 aim needs the ports' own losses cut.
