@@ -25,7 +25,7 @@ cadc out 0 2p
 .option method=gear reltol=1e-4
 .control
 save v(out) v(xdut.tia)
-tran 0.25n 4u 0 0.25n
+tran 0.5n 4u 0 0.5n
 set wr_vecnames
 set wr_singlescale
 wrdata thd.txt v(out) v(xdut.tia)

@@ -5,18 +5,18 @@ The hospitalechoshaper is the receive shaper of one channel of a wearable ultras
 
 ::
 
-              +-------+  Rp   PORT1 +-----------------------+ PORT2  Cc  +--------+
-   IN o---+---|  tia  |---/\/\--+---| mcc: VDTA1  VDTA2      |---+---||--+-| buffer |---o OUT
-          |   | RF|CF |         |   | C1, C2, R (rail legs)  |   |       | +--------+
-   5 pF  ===  +-------+        === Cp                       |  === Cs
-  element        REF            |   +-----------------------+   |  16 kOhm to 0.35 VDD
-                                      ^ NB, PB      ^ STX, STD, PL, VPT
-                                      +--- lines ---+
-                                      |             |
-         bias (constant-gm) ----------+             |
-         vref (0.72 VDD)                    dac <---+--- CODE[4:0]
+              +-------+ 417  8.4p PORT1 +-----------------------+ PORT2  Cc  +--------+
+   IN o---+---|  tia  |-/\/\-||---+---| mcc: VDTA1  VDTA2      |---+---||--+-| buffer |---o OUT
+          |   | RF|CF |             |   | C1, C2, R (rail legs)  |   |       | +--------+
+   5 pF  ===  +-------+   5.3k legs + === 3.6p                  |  === 11p
+  element        REF                |   +-----------------------+   |  21.7k legs to 0.35 VDD
+                                          ^ NB, PB      ^ STX, STD, PL, VPT
+                                          +--- lines ---+
+                                          |             |
+         bias (constant-gm) --------------+             |
+         vref (0.72 VDD)                        dac <---+--- CODE[4:0]
 
-The mcc follows "Design of mutually coupled circuit employing voltage differencing transconductance amplifiers (VDTAs)" (section 2). Each VDTA has a degenerated gmF pair and a fixed-bias gmS pair whose drain currents pass through a steering quad, which sends the fraction I_DAC / I_REF to the X outputs. gmS is proportional to the DAC current and the centre frequency to its square root. The bias lines reach the mcc through 320 kOhm and 8 pF filters.
+The mcc follows "Design of mutually coupled circuit employing voltage differencing transconductance amplifiers (VDTAs)" (section 2). Each VDTA has a degenerated gmF pair and a fixed-bias gmS pair whose drain currents pass through a steering quad, which sends the fraction I_DAC / I_REF to the X outputs. gmS is proportional to the DAC current and the centre frequency to its square root. The bias lines reach the mcc through 320 kOhm and 8 pF filters. The TIA drives the primary through 417 Ohm and 8.4 pF, and the secondary is tuned below the primary and damped about three times less, which places the trim tones' equal-level point near the centre of the band.
 
 Pins
 ----
@@ -51,7 +51,7 @@ Every figure below is simulated. The transistor rows simulate the drawn core mcc
 Model against the transistors
 -----------------------------
 
-The Python model (shaper/model.py) solves the non-ideal port equations of the VDTA paper (section 3, eq. 16 and eqs. 25 to 36) for the whole shaper: each VDTA's transconductances with their tracking gains, the admittances of its ports, C1, C2 and the coupling resistor, the TIA as a two-pole transimpedance with its output impedance, the tanks, the follower and the bias lines NB and PB. Its parameters come from block runs of the extracted mcc, the TIA, the follower and the passives at the same corner and code, with every port held at the shaper's own DC level. The model bench prints the model's centre frequency against the transistors' (model_fc, 2% or less) and the model's noise beside the transistors' .noise figure.
+The Python model (shaper/model.py) solves the non-ideal port equations of the VDTA paper (section 3, eq. 16 and eqs. 25 to 36) for the whole shaper: each VDTA's transconductances with their tracking gains, the admittances of its ports, C1, C2 and the coupling resistor, the TIA as a two-pole transimpedance with its output impedance, the drive into the primary, the tanks and their damping legs, the follower and the bias lines NB and PB. Its parameters come from block runs of the extracted mcc, the TIA, the follower and the passives at the same corner and code, with every port held at the shaper's own DC level. The model bench prints the model's centre frequency against the transistors' (model_fc, 2% or less) and the model's noise beside the transistors' .noise figure.
 
 .. include:: model_table.rst
 
@@ -68,12 +68,12 @@ Tester procedure
 The trim code is set once per part at 1.2 V and 27 C.
 
 1. Apply two sine tones of equal input current to IN, one at 4.167 MHz and one at 6.0 MHz, one after the other or together, each small enough that OUT stays well inside its 200 mVpp full scale. The relative level error between the two tones, from the sources to the readout of OUT, must be 0.05 dB or less.
-2. Read the amplitude of OUT at each tone and form the difference D = 20 log10(A(4.167 MHz) / A(6.0 MHz)) in dB. A higher code raises the centre and lowers D. D is zero at the equal-level point, which lies below 5.0 MHz by the first row of the trim error budget, so D is positive while the centre lies below that point and already negative between it and 5.0 MHz.
+2. Read the amplitude of OUT at each tone and form the difference D = 20 log10(A(4.167 MHz) / A(6.0 MHz)) in dB. A higher code raises the centre and lowers D. D is zero at the equal-level point, which lies within about 0.5% of 5.0 MHz (first row of the trim error budget), so D is positive while the centre lies below that point and negative above it.
 3. Read D at code 0 and at code 31. If D has the same sign at both ends, the part is out of the trim range: stop and report the end nearer to zero difference (code 0 when D is still negative at code 0, code 31 when it is still positive at code 31). Such a part is rejected.
 4. Bisect: keep the two codes low and high whose differences have opposite signs, read D at their middle code, and replace the end whose difference has the same sign. Stop when high and low are neighbours, or when a code reads a difference of exactly zero.
 5. Of the two neighbours, program the code with the smaller magnitude of D (neighbour rule).
 
-The search reads 7 codes at most. shaper/trim.py implements it and reads a tester log of code, A(4.167 MHz) and A(6.0 MHz). The codes to expect are 11 at tt, 23 at slow and 3 at fast (the transistors' corners, code table above), and the model parts of the yield run spread over the codes in the yield table below.
+The search reads 7 codes at most. shaper/trim.py implements it and reads a tester log of code, A(4.167 MHz) and A(6.0 MHz). The codes to expect are 11 at tt, 25 at slow and 3 at fast (the transistors' corners, code table above), and the model parts of the yield run spread over the codes in the yield table below.
 
 Noise
 -----
@@ -88,7 +88,7 @@ Supply current
 Trim error budget
 -----------------
 
-The trimmed centre frequency departs from 5.0 MHz for four reasons. The figures are from the sign-off run of 2026-12-24 05:23 UTC, the run of the tables above (transistors, the trim and codes benches).
+The trimmed centre frequency departs from 5.0 MHz for four reasons. The figures are from the sign-off run of 2026-12-24 15:21 UTC, the run of the tables above (transistors, the trim and codes benches).
 
 .. list-table:: Trim error budget at the trim point, 1.2 V and 27 C
    :header-rows: 1
@@ -99,23 +99,23 @@ The trimmed centre frequency departs from 5.0 MHz for four reasons. The figures 
      - slow
      - fast
    * - equal-level point against 5.0 MHz (centre interpolated between the two codes next to the sign change)
-     - -2.85%
-     - -2.25%
-     - -3.43%
+     - -0.42%
+     - +0.11%
+     - -0.52%
    * - half the step next to the trimmed code (trim_step / 2)
-     - 1.14%
-     - 0.73%
-     - 2.29%
+     - 1.09%
+     - 0.60%
+     - 2.22%
    * - tester error of 0.05 dB, through the slope of D between the two codes next to the sign change
-     - 0.17%
-     - 0.14%
      - 0.19%
+     - 0.18%
+     - 0.21%
    * - result: fc_trim against 5.0 MHz
-     - -1.78%
-     - -1.60%
-     - -2.04%
+     - -0.50%
+     - -0.26%
+     - +0.42%
 
-The equal-level point lies below the centre because mutual-inductance coupling tilts the skirts of the double-tuned response: the transfer falls faster above the band than below it, so the tones level at a centre below their geometric mean. The drift with supply and temperature after the trim is the fc_pvt row. The yield run below draws the process spread, the mismatch and the tester error together.
+The primary is driven through a capacitor and the secondary is tuned below it and damped about three times less, which makes the response close to geometrically symmetric, so the tones level near the centre of the band. The step at the fast corner's code is the largest share, because the centre goes as the square root of the DAC current. The drift with supply and temperature after the trim is the fc_pvt row. The yield run below draws the process spread, the mismatch and the tester error together.
 
 Trim yield
 ----------

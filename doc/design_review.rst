@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by hand analysis before any circuit was drawn, and every finding below was worked into it. A second reading of the plan and the specification added the last three lines. No limit was eased. The first whole circuit and its repairs had a review of their own, in the second table.
+The plan was reviewed by hand analysis before any circuit was drawn, and every finding below was worked into it. A second reading of the plan and the specification added the last three lines. No limit was eased. The first whole circuit and its repairs had a review of their own, in the second table, and the built circuit another, in the last.
 
 .. list-table::
    :header-rows: 1
@@ -194,3 +194,68 @@ The model was read against the port equations of the VDTA paper (section 3) and 
      - low
      - Kept: unequal mutual terms scale the gain between the ports and leave k, which sets the band, as it is. The coupling_symmetry row (0.8 to 1.25) catches a miscounted C1 or C2 unit, and the C2 fault moves it to about 0.6.
      - coupling_symmetry at every corner; fault tests/faults/c2_three_units.patch
+
+Review of the built circuit
+---------------------------
+
+The whole built circuit was read as netlists and run results: its sign-off run on a clean clone, an operating point of every VDTA device at tt, slow and fast, the own admittance of each node of the mcc with the others held, full-scale transients with every internal node, the model on the sign-off's parameter files with the VDTAs' port conductances as built, cut and removed, ideal coupled tanks, and the rows at mixed MOS corners. The items below are the findings of that review and what became of each. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 31
+     - The VDTAs' own port conductances (X+ 50.6 and 27.4 uS, 16 and 22% of gmS; ZP 101.5 and 38.7 uS, 16 and 12% of w0 C) absorbed up to 70% of the signal power, so PORT2 over the TIA's output was 0.39, 0.46 and 0.29 at tt, slow and fast.
+     - high
+     - Open. Longer Z loads cut the ports' share by 1 to 3 points but lowered the coupling node, which put VDTA2's steering device into triode at fast and cost pole_ratio. Longer or wider steering devices and X loads did not fit the cap_ratio margin at fast. Each attempt is in the design notes with its figures.
+     - loss_cn1_pct, loss_cn2_pct, loss_port1_pct and loss_port2_pct of the model bench at every corner
+   * - 32
+     - The lossy tanks were undercoupled (k 0.28 with kQ near 0.7), so the bandwidth followed the MOS conductances: 2.43 MHz at slow.
+     - high
+     - The coupling legs went to 1.3 kOhm, as far as the coupling node's pole allows (pole_ratio 10.6 to 11.1), and the tanks' damping was set in the model search. The band is 2.96, 2.70 and 3.10 MHz at tt, slow and fast.
+     - bw and bw_mismatch rows; the model search (make design)
+   * - 33
+     - The equal-level point of the trim tones sat under the centre of the band (ideal tanks -2.9% at k 0.40), and elements between the ports made the offset depend on Q, which moves with R and C after the trim.
+     - high
+     - The primary is driven through 8.4 pF, which puts a factor s ahead of every nonlinear stage, and the secondary is tuned below the primary and damped about three times less. For such tanks the response is geometrically symmetric whatever R and C do to both Q (design notes, "Trim point below the centre of the band"). fc_trim is 4.975, 4.987 and 5.021 MHz at tt, slow and fast, and the equal-level point sits at -0.42, +0.11 and -0.52% of 5.0 MHz, against the 0.2% that the trim budget asks for.
+     - fc_trim and fc_pvt rows; tests/test_design.py; make design
+   * - 34
+     - For 200 mVpp at OUT the TIA swung 559, 494 and 727 mVpp with 1.36, 0.99 and 5.7% THD at its own output.
+     - high
+     - Open with item 31. The TIA swings 514, 416 and 719 mVpp at tt, slow and fast, with 1.57, 2.32 and 6.74% THD at its output, against an aim of 400 mVpp.
+     - tia_vpp_mv and tia_thd_pct of the thd bench at every corner; thd row
+   * - 35
+     - make tt failed on a fresh clone because the drawn core's GDS was missing, the stability deck's operating point at slow came only from ngspice's transient fallback, and the stage bench copied the VDTA sizes by hand.
+     - medium
+     - make tt, corners and noise-table draw the core first. The stability deck starts from the slow corner's levels and prints nb_v. The stage deck is written by shaper/stages.py from spice/mcc.sp.
+     - make tt on a fresh clone; stability bench log; tests/test_stages.py
+   * - 36
+     - Longer channels at X+ add capacitance on the C nodes, where cap_ratio had 10% of margin at fast, and the steering device cascodes by only 1 + alpha.
+     - high
+     - No longer device went onto the C nodes. The C units grew from 36.5 to 37.4 um, and the steered fraction at the port bench's code fell with the 70 uA replica tail. cap_ratio of the drawn core is 13.12, 14.96 and 11.18 at tt, slow and fast.
+     - cap_ratio of signoff/mcc.toml; cap_ratio of the model bench
+   * - 37
+     - The gmF device on ZP has Vds - Vdsat of about Vth - (V_CPL - V_PT) - swings whatever its size, and raising VPT takes the same room from the gmS stack, both being fractions of VDD.
+     - high
+     - Not built: VPT is still 0.65 VDD. The steering line went from 0.80 to 0.815 VDD, which gives the gmS2 pair's drain 17.15 mV of margin at slow (10.43 to 31.07 mV in the mismatch run).
+     - headroom and headroom_mismatch rows; loss figures at fast
+   * - 38
+     - With a 0.5% offset and 0.3% of tester error the step must be 2.4% or less, and the square-root trim law gives 4.58% at the fast code.
+     - high
+     - The offset budget is 0.2% and the step 3% or less at every corner's code. The law that makes f linear in the code is left to the next piece of work, and trim_step stays on the pending list.
+     - fc_trim and trim_step rows; trim_yield
+   * - 39
+     - An output taken from the secondary capacitor's current weights each harmonic by its order, doubling HD2 and tripling HD3 at OUT.
+     - high
+     - The factor s is put at the input instead, where it acts ahead of every nonlinear stage. OUT is still the follower on PORT2.
+     - thd row
+   * - 40
+     - With a resistive source and Q near 1/k in both tanks PORT2 over the TIA's output cannot pass 0.5 sqrt(Cp / Cs), about 0.71.
+     - medium
+     - The capacitive drive is not held to that ceiling. The ratio is about 0.42, 0.52 and 0.30 at tt, slow and fast (217 mVpp at PORT2 for 200 mVpp at OUT), held down by the ports' own losses (26 and 11% of w0 C at tt).
+     - tia_vpp_mv of the thd bench

@@ -555,7 +555,6 @@ def supply_document(run, config, codes):
     )
     if len(covered) < len(CORNERS):
         text += f" Only {join(covered)} is simulated, because {row.get('reason', 'the specification names no more')}."
-    text += " The Design section of the README splits the current at tt by block."
     header = ["Corner", "VDD (V)", "Temperature (C)", "Code", "Supply current (mA)", "Max (mA)"]
     return document(run, titled("Supply current", header, rows), paragraph(text))
 

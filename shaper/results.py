@@ -3,10 +3,12 @@
 import argparse
 import csv
 import json
+import re
 import sys
 from pathlib import Path
 
 CORNERS = ("tt", "slow", "fast")
+STRETCH = re.compile(r"^stretch row (\S+), (met|missed)\b")
 
 
 def load(run_folder):
@@ -29,8 +31,14 @@ def load(run_folder):
                 raise ValueError(f"{values}: row {record['row']}: {record['value']!r} is no number") from error
             entry = rows.setdefault(record["row"], {"unit": record["unit"], "values": {}})
             entry["values"].setdefault(corner, []).append(value)
-    items = json.loads(report.read_text())["checks"]["spec"]["items"]
-    status = {item["name"]: item["status"] for item in items}
+    spec = json.loads(report.read_text())["checks"]["spec"]
+    status = {item["name"]: item["status"] for item in spec["items"]}
+
+    # stretch rows gate nothing, so the tool gives them a note instead of an item
+    for note in spec.get("notes", []):
+        match = STRETCH.match(note)
+        if match:
+            status[match.group(1)] = f"stretch, {match.group(2)}"
     return rows, status
 
 

@@ -18,3 +18,11 @@ def test_garbled_value_fails(cases):
 def test_missing_run_fails(tmp_path):
     with pytest.raises(ValueError, match="no such file"):
         results.load(tmp_path)
+
+
+def test_stretch_rows_from_the_notes(cases):
+    rows, status = results.load(cases / "results_stretch")
+    text = results.table(rows, status, ["bw", "ripple_tight", "trim_yield", "zt"])
+    assert "| ripple_tight | dB | 0.2 | - | - | stretch, met |" in text
+    assert "| trim_yield | % | 40 | - | - | stretch, missed |" in text
+    assert "| zt |  | - | - | - | not run |" in text

@@ -3,16 +3,16 @@
 A receive shaper for one channel of a wearable ultrasound patch chip on IHP SG13G2. The analog hard macro turns the piezo element's current into a 5 MHz band-pass voltage for the channel's ADC. A resistive-feedback TIA converts the current, a synthetic transformer of two VDTAs forms a double-tuned band-pass, and an AC-coupled source follower drives the ADC. A 5-bit current DAC trims the centre frequency, and a tester procedure picks the code at 1.2 V and 27 C.
 
 ```
-            +-------+  Rp   PORT1 +-----------------------+ PORT2  Cc  +--------+
- IN o---+---|  tia  |---/\/\--+---| mcc: VDTA1  VDTA2      |---+---||--+-| buffer |---o OUT
-        |   | RF|CF |         |   | C1, C2, R (rail legs)  |   |       | +--------+    2 pF
-  5 pF ===  +-------+        === Cp                       |  === Cs    Rg from replica
- (element)     REF            |   +-----------------------+   |  16 kOhm to 0.35 VDD
-                                    ^ NB, PB      ^ STX, STD, PL, VPT
-                                    +--- lines ---+   (rppd and cmim, pole near 62 kHz)
-                                    |             |
-   bias (constant-gm, start-up) ----+             |
-   vref (0.72 VDD)                         dac <--+-- CODE[4:0]
+            +-------+ 417  8.4p PORT1 +-----------------------+ PORT2  Cc  +--------+
+ IN o---+---|  tia  |-/\/\-||---+---| mcc: VDTA1  VDTA2      |---+---||--+-| buffer |---o OUT
+        |   | RF|CF |             |   | C1, C2, R (rail legs)  |   |       | +--------+    2 pF
+  5 pF ===  +-------+   5.3k legs + === 3.6p                  |  === 11p    Rg from replica
+ (element)     REF                |   +-----------------------+   |  21.7k legs to 0.35 VDD
+                                        ^ NB, PB      ^ STX, STD, PL, VPT
+                                        +--- lines ---+   (rppd and cmim, pole near 62 kHz)
+                                        |             |
+   bias (constant-gm, start-up) --------+             |
+   vref (0.72 VDD)                             dac <--+-- CODE[4:0]
 ```
 
 ## Pins
@@ -28,25 +28,26 @@ A receive shaper for one channel of a wearable ultrasound patch chip on IHP SG13
 
 Each block is one hand-written subcircuit in spice/. The leaf cells bias, vref, opamp, dac, buffer and lines and the drawn core mcc are listed for sign-off, and the benches simulate mcc from its extracted layout. The levels above (tia, shaper) are included by the benches.
 
-| Cell | Contents | Current at tt |
-|---|---|---|
-| bias | beta-multiplier constant-gm core with rppd R_B, leakage sink and start-up branch; lines NB and PB | 58 uA |
-| vref | rppd divider to 0.72 VDD with 50 pF of cmim | 10 uA |
-| tia | two-stage Miller opamp (290 uA input pair, PMOS common-source output) with RF 80 kOhm and CF 0.28 pF, RF CF pole near 7 MHz | 512 uA |
-| mcc | VDTA1 and VDTA2, C1 (five 36.5 um cmim units, about 10 pF) and C2 (two units), coupling resistor of 1.0 kOhm made as rppd legs to the rails at 0.72 VDD | 1418 uA |
-| lines | 320 kOhm of rppd and 8 pF of cmim on each of NB, PB, PL, STX, STD and VPT before the mcc | 0 |
-| dac | code inverters, PMOS current cells (base of 6 units, then 1, 2, 4, 8 and 16), steering replica, load replica for PL, divider for STD (0.80 VDD) and VPT (0.65 VDD) | 100 uA |
-| buffer | NMOS source follower in an isolated p-well, AC-coupled through Cc of 3 pF, biased through Rg of 400 kOhm by a cascoded replica loop that holds OUT at 0.5 VDD | 151 uA |
-| shaper | Rp 4.0 kOhm, Cp 20 pF, Cs 10 pF, secondary legs of 16 kOhm | 9 uA |
-| total | | 2.26 mA |
+| Cell | Contents |
+|---|---|
+| bias | beta-multiplier constant-gm core with rppd R_B, leakage sink and start-up branch; lines NB and PB |
+| vref | rppd divider to 0.72 VDD with 50 pF of cmim |
+| tia | two-stage Miller opamp (290 uA input pair, PMOS common-source output) with RF 80 kOhm and CF 0.28 pF, RF CF pole near 7 MHz |
+| mcc | VDTA1 and VDTA2, C1 (five 37.4 um cmim units, about 10.5 pF) and C2 (two units), coupling resistor of 1.3 kOhm made as rppd legs to the rails at 0.72 VDD |
+| lines | 320 kOhm of rppd and 8 pF of cmim on each of NB, PB, PL, STX, STD and VPT before the mcc |
+| dac | code inverters, PMOS current cells (base of 6 units, then 1, 2, 4, 8 and 16), steering replica on a 70 uA tail, load replica for PL, divider for STD (0.815 VDD) and VPT (0.65 VDD) |
+| buffer | NMOS source follower in an isolated p-well, AC-coupled through Cc of 3 pF, biased through Rg of 400 kOhm by a cascoded replica loop that holds OUT at 0.5 VDD |
+| shaper | drive of 417 Ohm and 8.4 pF from the TIA into PORT1, Cp 3.6 pF with 5.3 kOhm legs to 0.65 VDD, Cs 11 pF with 21.7 kOhm legs to 0.35 VDD |
 
-The currents are from a transient of the whole macro with one supply source per block, at tt, 1.2 V and 27 C, with the extracted core and code 11, averaged 40 to 45 us after the end of the supply ramp. The supply bench gives 2.259 mA for the whole macro.
+The supply bench gives 2.248 mA for the whole macro at tt.
 
-The mcc follows the mutually coupled circuit of "Design of mutually coupled circuit employing voltage differencing transconductance amplifiers (VDTAs)" (section 2). Each VDTA has a degenerated gmF pair with split tails and a fixed-bias gmS pair whose drain currents pass through a steering quad. The quad sends the fraction I_DAC / I_REF of each drain current to the X outputs, so gmS is proportional to the DAC current. The gmS pairs compare ZP with the port reference VPT, and the quad compares STX with STD. The DAC's replica steering pair sets STX and its load replica sets the X load line PL. X- of both VDTAs goes to VDD. The secondary is damped by rppd legs of 16 kOhm to 0.35 VDD, and VDTA2's gmF tails carry about 132 uA per side at tt, because its ZP output takes one side of the pair alone and the second harmonic follows the modulation of that side.
+The mcc follows the mutually coupled circuit of "Design of mutually coupled circuit employing voltage differencing transconductance amplifiers (VDTAs)" (section 2). Each VDTA has a degenerated gmF pair with split tails and a fixed-bias gmS pair whose drain currents pass through a steering quad. The quad sends the fraction I_DAC / I_REF of each drain current to the X outputs, so gmS is proportional to the DAC current. The gmS pairs compare ZP with the port reference VPT, and the quad compares STX with STD. The DAC's replica steering pair sets STX and its load replica sets the X load line PL. X- of both VDTAs goes to VDD. VDTA2's gmF tails carry about 132 uA per side at tt, because its ZP output takes one side of the pair alone and the second harmonic follows the modulation of that side.
+
+The TIA drives PORT1 through 417 Ohm and 8.4 pF, so the current into the primary goes as s V(TIA). The primary (12 pF in all) is damped by 5.3 kOhm legs to 0.65 VDD, the level at which the gyrator holds PORT1, and the secondary (11 pF) by 21.7 kOhm legs to 0.35 VDD. The secondary is tuned below the primary and damped about three times less. With that tuning, that damping and the factor s of the drive the response is close to geometrically symmetric, so the trim tones level near the centre of the band at every corner. The derivation and the model search that chose the point are in the design notes. The 417 Ohm keep the drive capacitors off the opamp's output, whose loop would otherwise have 44 degrees of phase margin with a 3 pF element.
 
 The gate lines reach the mcc through the cell lines, so the noise of the bias core and the DAC's replicas is filtered near 62 kHz. The opamp, dac, buffer and vref take the raw lines. RF at 80 kOhm refers every contribution after the TIA to the input through twice the gain.
 
-The trim procedure (shaper/trim.py) reads the output amplitude at 4.167 MHz and 6.0 MHz and binary-searches the code until the two are equal, keeping the neighbour with the smaller difference. When the difference has one sign at codes 0 and 31 it stops with an error that names the end it reached. At 1.2 V and 27 C it picks code 11 at tt, 23 at slow and 3 at fast.
+The trim procedure (shaper/trim.py) reads the output amplitude at 4.167 MHz and 6.0 MHz and binary-searches the code until the two are equal, keeping the neighbour with the smaller difference. When the difference has one sign at codes 0 and 31 it stops with an error that names the end it reached. At 1.2 V and 27 C it picks code 11 at tt, 25 at slow and 3 at fast.
 
 ## Layout
 
@@ -61,16 +62,16 @@ mcc has three test pins beside its ports (CN1, CN2 and the coupling node CPL), w
 | drc | no errors in the kit's KLayout deck |
 | lvs | match |
 | pex | capacitance only |
-| cap_ratio | tt 12.19, slow 13.89, fast 10.40 (at least 10) |
+| cap_ratio | tt 13.12, slow 14.96, fast 11.18 (at least 10) |
 | own rules | LU.b and the wide-line spacing rules: no violation |
 
-Figures from `signoff run signoff/mcc.toml` and `make rules` on the commit that added this table. The fault tests/faults/x_load_on_pb.patch straps the X+ loads to PB and is caught by lvs.
+Figures from `signoff run signoff/mcc.toml` and `make rules` in the same run of `bash .ci/run` as the Results below. The fault tests/faults/x_load_on_pb.patch straps the X+ loads to PB and is caught by lvs.
 
 layout/rules.py measures two of the kit's rules on the GDS apart from the kit's deck: every part of an N+ area outside a well within 20 um of a contacted substrate tie (LU.b), and the space beside a wide line (0.22 um beside Metal1 wider than 0.3 um, 0.24 um beside Metal2 to Metal5 wider than 0.39 um, over a parallel run above 1 um; 0.6 um where width and run both pass 10 um; 5 um beside TopMetal2 wider than 5 um over a run above 50 um). It prints each violation with its place and what it measured, and exits non-zero on any violation and on a missing or unreadable GDS.
 
 ## Model
 
-shaper/model.py computes the transfer and the input-referred noise of the whole shaper from the non-ideal port equations of "Design of mutually coupled circuit employing voltage differencing transconductance amplifiers (VDTAs)" (section 3). One function gives a VDTA's port matrix (eq. 16 with the tracking gains and the port admittances of its fig. 5), one assembles the network (both VDTAs, C1, C2, the coupling resistor, the TIA as a two-pole transimpedance with its output impedance, Rp, Cp, Cs, the secondary legs, the follower and the bias lines NB and PB behind their filters), and one sums the noise. Each input of a gmF stage has its own gain into ZP, and the lines NB and PB are nodes of the network, because either simplification moves the centre by more than 1% (doc/design_review.rst, items 20 and 21).
+shaper/model.py computes the transfer and the input-referred noise of the whole shaper from the non-ideal port equations of "Design of mutually coupled circuit employing voltage differencing transconductance amplifiers (VDTAs)" (section 3). One function gives a VDTA's port matrix (eq. 16 with the tracking gains and the port admittances of its fig. 5), one assembles the network (both VDTAs, C1, C2, the coupling resistor, the TIA as a two-pole transimpedance with its output impedance, the drive into PORT1, the damping legs, Cp, Cs, the follower and the bias lines NB and PB behind their filters), and one sums the noise. Each input of a gmF stage has its own gain into ZP, and the lines NB and PB are nodes of the network, because either simplification moves the centre by more than 1% (doc/design_review.rst, items 20 and 21).
 
 The parameters come from block runs (shaper/blocks.py) through $SIGNOFF_HEADER and $SIGNOFF_NETLIST at the corner's supply, temperature and code: a levels deck reads the shaper's DC levels, then the extracted mcc is held at them with one port driven at a time, and the TIA, the follower and the passives run alone. Every entry is fitted at 5 MHz and written to a parameter file beside the run. The model bench prints fc_error_pct (the model's centre against the transistors' ac run) and the model's noise beside the transistors' .noise figure. The coupling bench prints the mcc's k and M12 / M21 at mid-scale code, which the C2 fault (tests/faults/c2_three_units.patch) moves out of its row.
 
@@ -78,65 +79,77 @@ The yield bench trims model parts with the tester procedure of shaper/trim.py an
 
 ## Results
 
-Figures from `signoff run signoff/shaper.toml`, run on 2026-12-24 at 05:23 UTC (25 minutes on 8 cores) on the commit that took the model, yield, model fault and datasheet off the pending list (the commits after it changed documents, tests and the generators of the datasheet and the records, and no bench), printed by `python3 -m shaper.results build/signoff/shaper`. Every row is measured at the code the trim procedure picks for that process at 1.2 V and 27 C (tt code 11, slow 23, fast 3). Ranges cover the supply and temperature combinations, the element capacitances or the 20 mismatch samples. Rows that fail are on signoff/pending with their best figures. The stretch rows ripple_tight and trim_yield gate nothing.
+Figures from `signoff run signoff/shaper.toml` in `bash .ci/run` on a clean clone, run on 2026-12-24 at 15:21 UTC (26 minutes on 8 cores) on the commit that set the steering line at 0.815 VDD. The commits after it changed the thd bench's largest time step from 0.25 to 0.5 ns (1.1300 against 1.1307% THD at tt in a rerun of that run's last transient), the results and datasheet generators, the noise table's block names and documents. Figures are printed by `python3 -m shaper.results build/signoff/shaper`. Every row is measured at the code the trim procedure picks for that process at 1.2 V and 27 C (tt code 11, slow 25, fast 3). Ranges cover the supply and temperature combinations, the element capacitances or the 20 mismatch samples. Rows that fail are on signoff/pending with their best figures. The stretch rows ripple_tight and trim_yield gate nothing.
 
 The source column says what was simulated. "Extracted core" means the mcc from its extracted layout (capacitance only) with every other cell from its schematic with junction areas and estimated wire loads. The tool's own values table labels every row "schematic", because the configuration is of kind models, but each run's cells.spice opens with the mcc extracted by Magic.
 
 | Row | Unit | Source | tt | slow | fast | Status |
 |---|---|---|---|---|---|---|
-| fc_trim | MHz | extracted core | 4.911 | 4.92 | 4.898 | fail |
-| fc_pvt | MHz | extracted core | 4.718 to 4.998 | 4.684 to 5.014 | 4.636 to 4.99 | fail |
-| bw | MHz | extracted core | 2.773 | 2.429 | 3.049 | fail |
-| bw_mismatch | MHz | extracted core | 2.713 to 2.804 | - | - | pass |
+| fc_trim | MHz | extracted core | 4.975 | 4.987 | 5.021 | pass |
+| fc_pvt | MHz | extracted core | 4.822 to 5.056 | 4.762 to 5.089 | 4.824 to 5.097 | pass |
+| bw | MHz | extracted core | 2.942 | 2.682 | 3.089 | pass |
+| bw_mismatch | MHz | extracted core | 2.905 to 3.01 | - | - | pass |
 | ripple | dB | extracted core | 0 | 0 | 0 | pass |
 | ripple_mismatch | dB | extracted core | 0 | - | - | pass |
-| zt | dBohm | extracted core | 87.58 | 88.89 | 86.01 | pass |
-| noise | pA/rtHz | extracted core | 2.882 | 2.335 | 3.755 | pass |
-| thd | % | extracted core | 1.874 | 1.766 | 3.946 | fail |
-| supply | mA | extracted core | 2.259 | - | - | pass |
-| trim_span |  | extracted core | 2.045 | 2.092 | 1.987 | pass |
-| monotonic | % | extracted core | 1.272 | 1.315 | 1.114 | pass |
-| monotonic_mismatch | % | extracted core | 1.176 to 1.273 | - | - | pass |
-| headroom | mV | extracted core | - | 11.95 | - | pass |
-| cap_ratio |  | extracted core | 12.33 | 13.72 | 10.99 | pass |
-| pole_ratio |  | extracted core | 14.55 | 14.45 | 15.15 | pass |
-| model_fc | % | model against extracted core | 0.2931 | 0.02402 | 0.8869 | pass |
-| function_tt | dBohm | extracted core | 87.64 | - | - | pass |
-| function | dBohm | extracted core | 87.64 | 89.04 | 85.87 | pass |
-| stability | deg | schematic | 63.87 to 73.01 | 69.89 to 72.36 | 61.06 to 74.82 | pass |
-| startup | us | extracted core | 0 to 2.649 | 0 to 6.993 | 0 to 1.652 | pass |
-| out_dc |  | extracted core | 0.5002 | 0.5004 | 0.5001 | pass |
-| stability_element | deg | schematic | 63.87 to 77.7 | 64.77 to 77.23 | 61.06 to 79.03 | pass |
-| trim_step | % | extracted core | 2.284 | 1.46 | 4.575 | fail |
-| headroom_mismatch | mV | extracted core | - | 1.054 to 17.39 | - | pass |
-| coupling_symmetry |  | model of the extracted core | 0.8836 | 0.909 | 0.9062 | pass |
+| zt | dBohm | extracted core | 88.81 | 91.06 | 86.18 | pass |
+| noise | pA/rtHz | extracted core | 2.505 | 1.836 | 3.739 | pass |
+| thd | % | extracted core | 1.131 | 1.219 | 2.259 | fail |
+| supply | mA | extracted core | 2.248 | - | - | pass |
+| trim_span |  | extracted core | 1.932 | 1.978 | 1.898 | pass |
+| monotonic | % | extracted core | 0.9709 | 1.008 | 1.008 | pass |
+| monotonic_mismatch | % | extracted core | 0.8513 to 0.9825 | - | - | pass |
+| headroom | mV | extracted core | - | 17.15 | - | pass |
+| cap_ratio |  | extracted core | 13.3 | 14.72 | 11.93 | pass |
+| pole_ratio |  | extracted core | 10.82 | 10.68 | 11.18 | pass |
+| model_fc | % | model against extracted core | 0.01093 | 0.001869 | 0.2292 | pass |
+| function_tt | dBohm | extracted core | 88.67 | - | - | pass |
+| function | dBohm | extracted core | 88.67 | 90.66 | 85.95 | pass |
+| stability | deg | schematic | 60.9 to 63.87 | 59.55 to 69.88 | 61.06 to 62.55 | pass |
+| startup | us | extracted core | 0 to 2.836 | 0 to 7.136 | 0 to 1.761 | pass |
+| out_dc |  | extracted core | 0.5005 | 0.5008 | 0.5002 | pass |
+| stability_element | deg | schematic | 54.63 to 65.31 | 53.28 to 69.88 | 56.57 to 66.12 | pass |
+| trim_step | % | extracted core | 2.17 | 1.193 | 4.438 | fail |
+| headroom_mismatch | mV | extracted core | - | 10.43 to 31.07 | - | pass |
+| coupling_symmetry |  | model of the extracted core | 0.8894 | 0.913 | 0.913 | pass |
 | ripple_tight | dB | extracted core | 0 | 0 | 0 | stretch, met |
-| trim_yield | % | model | 39.8 | - | - | stretch, missed |
+| trim_yield | % | model | 100 | - | - | stretch, met |
 
 model_fc compares the model's centre with the transistors' at each corner's trimmed code (model bench), and coupling_symmetry is the model's M12 / M21 at mid-scale code (coupling bench). cap_ratio and pole_ratio come from the model bench's port deck on the whole macro; the locked cap_ratio of the drawn core alone is in the Layout section. The model's own figures are in doc/datasheet.rst.
 
-Input-referred noise at 5 MHz by block, as the noise bench of the same run writes it (make noise-table prints the same tables). The extraction names the mcc's devices by number, so the mcc is one block here.
+The model bench also prints the VDTAs' own conductances against their nodes (gmS at a C node, w0 C at a port). They are not cut yet, and the design notes give the attempts.
 
-| Block | tt, code 11 | slow, code 23 | fast, code 3 |
+| Figure (%) | tt | slow | fast |
 |---|---|---|---|
-| mcc | 2.662 | 2.086 | 3.527 |
+| loss_cn1_pct | 16.5 | 10.5 | 21.2 |
+| loss_cn2_pct | 25.1 | 15.3 | 32.2 |
+| loss_port1_pct | 26.5 | 19.9 | 39.6 |
+| loss_port2_pct | 11.2 | 8.8 | 15.8 |
+
+For 200 mVpp at OUT the TIA swings 514, 416 and 719 mVpp at tt, slow and fast, with 1.57, 2.32 and 6.74% THD at its own output (thd bench, tia_vpp_mv and tia_thd_pct).
+
+Input-referred noise at 5 MHz by block, from the contributions that the noise bench of the same run wrote, tabled by `python3 -m shaper.noise` (make noise-table prints the same tables from a new run). The extraction names the mcc's devices by number, so the mcc is one block here.
+
+| Block | tt, code 11 | slow, code 25 | fast, code 3 |
+|---|---|---|---|
+| mcc other | 2.256 | 1.522 | 3.491 |
 | opamp | 0.837 | 0.871 | 0.894 |
 | RF | 0.455 | 0.415 | 0.521 |
-| lines | 0.440 | 0.297 | 0.618 |
-| buffer | 0.207 | 0.166 | 0.290 |
-| secondary legs | 0.170 | 0.143 | 0.227 |
-| bias | 0.145 | 0.116 | 0.206 |
-| Rp | 0.121 | 0.118 | 0.131 |
+| lines | 0.428 | 0.259 | 0.701 |
+| buffer | 0.189 | 0.135 | 0.301 |
+| bias | 0.159 | 0.123 | 0.250 |
+| secondary legs | 0.138 | 0.100 | 0.213 |
+| damping legs | 0.096 | 0.077 | 0.127 |
 | vref | 0.089 | 0.074 | 0.114 |
-| dac | 0.023 | 0.014 | 0.035 |
-| Cs | 0.002 | 0.002 | 0.002 |
-| Cp | 0.001 | 0.001 | 0.001 |
+| drive | 0.039 | 0.038 | 0.043 |
+| dac | 0.019 | 0.011 | 0.034 |
+| Cs | 0.001 | 0.001 | 0.002 |
 | CF | 0.000 | 0.000 | 0.000 |
-| total | 2.882 | 2.335 | 3.755 |
+| Cp | 0.000 | 0.000 | 0.000 |
+| total | 2.505 | 1.836 | 3.739 |
 
-Phase margin of the TIA loop with a 3, 5 and 8 pF element is 63.9 to 77.7 degrees at tt, 64.8 to 77.2 at slow and 68.0 to 79.0 at fast, and the buffer's replica loop has 63.9, 69.9 and 61.1 degrees (stability bench, stability_element row).
+Phase margin of the TIA loop with a 3, 5 and 8 pF element is 54.6 to 65.3 degrees at tt, 53.3 to 69.9 at slow and 56.6 to 66.1 at fast, with the buffer's replica loop among them (stability bench, stability_element row).
 
-The shortest benches were also run outside sign-off at four crossings of the ranges that the three corners leave out (`make crossings`). notes/crossings.md gives what was run and what it gave: every block starts and every loop is stable there, while the output falls short of full scale at ff, 85 C and 1.08 V (188 mVpp) and the stacks leave saturation at ss with fast R and C (-57.7 mV), both listed on signoff/pending.
+The shortest benches at four crossings of the ranges that the three corners leave out (`make crossings`) were last run on the design with 20 pF tanks driven through Rp, and have not been run on this one. notes/crossings.md gives those runs. The model's parameter sets at the crossings of ss MOS with fast R and C and of ff MOS with slow R and C are part of `make design`, and the design notes give what the model predicts there.
 
 ## Use
 
@@ -153,6 +166,7 @@ The tools signoff (the project's sign-off), ngspice 45, the IHP SG13G2 kit under
 | `make records` | records too long for sign-off, from the model and the yield bench's saved spread of the last run: 20,000 parts, the trim map at each corner in a mismatch run and a long spectrum, into doc/records.rst |
 | `make datasheet` | the datasheet's tables and plots in doc/ from the last run of signoff/shaper.toml, with a noise spectrum simulated at each corner |
 | `make crossings` | the shortest benches at the crossings of the ranges (benches/crossings.toml), a design check outside sign-off |
+| `make design` | the model's parameter sets at tt, slow, fast and two crossings of MOS against R and C, and the filter as built over them (shaper/design.py) |
 | `make corners` | every bench at the three corners, one after another |
 
 ## Documents

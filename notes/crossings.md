@@ -1,5 +1,7 @@
 # Crossings of the ranges
 
+The runs below were made on the design with 20 pF tanks driven through Rp. They have not been repeated on the design with the drive capacitor and the 12 pF tanks, whose model at two of these crossings is in the design notes ("Trim point below the centre of the band").
+
 The three sign-off corners leave out some combinations of process, supply and temperature that the specification's ranges allow. The shortest bench of each block was run once at four of them with `make crossings` (benches/crossings.toml), on the drawn core (mcc extracted, capacitance only) and the schematic of every other cell, at the code that the trim search picks for the crossing's process at 1.2 V and 27 C. The runs were made on 2026-12-24 on the commit that added this record, the first two crossings by `make crossings` and the last two by the same benches started one crossing at a time.
 
 | Crossing | MOS | R and C | Supply | Temperature |

@@ -186,7 +186,35 @@ Three changes followed:
 2. The trim then ran out of the map at slow (still +0.39 dB at code 31), because the 20 pF primary and the 18.4 pF secondary needed about 1.6 times the gmS of the first cut. Less gmS degeneration and a DAC base of 7 units brought slow back to code 30, but the X loads then carried so much steered current that the headroom bench read -67.4 mV at slow, and THD rose to 3.17% at slow (the TIA's own output 9.5% at 387 mVpp, from the drive capacitors' current).
 3. Both tanks went to 0.6 of their capacitance with every resistor of the tanks 1/0.6 times larger: 8.4 pF of drive behind 417 Ohm, 12 pF in the primary with 5.3 kOhm legs to 0.65 VDD, 11 pF in the secondary with 21.7 kOhm legs to 0.35 VDD. The shape in the model is the same, the trim needs 0.6 of the gmS, and the gmS stages and the steered fraction are back near the first cut's. The replica tail went to 70 uA so that fast and slow trim at codes 3 and 25. The model gives -0.53, +0.56 and -0.65% of offset at tt, slow and fast for this point (d sets of the search), and -0.14 and -2.24% at the two crossings.
 
-The trim bench on this design gives 5.013, 5.024 and 5.065 MHz at tt, slow and fast (codes 11, 25 and 3). The offset of 0.2% at every corner that the trim budget asks for is not reached: the model's spread between slow and fast stays near 1.2% over every point of the search, and the crossing of ff MOS with slow R and C sits 2 to 3.5% low in every one.
+The built point as recorded by `make design` (the model bench's parameter sets of the final design at each set's own supply and temperature, the gmS of both VDTAs scaled continuously to the equal-level point, run on 2026-12-24 after the sign-off run below):
+
+| Set | gmS factor | Offset (%) | Bandwidth (MHz) | PORT2 / TIA | 1 MHz against peak (dB) | k |
+|---|---|---|---|---|---|---|
+| tt | 1.011 | -0.01 | 2.98 | 0.44 | -28.6 | 0.305 |
+| slow | 1.069 | +0.71 | 2.76 | 0.56 | -31.4 | 0.321 |
+| fast | 0.975 | -0.29 | 3.09 | 0.33 | -26.7 | 0.266 |
+| ss MOS, bcs R and C (ss_fast_rc) | 1.137 | +0.08 | 2.82 | 0.39 | -30.2 | 0.275 |
+| ff MOS, wcs R and C (ff_slow_rc) | 1.046 | -0.66 | 3.07 | 0.44 | -25.7 | 0.320 |
+
+No ripple at any set. The first cut gave -16, -20 and -11 dB at 1 MHz at tt, slow and fast, so the drive capacitor steepens the lower skirt by about 10 to 15 dB there.
+
+With the steering line at 0.815 VDD (below) the sign-off run of 2026-12-24 15:21 UTC gives fc_trim of 4.975, 4.987 and 5.021 MHz at tt, slow and fast (codes 11, 25 and 3). The equal-level point, interpolated between the two codes next to the sign change, sits at -0.42, +0.11 and -0.52% of 5.0 MHz, against -2.85, -2.25 and -3.43% before. The offset of 0.2% at every corner that the trim budget asks for is not reached. The model's spread between slow and fast stays near 1.2% over every point of the search, and the crossing of ff MOS with slow R and C sits 2 to 3.5% low in every one. Three attempts are recorded above: the drive capacitor with the tuned secondary (tt 0.00, slow +0.57, fast 0.00% in the model with the first cut's losses), the same with 250 Ohm before the drive (+0.20, +0.98 and -0.16%), and the tanks at 0.6 of their impedance level (-0.53, +0.56 and -0.65%).
 
 ## Bandwidth and PORT2 over the TIA's output
-The own conductances of the ports and the C nodes were cut neither at the ports nor at the C nodes (see "Ports' own conductance with longer Z loads"), so the coupling was raised with the coupling legs only. 1.3 kOhm is as far as pole_ratio allows: the model bench gives 10.8 at tt and slow. In the model, bandwidth at slow and PORT2 over the TIA's output pull in opposite directions through the secondary's damping: 10 kOhm of secondary legs (20 pF tanks) gave 2.66 MHz at slow with 0.35 at tt, and 20 kOhm gave 2.36 MHz with 0.52. The built point gives 2.96, 2.70 and 3.10 MHz at tt, slow and fast (ac bench), and PORT2 over the TIA's output near 0.4 at tt, so the TIA swings about 510 mVpp at full scale there (thd bench, tia_vpp_mv). The 0.55 aim needs the ports' own losses cut.
+The own conductances of the ports and the C nodes were cut neither at the ports nor at the C nodes (see "Ports' own conductance with longer Z loads"), so the coupling was raised with the coupling legs only. 1.3 kOhm is as far as pole_ratio allows: the model bench gives 10.82, 10.68 and 11.18 at tt, slow and fast. In the model, bandwidth at slow and PORT2 over the TIA's output pull in opposite directions through the secondary's damping: 10 kOhm of secondary legs (20 pF tanks) gave 2.66 MHz at slow with 0.35 at tt, and 20 kOhm gave 2.36 MHz with 0.52. The built point gives 2.94, 2.68 and 3.09 MHz at tt, slow and fast and 2.91 to 3.01 MHz in the mismatch run (sign-off run of 2026-12-24 15:21 UTC). PORT2 over the TIA's output is about 0.42 at tt, so the TIA swings 514 mVpp at full scale there (thd bench, tia_vpp_mv), 416 at slow and 719 at fast. The 0.55 aim needs the ports' own losses cut.
+
+## Headroom of the gmS2 pair device with the 12 pF tanks
+With the tanks at 0.6 of their impedance level the headroom bench read 6.7 mV at slow (code 25). Per device, the least margins were VDTA2's gmS pair device on PORT2 at 6.7 mV, VDTA1's on PORT1 at 22.6 mV, the X+ load of VDTA1 at 41.6 mV and VDTA2's X+ steering device at 72.4 mV (headroom deck at slow with each device's margin printed). The steering line went from 0.80 to 0.815 VDD, which lifts the pair devices' drains by about 16 mV at 1.08 V and takes the same from the steering devices. The sign-off run gives 17.15 mV at slow and 10.43 to 31.07 mV in the mismatch run. It cost about 1% of fc at slow, 85 C and 1.08 V (4.818 against 4.762 MHz in the ac bench), because the steering devices sit nearer the edge of triode when hot.
+
+## Centre frequency over supply and temperature
+With each corner's trimmed code held, the ac bench of the sign-off run of 2026-12-24 15:21 UTC gives these centres (MHz):
+
+| Corner, code | 0 C, 1.08 V | 0 C, 1.32 V | 85 C, 1.08 V | 85 C, 1.32 V |
+|---|---|---|---|---|
+| tt, 11 | 4.865 | 5.056 | 4.822 | 5.020 |
+| slow, 25 | 4.887 | 5.089 | 4.762 | 5.006 |
+| fast, 3 | 4.903 | 5.097 | 4.824 | 5.030 |
+
+The supply part is +4.1% at slow and +4.0% at fast from 1.08 to 1.32 V at 0 C (+5.1 and +4.3% at 85 C). The temperature part is -2.6% at slow and -1.6% at fast from 0 to 85 C at 1.08 V (-1.6 and -1.3% at 1.32 V). Every corner now meets fc_pvt, with 1.3% to spare at slow, 85 C and 1.08 V.
+
+The parts were placed in the model on the design with 20 pF tanks (slow, code 29): substituting the block runs' parameters of 1.32 V into those of 1.08 V one group at a time moved the centre by +3.1% through gmF, +1.4% through gmS and +0.6% through the X+ losses. The constant-gm core's lines carry about 21% more current at 1.32 V than at 1.08 V at slow (the tails went from 162 to 196 uA in an operating point), because its uncascoded devices see the supply on their drains. Substituting the 85 C parameters moved it by -5.7% through gmS and -1.1% through gmF: at 85 C the X+ steering device of VDTA1 sat 53 mV above its Vdsat, the steered fraction fell from 0.87 to 0.81 and the gmS pair ran unbalanced (97 against 160 uA). Twice as wide X loads did not change the temperature part (-6.1% against -6.3%, ac at fixed code 31), and a steering line at 0.78 VDD recovered 0.4%. The 0.6 scaling of the tanks brought the steered fraction at the slow code from about 0.9 down to 0.55, which is most of the improvement in the table above. A cascoded bias core and a steering line that follows the threshold are the remaining levers.
