@@ -11,8 +11,8 @@ import numpy as np
 from scipy.optimize import brentq
 
 from . import model
-from .band import BandError, find_band
-from .trim import TONE_HIGH_HZ, TONE_LOW_HZ
+from .band import BandError
+from .trim import TONE_HIGH_HZ, TONE_LOW_HZ, difference_db
 
 TARGET_HZ = 5e6
 REJECTION_HZ = 1e6
@@ -82,8 +82,7 @@ def with_gms(values, scale):
 
 
 def tone_difference_db(values, scale):
-    low, high = model.levels(with_gms(values, scale), [TONE_LOW_HZ, TONE_HIGH_HZ])
-    return 20 * math.log10(low / high)
+    return difference_db(*model.levels(with_gms(values, scale), [TONE_LOW_HZ, TONE_HIGH_HZ]))
 
 
 def equal_level_scale(values, scales=SCALES):
@@ -104,7 +103,7 @@ def figures(values):
     the TIA's output at 5 MHz and the response at 1 MHz under the passband peak."""
     scale = equal_level_scale(values)
     trimmed = with_gms(values, scale)
-    band = find_band(SWEEP_HZ, np.abs(model.transfer(trimmed, SWEEP_HZ)))
+    band = model.band(trimmed, SWEEP_HZ)
     nodes, tia = model.node_voltages(trimmed, [TARGET_HZ])
     low = np.abs(model.transfer(trimmed, [REJECTION_HZ]))[0]
     return {

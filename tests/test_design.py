@@ -87,3 +87,15 @@ def test_sets_need_tt(tmp_path, capsys):
     model.write_parameters(path, IDEAL)
     assert design.main([f"slow={path}", "--as-built"]) == 1
     assert "no set named tt" in capsys.readouterr().err
+
+
+def test_search_ranks_centred_points():
+    sets = {"tt": IDEAL, "wide": dict(IDEAL, coupling_g_s=IDEAL["coupling_g_s"] / 1.1, c1_f=IDEAL["c1_f"] * 1.1)}
+    grid = {"drive_f": [8e-12], "damping_ohm": [2.2e3, 2.6e3], "primary_f": [20e-12], "secondary_ohm": [8e3], "coupling_ohm": [900]}
+    ranked = design.search(sets, IDEAL, grid, design.Limits(2.6, 3.6, 1.0, 0.0), tune=("tt", 14e-12, 17e-12))
+    assert ranked
+    worst = [item[0] for item in ranked]
+    assert worst == sorted(worst)
+    for offset, point, rows in ranked:
+        assert rows["tt"]["offset_pct"] == pytest.approx(0, abs=1e-3)
+        assert offset == pytest.approx(design.worst_offset(rows))
