@@ -80,3 +80,15 @@ def test_code_out_of_the_sweep_fails():
     values = model.ideal(10e-12, 4e-12, 1.4e-3, 0.45e-3, 0.3e-3, 0.12e-3, 1e3, 4e3, 20e-12, 16e3, 10e-12)
     with pytest.raises(blocks.BlockError, match="code5"):
         blocks.at_code(values, {}, 5, 16)
+
+
+def test_stability_deck_loads_the_tia_as_the_shaper_does():
+    # the deck holds its own copy of the drive and the primary, which must follow spice/shaper.sp
+    parts, _ = blocks.terminations((spice.ROOT / "spice" / "shaper.sp").read_text())
+    deck = {line.split()[0]: line.split() for line in (spice.ROOT / "benches" / "stability.sp").read_text().splitlines()
+            if line.startswith("x")}
+    for key in ("front", "damping", "cp"):
+        for part in parts[key]:
+            assert part.cell in deck.get(part.name, []), part.name
+            tokens = deck[part.name]
+            assert sorted(tokens[tokens.index(part.cell) + 1:]) == sorted(part.params.split()), part.name
