@@ -1,6 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: tt test pytest rules signoff corners noise-table datasheet crossings design records gds layout-png clean
+.PHONY: tt test pytest rules signoff corners noise-table stage-budget datasheet crossings design records gds layout-png clean
 
 # main job at the typical corner: trim search, then the response figures
 tt: gds
@@ -31,6 +31,17 @@ noise-table: gds
 	@status=0; for corner in tt slow fast; do \
 	  rm -f $(NOISE_RUNS)/$$corner/noise_table.txt; \
 	  signoff sim signoff/shaper.toml noise --corner $$corner && cat $(NOISE_RUNS)/$$corner/noise_table.txt || status=1; \
+	  echo; done; exit $$status
+
+# distortion by stage at each corner's trimmed code, the thd bench's own table; SIGNOFF_FLAGS=--schematic while iterating
+# the thd row misses its limit today, so the table is printed whatever the run's status and fails only when it is missing
+STAGE_RUNS := build/signoff/shaper.sim.thd/spec/thd
+
+stage-budget: gds
+	@status=0; for corner in tt slow fast; do \
+	  rm -f $(STAGE_RUNS)/$$corner/stage_budget.txt; \
+	  signoff sim signoff/shaper.toml thd --corner $$corner $(SIGNOFF_FLAGS); \
+	  cat $(STAGE_RUNS)/$$corner/stage_budget.txt || status=1; \
 	  echo; done; exit $$status
 
 # generated parts of the datasheet from the last sign-off run, with the noise spectrum simulated at each corner

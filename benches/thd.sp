@@ -24,10 +24,11 @@ cadc out 0 2p
 
 .option method=gear reltol=1e-4
 .control
-save v(out) v(xdut.tia)
+* nodes of the shaper's level only, because the extracted mcc keeps no inner net
+save v(out) v(xdut.tia) v(xdut.port1) v(xdut.port2) v(xdut.cn1) v(xdut.cn2) v(xdut.cpl)
 tran 0.5n 4u 0 0.5n
 set wr_vecnames
 set wr_singlescale
-wrdata thd.txt v(out) v(xdut.tia)
+wrdata thd.txt v(out) v(xdut.tia) v(xdut.port1) v(xdut.port2) v(xdut.cn1) v(xdut.cn2) v(xdut.cpl)
 .endc
 .end

@@ -11,7 +11,7 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 import numpy as np  # noqa: E402
 
-from . import blocks, model, montecarlo, netlist, noise, ports, spice, trim  # noqa: E402
+from . import blocks, budget, model, montecarlo, netlist, noise, ports, spice, stages, trim  # noqa: E402
 from .band import find_band, magnitude_at  # noqa: E402
 from .sweep import read_sweep  # noqa: E402
 from .waveform import peak_to_peak, thd_percent  # noqa: E402
@@ -192,15 +192,53 @@ def bench_codes(setting):
     }
 
 
-def bench_thd(setting):
-    """THD at OUT for 200 mVpp, and the swing and THD that the TIA's output carries for it."""
+def full_scale_thd(setting):
+    """THD at OUT for 200 mVpp and the swing and THD that the TIA's output carries for it; also the drive and the record."""
     code = setting.search()
-    _, vpp, (_, record, path) = setting.full_scale(code)
+    drive, vpp, (_, record, path) = setting.full_scale(code)
     distortion = thd_percent(record.scale, record.values, THD_TONE_HZ)
     tia = read_sweep(path, "v(xdut.tia)", scale="time")
-    return {"code": code, "thd_pct": distortion.thd_pct, "out_vpp_mv": vpp * 1e3,
-            "tia_vpp_mv": peak_to_peak(tia.scale, tia.values, THD_TONE_HZ) * 1e3,
-            "tia_thd_pct": thd_percent(tia.scale, tia.values, THD_TONE_HZ).thd_pct}
+    figures = {"code": code, "thd_pct": distortion.thd_pct, "out_vpp_mv": vpp * 1e3,
+               "tia_vpp_mv": peak_to_peak(tia.scale, tia.values, THD_TONE_HZ) * 1e3,
+               "tia_thd_pct": thd_percent(tia.scale, tia.values, THD_TONE_HZ).thd_pct}
+    return figures, drive, path
+
+
+def bench_thd(setting):
+    """The full-scale THD figures, and beside them the budget by stage."""
+    figures, drive, path = full_scale_thd(setting)
+    return {**figures, **stage_budget(setting, figures["code"], drive, path)}
+
+
+def stage_budget(setting, code, drive, record_path):
+    """Each stage's share of HD2 and HD3 at OUT: the stage deck at the node swings of the full-scale record, carried
+    to OUT through the model's network from block runs at the corner and code. Figures only, nothing gates on them."""
+    nodes = budget.node_harmonics(record_path, THD_TONE_HZ)
+    if not abs(nodes["port2"].phasors[0]) > 0:
+        raise budget.BudgetError(f"{record_path}: PORT2 carries no fundamental")
+    ratio = abs(nodes["port1"].phasors[0]) / abs(nodes["port2"].phasors[0])
+    values, _, _ = model_parameters(setting, code)
+
+    held = {node: (nodes[node].dc, nodes[node].phasors[0]) for node in stages.SIGNAL_NODES}
+    deck = stages.budget_deck(setting.netlist, spice.ROOT, held, drive, tone=THD_TONE_HZ)
+    setting.run_generated(deck.text, "stages", code_bits(code))
+    found = budget.read_harmonics(setting.folder / "stages" / stages.RECORD, deck.columns, THD_TONE_HZ, stages.BUDGET_PERIODS)
+    rows = budget.carry(values, found, nodes["out"].phasors[0], THD_TONE_HZ)
+
+    title = (f"harmonics at OUT by stage, % of its fundamental, {setting.corner or 'no corner'}, code {code}\n"
+             f"stages from {deck.origin}")
+    table = budget.format_table(rows, nodes, title)
+    (setting.folder / "stage_budget.txt").write_text(table + "\n")
+    print(table, file=sys.stderr)
+    own = budget.own_harmonics_pct(nodes["out"])
+    return {"port1_over_port2": ratio, **budget.figures(rows), "out_hd2_pct": own[2], "out_hd3_pct": own[3]}
+
+
+def bench_stages(setting):
+    """The budget by stage alone, for design work: the trim search, the levelled transient and the stage deck."""
+    code = setting.search()
+    drive, _, (_, _, path) = setting.full_scale(code)
+    return {"code": code, **stage_budget(setting, code, drive, path)}
 
 
 def probe_lists(setting, deck):
@@ -373,6 +411,7 @@ BENCHES = {
     "coupling": bench_coupling,
     "yield": bench_yield,
     "ports": bench_ports,
+    "stages": bench_stages,
 }
 
 

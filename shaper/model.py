@@ -223,6 +223,27 @@ def transfer(values, freq):
     return buffer_gain(values, 2j * math.pi * np.asarray(freq, dtype=float)) * nodes[..., INDEX["port2"]]
 
 
+def injection_to_out(values, freq, node):
+    """OUT per unit current injected into one node of the network, in ohms, the element's current source at zero."""
+    if node not in INDEX:
+        raise ValueError(f"no node {node!r} in the network, which has {', '.join(NODES)}")
+    matrix, _, s = network(values, freq)
+    injected = np.zeros(s.shape + (len(NODES),), dtype=complex)
+    injected[..., INDEX[node]] = 1
+    nodes = np.linalg.solve(matrix, injected[..., None])[..., 0]
+    return buffer_gain(values, s) * nodes[..., INDEX["port2"]]
+
+
+def tia_voltage_to_out(values, freq):
+    """OUT per unit voltage at the TIA's output, measured with PORT1 held.
+
+    With PORT1 held the voltage drives the front's own impedance alone, so its short-circuit current into PORT1
+    is the voltage over that impedance, and the TIA's output impedance stays in the network as before."""
+    s = 2j * math.pi * np.asarray(freq, dtype=float)
+    impedance = values["front_r_ohm"] + (1 / (s * values["front_c_f"]) if values["front_c_f"] > 0 else 0)
+    return injection_to_out(values, freq, "port1") / impedance
+
+
 def band(values, freq=SWEEP_HZ):
     return find_band(freq, np.abs(transfer(values, freq)))
 

@@ -71,3 +71,20 @@ def amplitude(time, value, f0, periods=PERIODS):
 def peak_to_peak(time, value, f0, periods=PERIODS):
     _, resampled = _window(time, value, f0, periods, 1)
     return float(resampled.max() - resampled.min())
+
+
+class Harmonics(NamedTuple):
+    dc: float
+    phasors: np.ndarray
+
+
+def harmonic_phasors(time, value, f0, harmonics=3, periods=PERIODS):
+    """DC level and complex amplitude of each harmonic over the last whole periods, phase referred to time zero.
+
+    Harmonic k is |P[k - 1]| cos(2 pi k f0 t + arg P[k - 1]), so records of one run, or of runs that start their tones
+    at the same time zero, can be added as phasors."""
+    grid, resampled = _window(time, value, f0, periods, harmonics)
+    spectrum = np.fft.rfft(resampled) * (2 / len(resampled))
+    orders = np.arange(1, harmonics + 1)
+    phasors = spectrum[periods : periods * (harmonics + 1) : periods] * np.exp(-2j * np.pi * orders * f0 * grid[0])
+    return Harmonics(float(spectrum[0].real / 2), phasors)

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from shaper import spice
-from shaper.bench import BENCHES, code_bits, level_drive, smallest_step_pct, trim_step_pct
+from shaper.bench import BENCHES, Setting, code_bits, full_scale_thd, level_drive, smallest_step_pct, trim_step_pct
 
 ROOT = Path(__file__).resolve().parents[1]
 STANDIN = ROOT / "tests" / "cases" / "standin"
@@ -122,7 +122,8 @@ def test_level_drive_gives_up_on_a_clipped_output():
 
 
 def test_table_lists_every_bench():
-    assert sorted(BENCHES) == ["ac", "codes", "coupling", "function", "headroom", "model", "noise", "ports", "supply", "thd", "trim", "yield"]
+    assert sorted(BENCHES) == ["ac", "codes", "coupling", "function", "headroom", "model", "noise", "ports", "stages", "supply", "thd", "trim",
+                              "yield"]
 
 
 def test_trim_typical(tmp_path):
@@ -199,9 +200,14 @@ def test_codes_with_a_weak_dac_bit(tmp_path):
     assert found["span_ratio"] == pytest.approx(math.sqrt(51 / 21.5), rel=1e-3)
 
 
-def test_thd_typical(tmp_path):
-    process, found = signoff("thd", tmp_path)
-    assert process.returncode == 0, process.stderr
+def test_thd_typical(tmp_path, monkeypatch):
+    # the stand-in has no mcc to take a budget by stage from, so the full-scale part runs alone
+    for name, value in (("SIGNOFF_HEADER", STANDIN / TT["header"]), ("SIGNOFF_NETLIST", STANDIN / "cells.sp"),
+                        ("SIGNOFF_DIR", tmp_path), ("SIGNOFF_CORNER", "tt"), ("SIGNOFF_VDD", TT["vdd"]), ("SIGNOFF_TEMP", TT["temp"])):
+        monkeypatch.setenv(name, str(value))
+    found, drive, path = full_scale_thd(Setting.from_environment(STANDIN))
+    assert path == tmp_path / "thd" / "level_1" / "thd.txt"
+    assert drive == pytest.approx(CUBIC_LEVEL / 10 ** (ZT_DBOHM / 20), rel=3e-3)
 
     # v at the cubic stage input: fundamental v + 0.75 * 4 * v^3, third harmonic 4 * v^3 / 4
     v = CUBIC_LEVEL
@@ -211,6 +217,12 @@ def test_thd_typical(tmp_path):
     assert found["tia_thd_pct"] < 0.01
     assert sorted(path.name for path in (tmp_path / "thd").iterdir()) == ["level_0", "level_1"]
     assert "iin=" in (tmp_path / "thd" / "level_1" / "deck.sp").read_text().splitlines()[-2]
+
+
+def test_thd_bench_fails_without_the_node_swings(tmp_path):
+    process, found = signoff("thd", tmp_path)
+    assert process.returncode == 1 and not found
+    assert "no column 'v(xdut.port1)'" in process.stderr
 
 
 def test_headroom_gets_the_code_and_the_drive(tmp_path):

@@ -208,3 +208,47 @@ def test_own_losses_against_their_nodes():
     assert found["loss_cn2_pct"] == pytest.approx(5)
     assert found["loss_port1_pct"] == pytest.approx(100 * 30e-6 / (omega * 100e-12))
     assert found["loss_port2_pct"] == 0
+
+
+def coupled_inductor_nodes(freq, injected, lp=100e-6, ls=100e-6, m=50e-6, rp=5e3, cp=100e-12, rs=5e3, cs=100e-12):
+    """Both port voltages of the published tanks and transformer for currents injected into the primary and the secondary."""
+    found = []
+    for point in 2j * math.pi * np.asarray(freq):
+        matrix = np.linalg.inv(point * np.array([[lp, m], [m, ls]])) + np.diag([1 / rp + point * cp, 1 / rs + point * cs])
+        found.append(np.linalg.solve(matrix, np.asarray(injected, dtype=complex)))
+    return np.array(found)
+
+
+@pytest.mark.parametrize("node, injected", [("port1", [1, 0]), ("port2", [0, 1])])
+def test_injection_to_out_of_the_published_filter(node, injected):
+    freq = np.array([2e6, 3.2e6, 4.8e6])
+    found = model.injection_to_out(published(), freq, node)
+    np.testing.assert_allclose(found, coupled_inductor_nodes(freq, injected)[:, 1], rtol=1e-7)
+
+
+def test_injection_to_out_follows_the_follower_gain():
+    values = dict(published(), buffer_gain=0.5)
+    freq = np.array([2e6, 3e6])
+    np.testing.assert_allclose(model.injection_to_out(values, freq, "port2"),
+                               0.5 * coupled_inductor_nodes(freq, [0, 1])[:, 1], rtol=1e-7)
+
+
+def test_tia_voltage_through_a_resistive_front():
+    # the published front is Rp itself, so a volt at the tia drives 1 / Rp into the primary
+    freq = np.array([2e6, 4e6])
+    found = model.tia_voltage_to_out(published(), freq)
+    np.testing.assert_allclose(found, coupled_inductor_nodes(freq, [1 / 5e3, 0])[:, 1], rtol=1e-7)
+
+
+def test_tia_voltage_through_a_capacitive_front_gives_the_transfer():
+    # with no output impedance the tia's output is its open-circuit voltage, so the transfer is that voltage carried to OUT
+    values = model.capacitive_drive(published(), 8e-12, 5e3, series_ohm=400.0)
+    freq = np.array([1e6, 5e6, 10e6, 15e6])
+    s = 2j * math.pi * freq
+    np.testing.assert_allclose(model.tia_transimpedance(values, s) * model.tia_voltage_to_out(values, freq),
+                               model.transfer(values, freq), rtol=1e-9)
+
+
+def test_injection_into_an_unknown_node_fails():
+    with pytest.raises(ValueError, match="no node 'drive'"):
+        model.injection_to_out(published(), 5e6, "drive")

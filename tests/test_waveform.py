@@ -80,3 +80,33 @@ def test_whole_periods_only():
     time = uneven_time()
     with pytest.raises(WaveformError, match="whole number"):
         amplitude(time, tone(time, (1, 1.0, 0.0)), F0, periods=2.5)
+
+
+def test_harmonic_phasors_give_level_amplitude_and_phase():
+    from shaper.waveform import harmonic_phasors
+
+    time = uneven_time()
+    # sin(x + phase) is cos(x + phase - pi / 2)
+    value = tone(time, (1, 0.1, 0.3), (2, 0.002, -1.2), (3, 0.0007, 2.0), offset=0.6)
+    found = harmonic_phasors(time, value, F0)
+    assert found.dc == pytest.approx(0.6, abs=1e-6)
+    np.testing.assert_allclose(np.abs(found.phasors), [0.1, 0.002, 0.0007], rtol=1e-3)
+    np.testing.assert_allclose(np.angle(found.phasors), [0.3 - math.pi / 2, -1.2 - math.pi / 2, 2.0 - math.pi / 2], atol=2e-3)
+
+
+def test_harmonic_phasors_refer_to_time_zero_whatever_the_window():
+    from shaper.waveform import harmonic_phasors
+
+    time = uneven_time(periods=9.37)
+    value = tone(time, (1, 1.0, 0.0), (2, 0.01, 0.8))
+    for periods in (3, 5):
+        found = harmonic_phasors(time, value, F0, harmonics=2, periods=periods)
+        assert np.angle(found.phasors[1]) == pytest.approx(0.8 - math.pi / 2, abs=2e-3)
+
+
+def test_harmonic_phasors_need_the_periods():
+    from shaper.waveform import harmonic_phasors
+
+    time = uneven_time(periods=3)
+    with pytest.raises(WaveformError, match="periods"):
+        harmonic_phasors(time, tone(time, (1, 1.0, 0.0)), F0, periods=5)

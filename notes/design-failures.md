@@ -218,3 +218,6 @@ With each corner's trimmed code held, the ac bench of the sign-off run of 2026-1
 The supply part is +4.1% at slow and +4.0% at fast from 1.08 to 1.32 V at 0 C (+5.1 and +4.3% at 85 C). The temperature part is -2.6% at slow and -1.6% at fast from 0 to 85 C at 1.08 V (-1.6 and -1.3% at 1.32 V). Every corner now meets fc_pvt, with 1.3% to spare at slow, 85 C and 1.08 V.
 
 The parts were placed in the model on the design with 20 pF tanks (slow, code 29): substituting the block runs' parameters of 1.32 V into those of 1.08 V one group at a time moved the centre by +3.1% through gmF, +1.4% through gmS and +0.6% through the X+ losses. The constant-gm core's lines carry about 21% more current at 1.32 V than at 1.08 V at slow (the tails went from 162 to 196 uA in an operating point), because its uncascoded devices see the supply on their drains. Substituting the 85 C parameters moved it by -5.7% through gmS and -1.1% through gmF: at 85 C the X+ steering device of VDTA1 sat 53 mV above its Vdsat, the steered fraction fell from 0.87 to 0.81 and the gmS pair ran unbalanced (97 against 160 uA). Twice as wide X loads did not change the temperature part (-6.1% against -6.3%, ac at fixed code 31), and a steering line at 0.78 VDD recovered 0.4%. The 0.6 scaling of the tanks brought the steered fraction at the slow code from about 0.9 down to 0.55, which is most of the improvement in the table above. A cascoded bias core and a steering line that follows the threshold are the remaining levers.
+
+## Stage sources started at their phase
+The first stage deck started every sinusoidal source at its node's phase at time zero, so the operating point held each node at its level plus the tone's value at that instant. The follower's coupling capacitor (3 pF with Rg of 400 kOhm, 1.2 us) and the line filters charged to that offset, which then decayed through the 1.2 us transient and leaked into the harmonics. The follower read 1.05% HD2 and 0.71% HD3 at OUT, and the phasor sum of the stages gave 1.71% HD2 and 0.84% HD3 against 1.11 and 0.13% in the shaper's own record (thd bench, tt, schematic, code 11). Each source now holds its level until its first rising zero crossing, at most one period in, and then carries the node's fundamental at its phase. The follower then reads 0.054% HD2 and 0.022% HD3, and the phasor sums 1.126 and 0.155%.
