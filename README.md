@@ -77,6 +77,10 @@ The parameters come from block runs (shaper/blocks.py) through $SIGNOFF_HEADER a
 
 The yield bench trims model parts with the tester procedure of shaper/trim.py and counts those within 2% of 5.0 MHz (stretch row trim_yield). It runs the block runs at five process points of the kit at 1.2 V and 27 C (tt, MOS ss and ff, res wcs, cap wcs), sweeps the gmS stages over all 32 codes at each, and sizes the mismatch of gmS1, gmS2, C1 and C2 from 20 mismatch samples. Each of its 2,000 parts (seed 1) draws MOS, R and C in sigmas of those corners, the mismatch, and a level error of 0.05 dB at 3 sigma in every reading. doc/datasheet.rst gives the figures.
 
+The thd bench also finds where the distortion is made. It takes the DC level and the fundamental (amplitude and phase) of PORT1, PORT2, CN1, CN2, CPL, the TIA's output and OUT over the last five periods of the levelled transient, and prints port1_over_port2. A stage deck (shaper/stages.py) then drives every stage alone with pure sinusoids at those levels, amplitudes and phases. The gmF and gmS halves of each VDTA run with their own bias, DAC and line filters, the TIA runs on the element's current with its front into PORT1 held at the port's fundamental, and the follower runs from PORT2 into 2 pF. The deck reads the second and third harmonic of the current that each VDTA stage delivers into its outputs (ZP and ZN of a gmF stage, X+ of a gmS stage) and of the voltage at the TIA's output and at OUT, over the last four of six periods. The model carries each current to OUT through its network at 10 and 15 MHz (model.injection_to_out) and the TIA's harmonics through the front into PORT1 (model.tia_voltage_to_out), and the follower's harmonics land at OUT as they are.
+
+A gmS stage's steering quad is separated from its pair. The deck reads the drain current of the X+ steering device and of the pair device under it, and the quad's own part is the steering device's harmonic less the pair device's harmonic times the ratio of their fundamentals. Each figure is in % of OUT's fundamental: share_tia_pct, share_gmf1_pct, share_gms1_pct, share_gmf2_pct, share_gms2_pct and share_buffer_pct (the root sum square of the stage's HD2 and HD3 at OUT), share_quad1_pct and share_quad2_pct (HD2), and per harmonic the sum of the six stages' magnitudes (hd2_sum_pct, hd3_sum_pct) and the magnitude of their phasor sum (hd2_phasor_pct, hd3_phasor_pct). OUT's own out_hd2_pct and out_hd3_pct are printed beside them. The table with phases goes to stage_budget.txt in the run folder and to stderr. None of these figures gates a row. The extracted mcc has no vdta instances, so under sign-off the stage deck takes the vdta and its sizes from the schematic, without the layout's capacitances, while the network comes from the block runs on the extracted core. The addition costs about 30 s of CPU at a corner (block runs 24 s, stage deck 6 s at tt). `make stage-budget` prints the tables at tt, slow and fast, and `python3 -m shaper.bench stages` runs the search, the levelling and the budget alone with the environment that the sign-off gives a command bench.
+
 ## Results
 
 Figures from `signoff run signoff/shaper.toml` in `bash .ci/run` on a clean clone, run on 2026-12-24 at 15:21 UTC (26 minutes on 8 cores) on the commit that set the steering line at 0.815 VDD. The commits after it changed the thd bench's largest time step from 0.25 to 0.5 ns (1.1300 against 1.1307% THD at tt in a rerun of that run's last transient), the results and datasheet generators, the noise table's block names and documents. Figures are printed by `python3 -m shaper.results build/signoff/shaper`. Every row is measured at the code the trim procedure picks for that process at 1.2 V and 27 C (tt code 11, slow 25, fast 3). Ranges cover the supply and temperature combinations, the element capacitances or the 20 mismatch samples. Rows that fail are on signoff/pending with their best figures. The stretch rows ripple_tight and trim_yield gate nothing.
@@ -151,6 +155,29 @@ Phase margin of the TIA loop with a 3, 5 and 8 pF element is 54.6 to 65.3 degree
 
 The shortest benches at four crossings of the ranges that the three corners leave out (`make crossings`) were last run on the design with 20 pF tanks driven through Rp, and have not been run on this one. notes/crossings.md gives those runs. The model's parameter sets at the crossings of ss MOS with fast R and C and of ff MOS with slow R and C are part of `make design`, and the design notes give what the model predicts there.
 
+The distortion by stage comes from `signoff sim signoff/shaper.toml thd` with the extracted core at each corner on the commit that added the budget, not from the sign-off run above. Its THD is 1.130, 1.218 and 2.258% at codes 11, 25 and 3, within 0.002% of that run. Every figure is in % of OUT's fundamental.
+
+| Figure (%) | tt | slow | fast | Budget |
+|---|---|---|---|---|
+| share_tia_pct | 0.386 | 0.479 | 1.793 | |
+| share_gmf1_pct | 0.164 | 0.118 | 2.944 | |
+| share_gms1_pct | 0.730 | 0.475 | 1.273 | |
+| share_gmf2_pct | 0.283 | 0.618 | 0.850 | |
+| share_gms2_pct | 0.641 | 0.571 | 0.732 | |
+| share_buffer_pct | 0.062 | 0.086 | 0.055 | |
+| share_quad1_pct | 0.750 | 0.454 | 1.383 | 0.1 |
+| share_quad2_pct | 0.681 | 0.583 | 0.814 | 0.1 |
+| hd2_sum_pct | 2.227 | 2.226 | 7.481 | 0.6 |
+| hd3_sum_pct | 0.364 | 0.598 | 1.508 | 0.5 |
+| hd2_phasor_pct | 1.081 | 1.231 | 3.293 | |
+| hd3_phasor_pct | 0.169 | 0.277 | 0.725 | |
+| out_hd2_pct | 1.121 | 1.188 | 2.221 | |
+| out_hd3_pct | 0.143 | 0.266 | 0.282 | |
+
+port1_over_port2 is 1.143, 1.034 and 1.472 at tt, slow and fast. At tt and slow the phasor sums come within 4% of OUT's own HD2 and within 19% of its HD3, so the stages alone account for the shaper's distortion there. At fast the sums exceed OUT's own harmonics by 1.5 times (HD2) and 2.6 times (HD3). The gmF devices on the ports leave saturation at full scale at fast, and the shaper's own node harmonics, which the pure sinusoids of the stage deck leave out, mix with the fundamental in them. A copy of the fast stage deck with the four VDTA stages on one shared bias, DAC and set of line filters, carried with the record of an earlier level run, moved the HD2 phasor sum by 3% (3.30 against 3.39%), so the separate line filters do not explain the difference.
+
+Nearly all of each gmS stage's second harmonic comes from its steering quad. At tt (schematic) the X+ steering device's drain current carries 3.7% HD2 and the pair device's 0.22%, and the small-signal fraction of 0.33 lies above the DC fraction of 0.30, so the steered fraction rises with the current. Both quads are 4.5 to 14 times over their budget at every corner, and the HD2 sum is 3.7 times over at tt and slow.
+
 ## Use
 
 The tools signoff (the project's sign-off), ngspice 45, the IHP SG13G2 kit under $PDK_ROOT and the klayout Python module are needed. Python 3.11 with numpy and scipy runs the measurement, trim and model code, matplotlib draws the datasheet's plots, and pytest runs the tests. Only SIGNOFF PASS is signed off. While rows stand on signoff/pending the run ends in SIGNOFF OPEN.
@@ -162,6 +189,7 @@ The tools signoff (the project's sign-off), ngspice 45, the IHP SG13G2 kit under
 | `make gds` | draws the mcc core into build/gds/mcc.gds |
 | `make rules` | LU.b and the wide-line spacing rules on that GDS |
 | `make layout-png` | renders doc/mcc-layout.png from that GDS |
+| `make stage-budget` | the thd bench at tt, slow and fast, each with its table of HD2 and HD3 at OUT by stage (SIGNOFF_FLAGS=--schematic runs the mcc from its schematic) |
 | `make noise-table` | the noise bench at tt, slow and fast, each with every block's share of the input-referred noise at 5 MHz |
 | `make records` | records too long for sign-off, from the model and the yield bench's saved spread of the last run: 20,000 parts, the trim map at each corner in a mismatch run and a long spectrum, into doc/records.rst |
 | `make datasheet` | the datasheet's tables and plots in doc/ from the last run of signoff/shaper.toml, with a noise spectrum simulated at each corner |
