@@ -174,7 +174,7 @@ The distortion by stage comes from `signoff sim signoff/shaper.toml thd` with th
 | out_hd2_pct | 1.121 | 1.188 | 2.221 | |
 | out_hd3_pct | 0.143 | 0.266 | 0.282 | |
 
-port1_over_port2 is 1.143, 1.034 and 1.472 at tt, slow and fast. At tt and slow the phasor sums come within 4% of OUT's own HD2 and within 19% of its HD3, so the stages alone account for the shaper's distortion there. At fast the sums exceed OUT's own harmonics by 1.5 times (HD2) and 2.6 times (HD3). The gmF devices on the ports leave saturation at full scale at fast, and the shaper's own node harmonics, which the pure sinusoids of the stage deck leave out, mix with the fundamental in them. A copy of the fast stage deck with the four VDTA stages on one shared bias, DAC and set of line filters, carried with the record of an earlier level run, moved the HD2 phasor sum by 3% (3.30 against 3.39%), so the separate line filters do not explain the difference. Nor does the model's transfer, which is fitted at 5 MHz. An ac run of a copy of the shaper with a current source on each node (slow, extracted core, code 25) gives OUT within 1.1% and 4 degrees of the model at 10 MHz for a current into PORT2, CN1, CN2 or CPL, and within 4.1% and 5 degrees at 15 MHz. A current into PORT1 reaches OUT 8% (10 MHz) and 23% (15 MHz) stronger than the model has it, where the stages' shares are smallest except at fast.
+port1_over_port2 is 1.143, 1.034 and 1.472 at tt, slow and fast. At tt and slow the phasor sums come within 4% of OUT's own HD2 and within 19% of its HD3, so the stages alone account for the shaper's distortion there. At fast the sums exceed OUT's own harmonics by 1.5 times (HD2) and 2.6 times (HD3). The gmF devices on the ports leave saturation at full scale at fast, and the shaper's own node harmonics, which the pure sinusoids of the stage deck leave out, mix with the fundamental in them. A copy of the fast stage deck with the four VDTA stages on one shared bias, DAC and set of line filters, carried with the record of an earlier level run, moved the HD2 phasor sum by 3% (3.30 against 3.39%), so the separate line filters do not explain the difference. Nor does the model's transfer, which is fitted at 5 MHz. An ac run of a copy of the shaper with a current source on each node (slow, extracted core, code 25) gives OUT within 1.1% and 4 degrees of the model at 10 MHz for a current into PORT2, CN1, CN2 or CPL, and within 4.1% and 5 degrees at 15 MHz. A current into PORT1 reaches OUT 8% (10 MHz) and 29% (15 MHz) stronger than the model has it, so the TIA's share and that of gmF1's ZP output read low by about as much.
 
 Nearly all of each gmS stage's second harmonic comes from its steering quad. At tt (schematic) the X+ steering device's drain current carries 3.7% HD2 and the pair device's 0.22%, and the small-signal fraction of 0.33 lies above the DC fraction of 0.30, so the steered fraction rises with the current. Both quads are 4.5 to 14 times over their budget at every corner, and the HD2 sum is 3.7 times over at tt and slow.
 
