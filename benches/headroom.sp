@@ -24,7 +24,8 @@ cadc out 0 2p
 
 .option method=gear reltol=1e-4
 .control
-* the bench fills in every transistor of the mcc but those with drain and source on one net
+* the bench fills in every transistor of the mcc but those with drain and source on one net; the runs that
+* level the drive leave the lists empty and a longer time step in place of this one
 set nmos = ( )
 set pmos = ( )
 foreach dev $nmos
@@ -39,23 +40,18 @@ set wr_vecnames
 set wr_singlescale
 wrdata out.txt v(out)
 
-* least vds - vdsat after the start-up of the tone
-let least = 1
+* least vds - vdsat of each device after the start-up of the tone
 foreach dev $nmos
   let margin = @n.xdut.xmcc.{$dev}.nsg13_lv_nmos[vds] - @n.xdut.xmcc.{$dev}.nsg13_lv_nmos[vdss]
   meas tran worst min margin from=1.6u to=3u
-  if worst < least
-    let least = worst
-  end
+  let worst_mv = worst*1e3
+  echo "margin_mv $dev $&worst_mv"
 end
 foreach dev $pmos
   let margin = abs(@n.xdut.xmcc.{$dev}.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmcc.{$dev}.nsg13_lv_pmos[vdss])
   meas tran worst min margin from=1.6u to=3u
-  if worst < least
-    let least = worst
-  end
+  let worst_mv = worst*1e3
+  echo "margin_mv $dev $&worst_mv"
 end
-let margin_mv = least*1e3
-print margin_mv
 .endc
 .end

@@ -1,7 +1,9 @@
 import argparse
 import math
 import os
+import re
 import sys
+import tomllib
 from dataclasses import dataclass, replace
 from functools import partial
 from pathlib import Path
@@ -225,13 +227,132 @@ def bench_deck(name, setting):
     return {"code": code, **found}
 
 
+# the headroom probe's transient, and the lighter one that levels its drive
+PROBE_TRAN = "tran 0.5n 3u 0 0.5n"
+# the light runs read the level about 0.1% under the probe, so they aim at 0.5% and the probe must land within 1%
+LEVEL_TRAN = "tran 2n 2u 0 2n"
+LEVEL_AIM = 0.005
+LIGHT_LEVEL_RUNS = 6
+MARGIN_LINE = re.compile(r"^margin_mv\s+(\S+)\s+(\S+)\s*$")
+
+# the slow corner's headroom run also reports these corners, as figures that gate nothing
+HEADROOM_FIGURES = {"slow": ("tt", "fast")}
+LIMITS = spice.ROOT / "signoff" / "shaper.limits.toml"
+
+
+def read_margins(log_text, where="the probe run"):
+    """Least Vds - Vdsat in mV of each device, from the probe deck's 'margin_mv DEVICE VALUE' lines."""
+    margins = {}
+    for line in log_text.splitlines():
+        if not line.startswith("margin_mv"):
+            continue
+        match = MARGIN_LINE.match(line)
+        if not match:
+            raise spice.SpiceError(f"{where}: not 'margin_mv DEVICE VALUE': {line.strip()!r}")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise spice.SpiceError(f"{where}: margin of {match.group(1)} is no number: {match.group(2)!r}") from None
+        if not math.isfinite(value):
+            raise spice.SpiceError(f"{where}: margin of {match.group(1)} is not finite")
+        if match.group(1) in margins:
+            raise spice.SpiceError(f"{where}: {match.group(1)} is given twice")
+        margins[match.group(1)] = value
+    if not margins:
+        raise spice.SpiceError(f"{where}: no device margins")
+    return margins
+
+
+def least_margin(margins):
+    """The device with the least margin and its margin; of equal margins the first in name order."""
+    if not margins:
+        raise ValueError("no device margins")
+    device = min(sorted(margins), key=lambda name: margins[name])
+    return device, margins[device]
+
+
+def describe_device(netlist_path, device):
+    """A device of the mcc as a reader finds it: the schematic device it is, its model, size and nets."""
+    text = netlist.read_netlist(netlist_path)
+    schematic = "\n".join(netlist.read_netlist(spice.ROOT / "spice" / name) for name in ("mcc.sp", "vdta.sp"))
+    found = {part.path: part for part in netlist.devices(text, "mcc")}
+    if device not in found:
+        raise ValueError(f"{netlist_path}: the mcc has no device {device}")
+    part = found[device]
+    roles = netlist.roles(text, schematic).get(device, ())
+    role = "" if roles == (device,) else f" = {' or '.join(roles) if roles else 'no schematic device'}"
+    return f"{device}{role} ({part.cell} {part.size()}, d {part.nets[0]}, g {part.nets[1]}, s {part.nets[2]})"
+
+
+def corner_definitions(path=LIMITS):
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    return {corner["name"]: corner for corner in tomllib.loads(path.read_text()).get("corner", [])}
+
+
+def is_sample(setting):
+    return bool(os.environ.get("SIGNOFF_SEED")) or "_mismatch" in setting.header.read_text()
+
+
+def headroom_at(setting, code):
+    """Least margin at full scale: the drive levelled on light transients, then one probe of every device at it."""
+    deck = setting.benches / "headroom.sp"
+    if not deck.is_file():
+        raise ValueError(f"{deck}: no such deck")
+    if f"\n{PROBE_TRAN}\n" not in deck.read_text():
+        raise ValueError(f"{deck}: no line '{PROBE_TRAN}' to level the drive on")
+    runs = iter(range(LIGHT_LEVEL_RUNS))
+
+    def measure(iin):
+        label = f"headroom/level_{next(runs)}"
+        _, folder = setting.simulate("headroom", label, {**code_bits(code), "iin": iin}, output="out.txt",
+                                     lines={PROBE_TRAN: LEVEL_TRAN})
+        record = read_sweep(folder / "out.txt", "v(out)", scale="time")
+        return peak_to_peak(record.scale, record.values, THD_TONE_HZ), None
+
+    drive, _, _ = level_drive(measure, setting.drive(code, "ac"), tolerance=LEVEL_AIM, runs=LIGHT_LEVEL_RUNS)
+    _, folder = setting.simulate("headroom", "headroom/probe", {**code_bits(code), "iin": drive}, output="out.txt",
+                                 lines=probe_lists(setting, "headroom"))
+    record = read_sweep(folder / "out.txt", "v(out)", scale="time")
+    vpp = peak_to_peak(record.scale, record.values, THD_TONE_HZ)
+    if abs(vpp / FULL_SCALE_VPP - 1) > LEVEL_TOLERANCE:
+        raise ValueError(f"{folder}: the probe run gave {vpp * 1e3:.1f} mVpp at the drive levelled for 200")
+    device, margin = least_margin(read_margins((folder / "run.log").read_text(errors="replace"), str(folder / "run.log")))
+    return margin, device, vpp, drive
+
+
 def bench_headroom(setting):
-    """Least Vds - Vdsat at full scale; the deck levels its own drive, to spare a transient per level."""
+    """Least Vds - Vdsat over the mcc at full scale, and the device that sets it; at slow, tt and fast beside it."""
     code = setting.search()
-    _, vpp, (found, _, _) = setting.full_scale(code, "headroom", "out.txt", probe_lists(setting, "headroom"))
-    if "margin_mv" not in found:
-        raise spice.SpiceError(f"{setting.folder / 'headroom'}: headroom.sp printed no margin_mv")
-    return {"code": code, **found, "out_vpp_mv": vpp * 1e3}
+    margin, device, vpp, drive = headroom_at(setting, code)
+    found = {"code": code, "margin_mv": margin, "out_vpp_mv": vpp * 1e3, "drive_ua": drive * 1e6}
+    lines = [f"{setting.corner or 'no corner'}, code {code}: margin_mv {margin:.3f} at {describe_device(setting.netlist, device)}"]
+
+    others = () if is_sample(setting) else HEADROOM_FIGURES.get(setting.corner, ())
+    if others:
+        definitions = corner_definitions()
+        text = setting.header.read_text()
+        for name in others:
+            if name not in definitions:
+                raise ValueError(f"{LIMITS}: no corner {name}")
+            corner = definitions[name]
+            header = setting.folder / name / "header.spice"
+            header.parent.mkdir(parents=True, exist_ok=True)
+            header.write_text(montecarlo.corner_header(text, corner))
+            place = replace(setting, header=header, folder=setting.folder / name, corner=name,
+                            overrides=(f".temp {float(corner['temp']):g}", f".param vdd={float(corner['vdd']):g}"))
+            other_code = place.search()
+            other_margin, other_device, _, _ = headroom_at(place, other_code)
+            found[f"code_{name}"] = other_code
+            found[f"margin_{name}_mv"] = other_margin
+            lines.append(f"{name}, code {other_code}: margin_{name}_mv {other_margin:.3f} at "
+                         f"{describe_device(setting.netlist, other_device)}")
+
+    (setting.folder / "headroom_devices.txt").write_text("\n".join(lines) + "\n")
+    for line in lines:
+        print(f"headroom {line}", file=sys.stderr)
+    return found
 
 
 def bench_noise(setting):
@@ -240,7 +361,7 @@ def bench_noise(setting):
     found, folder = setting.simulate("noise", "noise", code_bits(code), output="contributions.txt")
     if "in_pa" not in found:
         raise spice.SpiceError(f"{folder}: noise.sp printed no in_pa")
-    result = noise.table(folder / "contributions.txt")
+    result = noise.table(folder / "contributions.txt", mcc=noise.mcc_blocks(setting.netlist))
     title = f"input-referred noise by block, {setting.corner or 'no corner'}, code {code}"
     text = noise.format_table(result, title)
     (setting.folder / "noise_table.txt").write_text(text + "\n")
@@ -279,7 +400,7 @@ def model_parameters(setting, code, nominal=False):
 
 
 def bench_model(setting):
-    """The model against the transistors at the corner's code: centre frequency and noise at 5 MHz."""
+    """The model against the transistors at the corner's code: centre frequency and noise at 5 MHz, and the tanks' Q and k."""
     code = setting.search()
     band = find_band(*setting.response(code, "ac"))
     noise_found, folder = setting.simulate("noise", "noise", code_bits(code))
@@ -299,6 +420,7 @@ def bench_model(setting):
         "in_pa": noise_found["in_pa"],
         "model_in_pa": model_noise * 1e12,
         **model.own_losses(values),
+        **model.tank_q(values, model_band.fc),
         **port_criteria(setting, code, band.f_high),
     }
 

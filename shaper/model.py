@@ -321,3 +321,52 @@ def capacitive_drive(values, capacitance, damping_ohm, series_ohm=1.0):
     changed = dict(values, front_r_ohm=series_ohm, front_c_f=capacitance,
                    cp_f=values["cp_f"] - capacitance, damping_g_s=1 / damping_ohm)
     return check(changed)
+
+
+def tank_loads(values, freq=FIT_HZ):
+    """Capacitance and the conductances that load each port at one frequency, in F and S.
+
+    A tank's capacitance is the port's own with Cp and the drive capacitor (primary) or Cs and the follower's input
+    (secondary). Its loads are the legs, the port's own conductance, the drive's share (the real part of the series
+    drive's admittance, primary only) or the follower's, and the rest of the mcc as the port sees it with the other
+    port open and both ports' own admittances taken out: the real part of 1 / Z11 or 1 / Z22, which is the C node's
+    loss carried through the gyrator, with the shares of the coupling node and of the lines NB and PB."""
+    omega = 2 * math.pi * freq
+
+    # the ports' own admittances come out first, so that the open port loads neither tank
+    bare = dict(values, **{f"{vdta}_zp_{part}": 0.0 for vdta in CONNECTIONS for part in ("g_s", "c_f")})
+    impedance = mcc_impedance(bare, freq)
+    inner = [(1 / impedance[index, index]).real for index in (0, 1)]
+    primary = {
+        "capacitance_f": values["cp_f"] + values["front_c_f"] + values["vdta1_zp_c_f"],
+        "legs_s": values["damping_g_s"],
+        "own_s": values["vdta1_zp_g_s"],
+        "drive_s": float(front_admittance(values, 1j * omega).real),
+        "mcc_s": float(inner[0]),
+    }
+    secondary = {
+        "capacitance_f": values["cs_f"] + values["buffer_c_f"] + values["vdta2_zp_c_f"],
+        "legs_s": 1 / values["rs_ohm"],
+        "own_s": values["vdta2_zp_g_s"],
+        "drive_s": values["buffer_g_s"],
+        "mcc_s": float(inner[1]),
+    }
+    return {"primary": primary, "secondary": secondary}
+
+
+def tank_q(values, freq=None):
+    """Loaded Q of the primary and secondary tanks at the model's centre frequency, k, and kQ = k sqrt(Qp Qs).
+
+    The Q of a tank is w0 times its capacitance over the sum of its loads (tank_loads), both at w0, so that kQ = 1
+    is critical coupling of the two tanks as loaded. k is the two-port's at FIT_HZ (inductances)."""
+    freq = band(values).fc if freq is None else freq
+    omega = 2 * math.pi * freq
+    loads = tank_loads(values, freq)
+    q = {}
+    for name, tank in (("qp", loads["primary"]), ("qs", loads["secondary"])):
+        conductance = sum(value for key, value in tank.items() if key.endswith("_s"))
+        if conductance <= 0:
+            raise ParameterError(f"the {name[1]} tank's loads add up to {conductance:g} S, so it has no Q")
+        q[name] = float(omega * tank["capacitance_f"] / conductance)
+    coupling = inductances(values)["k"]
+    return {**q, "k": coupling, "kq": coupling * math.sqrt(q["qp"] * q["qs"])}

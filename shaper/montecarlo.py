@@ -63,6 +63,41 @@ def derived_header(text, mos=None, res=None, cap=None, mismatch=False, seed=None
     return "\n".join(lines) + "\n"
 
 
+# every corner library of the kit that a header loads, and the section that a corner takes from it
+CORNER_LIBRARIES = {
+    "MOSlv": lambda corner: f"mos_{corner['process']}",
+    "MOShv": lambda corner: f"mos_{corner['process']}",
+    "RES": lambda corner: f"res_{corner.get('res', 'typ')}",
+    "CAP": lambda corner: f"cap_{corner.get('cap', 'typ')}",
+    "HBT": lambda corner: f"hbt_{corner.get('hbt', 'typ')}",
+    "DIO": lambda corner: f"dio_{corner['process'] if corner['process'] in ('ss', 'ff') else 'tt'}",
+}
+
+
+def corner_header(text, corner):
+    """A header of any corner with the kit's sections of another, CORNER as signoff/shaper.limits.toml gives it.
+
+    A mismatch section stays a mismatch section, and the diode library, which has none, follows the MOS process
+    as the sign-off tool's own headers do."""
+    lines = text.splitlines()
+    for library, section_of in CORNER_LIBRARIES.items():
+        pattern = re.compile(rf"^(\.lib\s+\S*corner{library}\.lib\s+)(\w+?)(_mismatch)?\s*$", re.IGNORECASE)
+        hits = [index for index, line in enumerate(lines) if pattern.match(line)]
+        if not hits:
+            raise HeaderError(f"the header loads no section of corner{library}.lib")
+        for index in hits:
+            suffix = pattern.match(lines[index]).group(3) or ""
+            lines[index] = pattern.sub(lambda match: f"{match.group(1)}{section_of(corner)}{suffix}", lines[index])
+
+    # the corner's own temperature and supply, where the header states them
+    for index, line in enumerate(lines):
+        if "temp" in corner and re.match(r"^\.temp\s", line, re.IGNORECASE):
+            lines[index] = f".temp {float(corner['temp']):g}"
+        if "vdd" in corner and re.match(r"^\.param\s+vdd\s*=", line, re.IGNORECASE):
+            lines[index] = f".param vdd={float(corner['vdd']):g}"
+    return "\n".join(lines) + "\n"
+
+
 @dataclass
 class Spread:
     """Parameter sets at every code for each process point, and the mismatch of the matched parts."""

@@ -81,3 +81,58 @@ def transistors(text, name, path="", nodes=None):
             mapping = {port.upper(): node for port, node in zip(inner.ports, local)}
             found += transistors(text, part.cell, f"{path}{part.name}.", mapping)
     return found
+
+
+PASSIVES = ("rppd", "cap_cmim")
+
+
+@dataclass(frozen=True)
+class Device:
+    path: str
+    cell: str
+    nets: tuple
+    params: str
+
+    def signature(self):
+        """What identifies the device whatever the extraction calls it: its model and nets, drain and source unordered."""
+        if self.cell in MOS:
+            drain, gate, source = self.nets[:3]
+            return self.cell, gate, frozenset((drain, source))
+        return self.cell, frozenset(self.nets[:2])
+
+    def size(self):
+        found = dict(re.findall(r"\b(w|l)=(\S+)", self.params))
+        return " ".join(f"{key}={found[key]}" for key in ("w", "l") if key in found)
+
+
+def devices(text, name, path="", nodes=None, prefix=""):
+    """Every transistor, rppd and cap_cmim below one subcircuit, with its nets named as a flat extraction names them.
+
+    A net inside an instance is written path_net, as Magic writes xv1_sfn for the net sfn of xv1."""
+    cell = subcircuit(text, name)
+    nodes = nodes or {}
+    found = []
+    for part in cell.instances:
+        local = [nodes.get(node.lower(), f"{prefix}{node}".lower()) for node in part.nodes]
+        if part.cell in MOS or part.cell in PASSIVES:
+            found.append(Device(f"{path}{part.name}".lower(), part.cell, tuple(local), part.params))
+        elif defines(text, part.cell):
+            inner = subcircuit(text, part.cell)
+            mapping = {port.lower(): net for port, net in zip(inner.ports, local)}
+            found += devices(text, part.cell, f"{path}{part.name.lower()}.", mapping, f"{prefix}{part.name.lower()}_")
+    return found
+
+
+def roles(text, schematic, name="mcc"):
+    """Each device of the subcircuit NAME in TEXT with the schematic devices it can be, by model and nets.
+
+    Fingers of one schematic device share its nets, so each maps to that device. Devices whose nets two schematic
+    devices share (the ZN loads of both VDTAs on CPL) map to both, and a device of no schematic net set to none."""
+    drawn = {}
+    for device in devices(schematic, name):
+        drawn.setdefault(device.signature(), []).append(device.path)
+    found = {}
+    for device in devices(text, name):
+        candidates = tuple(drawn.get(device.signature(), ()))
+        found[device.path] = (device.path,) if device.path in candidates else candidates
+    return found

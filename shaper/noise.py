@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from . import netlist, spice
+
 SOURCE = re.compile(r"^onoise_[a-z]+\.(.+)\.([^.]+)$")
 
 # blocks by instance path below the bench's xdut, first match wins
@@ -16,8 +18,8 @@ BLOCKS = (
     ("xtia.xcf.", "CF"),
     ("xmcc.xv1.", "VDTA1"),
     ("xmcc.xv2.", "VDTA2"),
-    ("xmcc.xc1.", "C1/C2"),
-    ("xmcc.xc2.", "C1/C2"),
+    ("xmcc.xc1", "C1"),
+    ("xmcc.xc2", "C2"),
     ("xmcc.xrup.", "coupling legs"),
     ("xmcc.xrdn.", "coupling legs"),
     ("xmcc.", "mcc other"),
@@ -125,16 +127,35 @@ def device_totals(names):
     return chosen
 
 
-def block_of(name):
+def block_of(name, mcc=None):
+    """Block of a noise source; MCC maps each device of a flat mcc extraction to its block (mcc_blocks)."""
     path = SOURCE.match(name).group(1)
     local = path.split(".", 1)[1] + "." if "." in path else path + "."
+    if mcc and local.startswith("xmcc."):
+        device = local[len("xmcc."):].split(".")[0]
+        if device in mcc:
+            return mcc[device]
     for prefix, block in BLOCKS:
         if local.startswith(prefix):
             return block
     return local.split(".")[0]
 
 
-def table(path, frequency=5e6, tolerance=TOLERANCE):
+def mcc_blocks(netlist_path, schematic=None):
+    """The block of every device of the netlist's mcc, found by its model and nets in the schematic.
+
+    A device that two blocks' devices could be (the ZN loads of both VDTAs share their nets) goes to a block named
+    for both, and one of no schematic device (a dummy) to "mcc other"."""
+    if schematic is None:
+        schematic = "\n".join(netlist.read_netlist(spice.ROOT / "spice" / name) for name in ("mcc.sp", "vdta.sp"))
+    found = {}
+    for device, roles in netlist.roles(netlist.read_netlist(netlist_path), schematic).items():
+        blocks = sorted({block_of(f"onoise_n.xdut.xmcc.{role}.n") for role in roles})
+        found[device] = " or ".join(blocks) if blocks else "mcc other"
+    return found
+
+
+def table(path, frequency=5e6, tolerance=TOLERANCE, mcc=None):
     names, values = read_raw(path)
     for required in ("frequency", "inoise_spectrum", "onoise_spectrum"):
         if required not in names:
@@ -154,7 +175,7 @@ def table(path, frequency=5e6, tolerance=TOLERANCE):
         raise NoiseError(f"{path}: no per-device noise sources")
     powers = {}
     for index in totals:
-        block = block_of(names[index])
+        block = block_of(names[index], mcc)
         powers[block] = powers.get(block, 0.0) + values[index][point] ** 2
 
     total_power = output ** 2
@@ -191,13 +212,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m shaper.noise", description="Per-block input-referred noise.")
     parser.add_argument("raw", nargs="+", help="ASCII raw files of a .noise run with per-device sources")
     parser.add_argument("--frequency", type=float, default=5e6)
+    parser.add_argument("--netlist", help="the run's cells.spice, to split an extracted mcc into its blocks")
     arguments = parser.parse_args(argv)
 
     status = 0
     for raw in arguments.raw:
         try:
-            print(format_table(table(raw, arguments.frequency), title=str(raw)))
-        except NoiseError as error:
+            mcc = mcc_blocks(arguments.netlist) if arguments.netlist else None
+            print(format_table(table(raw, arguments.frequency, mcc=mcc), title=str(raw)))
+        except (NoiseError, ValueError, OSError) as error:
             print(f"noise table: {error}", file=sys.stderr)
             status = 1
         print()

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from shaper import spice
-from shaper.bench import BENCHES, code_bits, level_drive, smallest_step_pct, trim_step_pct
+from shaper.bench import BENCHES, code_bits, least_margin, level_drive, read_margins, smallest_step_pct, trim_step_pct
 
 ROOT = Path(__file__).resolve().parents[1]
 STANDIN = ROOT / "tests" / "cases" / "standin"
@@ -217,15 +217,98 @@ def test_headroom_gets_the_code_and_the_drive(tmp_path):
     process, found = signoff("headroom", tmp_path)
     assert process.returncode == 0, process.stderr
     assert found["code"] == 16
-    assert found["dac_code"] == 16
     assert found["drive_ua"] == pytest.approx(CUBIC_LEVEL / 10 ** (ZT_DBOHM / 20) * 1e6, rel=3e-3)
 
-    # the deck levels its own drive: the small-signal estimate, then one correction
+    # light runs level the drive, then one probe runs at it with the deck's own time step
     assert found["out_vpp_mv"] == pytest.approx(200, rel=0.01)
-    assert sorted(path.name for path in (tmp_path / "headroom").iterdir()) == ["level_0", "level_1"]
-    # the margin is the last level's
-    last = spice.figures((tmp_path / "headroom" / "level_1" / "run.log").read_text())
-    assert found["margin_mv"] == pytest.approx(last["margin_mv"], rel=1e-9)
+    assert sorted(path.name for path in (tmp_path / "headroom").iterdir()) == ["level_0", "level_1", "probe"]
+    assert "\ntran 2n 2u 0 2n\n" in (tmp_path / "headroom" / "level_1" / "deck.sp").read_text()
+    assert "\ntran 0.5n 3u 0 0.5n\n" in (tmp_path / "headroom" / "probe" / "deck.sp").read_text()
+
+    # the stand-in's second device echoes the code as its margin, far below the first's room at the peak
+    assert found["margin_mv"] == pytest.approx(16)
+    assert set(found) == {"code", "margin_mv", "out_vpp_mv", "drive_ua"}
+    line = (tmp_path / "headroom_devices.txt").read_text().splitlines()
+    assert line == ["tt, code 16: margin_mv 16.000 at xm2 = no schematic device (sg13_lv_pmos w=2u l=1u, d vdd, g port1, s cpl)"]
+    assert "at xm2" in process.stderr
+
+
+def slow_header(folder):
+    models = STANDIN / "models"
+    sections = (("MOSlv", "mos_ss"), ("MOShv", "mos_ss"), ("RES", "res_wcs"), ("CAP", "cap_wcs"), ("HBT", "hbt_wcs"),
+                ("DIO", "dio_ss"))
+    lines = ["* stand-in slow corner"] + [f".lib {models}/corner{library}.lib {section}" for library, section in sections]
+    path = folder / "header_slow.sp"
+    path.write_text("\n".join(lines + [".option seed=1", ".temp 0", ".param vdd=1.08"]) + "\n")
+    return path
+
+
+def test_headroom_at_slow_reports_tt_and_fast(tmp_path):
+    slow = {"header": str(slow_header(tmp_path)), "corner": "slow", "vdd": "1.08", "temp": "0"}
+    process, found = signoff("headroom", tmp_path / "run", slow)
+    assert process.returncode == 0, process.stderr
+
+    # the tank capacitance comes from the corner's cap section: 1.1 at slow, 1 at tt, 0.9 at fast
+    assert found["code"] == 19
+    assert (found["code_tt"], found["code_fast"]) == (16, FAST_CODE)
+    assert (found["margin_tt_mv"], found["margin_fast_mv"]) == (pytest.approx(16), pytest.approx(FAST_CODE))
+
+    fast = (tmp_path / "run" / "fast" / "header.spice").read_text()
+    assert "cornerCAP.lib cap_bcs\n" in fast and "cornerMOSlv.lib mos_ff\n" in fast and "cornerDIO.lib dio_ff\n" in fast
+    probe = (tmp_path / "run" / "fast" / "headroom" / "probe" / "deck.sp").read_text().splitlines()
+    assert probe[2:4] == [".temp 85", ".param vdd=1.32"]
+    lines = (tmp_path / "run" / "headroom_devices.txt").read_text().splitlines()
+    assert [line.split(":")[0] for line in lines] == ["slow, code 19", "tt, code 16", f"fast, code {FAST_CODE}"]
+
+
+def test_headroom_in_a_mismatch_sample_runs_its_own_corner_only(tmp_path):
+    slow = {"header": str(slow_header(tmp_path)), "corner": "slow", "vdd": "1.08", "temp": "0"}
+    process, found = signoff("headroom", tmp_path / "run", slow, environment={"SIGNOFF_SEED": "3"})
+    assert process.returncode == 0, process.stderr
+    assert set(found) == {"code", "margin_mv", "out_vpp_mv", "drive_ua"}
+    assert not (tmp_path / "run" / "tt").exists()
+
+
+@pytest.mark.parametrize("margins", [
+    {"x3": 12.5, "x10": -4.25, "x7": 0.5},
+    {"x7": 0.5, "x10": -4.25, "x3": 12.5},
+])
+def test_least_margin_in_either_order(margins):
+    assert least_margin(margins) == ("x10", -4.25)
+
+
+def test_least_margin_of_equals_takes_the_first_name():
+    assert least_margin({"xb": 1.0, "xa": 1.0}) == ("xa", 1.0)
+    assert least_margin({"xa": 1.0, "xb": 1.0}) == ("xa", 1.0)
+
+
+def test_margins_are_read_from_the_probe_log():
+    log = "worst = 1.2e-02 at= 2e-06\nmargin_mv x4 12.0\nmargin_mv xv1.xmfn -86.5\nmargin_mv x9 3\n"
+    assert read_margins(log) == {"x4": 12.0, "xv1.xmfn": -86.5, "x9": 3.0}
+
+
+@pytest.mark.parametrize("log, message", [
+    ("worst = 1.2e-02\n", "no device margins"),
+    ("margin_mv x4 nan\n", "not finite"),
+    ("margin_mv x4 12 mV\n", "not 'margin_mv DEVICE VALUE'"),
+    ("margin_mv x4 twelve\n", "no number"),
+    ("margin_mv x4 12\nmargin_mv x4 13\n", "given twice"),
+])
+def test_garbled_margins_fail(log, message):
+    with pytest.raises(spice.SpiceError, match=message):
+        read_margins(log)
+
+
+def test_headroom_deck_without_the_probe_step_fails(tmp_path):
+    benches = tmp_path / "benches"
+    benches.mkdir()
+    for deck in STANDIN.glob("*.sp"):
+        text = deck.read_text()
+        (benches / deck.name).write_text(text.replace("tran 0.5n 3u 0 0.5n", "tran 0.5n 4u 0 0.5n"))
+    process, found = signoff("headroom", tmp_path / "run", benches=benches)
+    assert process.returncode != 0
+    assert found == {}
+    assert "no line 'tran 0.5n 3u 0 0.5n'" in process.stderr
 
 
 def test_noise_passes_the_deck_figures_through(tmp_path):

@@ -208,3 +208,56 @@ def test_own_losses_against_their_nodes():
     assert found["loss_cn2_pct"] == pytest.approx(5)
     assert found["loss_port1_pct"] == pytest.approx(100 * 30e-6 / (omega * 100e-12))
     assert found["loss_port2_pct"] == 0
+
+
+# the published filter tunes each tank to 1 / sqrt(100 uH 100 pF), 1.59 MHz, with Q = Rp sqrt(Cp / Lp) = 5
+F_TANK = 1 / (2 * math.pi * math.sqrt(100e-6 * 100e-12))
+
+
+def test_tank_q_of_the_published_filter():
+    found = model.tank_q(published(), F_TANK)
+    assert found["qp"] == pytest.approx(5.0, rel=1e-9)
+    assert found["qs"] == pytest.approx(5.0, rel=1e-9)
+    assert found["k"] == pytest.approx(0.5, rel=1e-9)
+    assert found["kq"] == pytest.approx(2.5, rel=1e-9)
+
+
+def test_tank_q_follows_each_side_alone():
+    found = model.tank_q(published(rs=2e3, cs=200e-12), 2e6)
+    omega = 2 * math.pi * 2e6
+    assert found["qp"] == pytest.approx(omega * 100e-12 * 5e3, rel=1e-9)
+    assert found["qs"] == pytest.approx(omega * 200e-12 * 2e3, rel=1e-9)
+    assert found["kq"] == pytest.approx(0.5 * math.sqrt(found["qp"] * found["qs"]), rel=1e-9)
+
+
+def test_tank_q_at_the_centre_by_default():
+    values = published()
+    assert model.tank_q(values) == pytest.approx(model.tank_q(values, model.band(values).fc), rel=1e-12)
+
+
+def test_c_node_loss_is_seen_through_the_gyrator():
+    # a conductance g on CN1 puts r = g (1/gmF1 + R) / gmS1 in series with Lp, which loads the port as r / (r^2 + (w Lp)^2)
+    conductance = 20e-6
+    values = dict(published(), vdta1_xp_g_s=conductance)
+    loads = model.tank_loads(values, F_TANK)
+    series = conductance * 2 * INVERSE_GMF / GMS
+    reactance = 2 * math.pi * F_TANK * 100e-6
+    shunt = series / (series**2 + reactance**2)
+    assert loads["primary"]["mcc_s"] == pytest.approx(shunt, rel=1e-6)
+    assert loads["secondary"]["mcc_s"] == pytest.approx(0.0, abs=1e-12)
+    assert model.tank_q(values, F_TANK)["qp"] == pytest.approx(2 * math.pi * F_TANK * 100e-12 / (1 / 5e3 + shunt), rel=1e-6)
+
+
+def test_tank_q_counts_the_drive_capacitor_and_its_resistor():
+    values = model.capacitive_drive(published(), 40e-12, 8e3, series_ohm=400.0)
+    omega = 2 * math.pi * F_TANK
+    drive = 1 / (400.0 + 1 / (1j * omega * 40e-12))
+    assert model.tank_loads(values, F_TANK)["primary"]["drive_s"] == pytest.approx(drive.real, rel=1e-9)
+    assert model.tank_q(values, F_TANK)["qp"] == pytest.approx(omega * 100e-12 / (1 / 8e3 + drive.real), rel=1e-9)
+
+
+def test_port_conductance_lowers_its_own_tank_only():
+    values = dict(published(), vdta2_zp_g_s=200e-6)
+    found = model.tank_q(values, F_TANK)
+    assert found["qp"] == pytest.approx(5.0, rel=1e-9)
+    assert found["qs"] == pytest.approx(2 * math.pi * F_TANK * 100e-12 / (1 / 5e3 + 200e-6), rel=1e-9)

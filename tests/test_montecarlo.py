@@ -38,6 +38,42 @@ def test_header_without_seed_fails(header):
         montecarlo.derived_header(header.replace("seed=1 ", ""), mismatch=True, seed=3)
 
 
+SLOW = {"name": "slow", "process": "ss", "vdd": 1.08, "temp": 0, "res": "wcs", "cap": "wcs", "hbt": "wcs"}
+TYPICAL = {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 27}
+FAST = {"name": "fast", "process": "ff", "vdd": 1.32, "temp": 85, "res": "bcs", "cap": "bcs", "hbt": "bcs"}
+
+
+def test_header_of_another_corner_from_the_typical_one(header):
+    text = montecarlo.corner_header(header, SLOW)
+    for line in (".lib models/cornerMOSlv.lib mos_ss", ".lib models/cornerMOShv.lib mos_ss", ".lib models/cornerRES.lib res_wcs",
+                 ".lib models/cornerCAP.lib cap_wcs", ".lib models/cornerHBT.lib hbt_wcs", ".lib models/cornerDIO.lib dio_ss",
+                 ".temp 0", ".param vdd=1.08", ".option seed=1 reltol=1e-4"):
+        assert line + "\n" in text
+
+
+def test_header_of_the_typical_corner_from_another(header):
+    slow = montecarlo.corner_header(header, SLOW)
+    assert montecarlo.corner_header(slow, TYPICAL) == header
+    fast = montecarlo.corner_header(slow, FAST)
+    assert ".lib models/cornerRES.lib res_bcs\n" in fast and ".lib models/cornerDIO.lib dio_ff\n" in fast
+    assert "wcs" not in fast and "mos_ss" not in fast
+
+
+def test_header_of_a_mismatch_sample_keeps_its_sections_mismatched(header):
+    sample = montecarlo.derived_header(header, mismatch=True, seed=4)
+    text = montecarlo.corner_header(sample, FAST)
+    assert ".lib models/cornerMOSlv.lib mos_ff_mismatch\n" in text
+    assert ".lib models/cornerCAP.lib cap_bcs_mismatch\n" in text
+    assert ".lib models/cornerDIO.lib dio_ff\n" in text
+
+
+@pytest.mark.parametrize("library", ["cornerMOShv", "cornerCAP", "cornerDIO"])
+def test_header_without_a_corner_library_fails(header, library):
+    text = "\n".join(line for line in header.splitlines() if library not in line)
+    with pytest.raises(montecarlo.HeaderError, match=library):
+        montecarlo.corner_header(text, FAST)
+
+
 # an ideal shaper whose centre is 5 MHz at code 16, gmS following a dac of 6 base units
 F0 = 5e6
 NAMES = model.parameter_names()

@@ -39,3 +39,31 @@ def test_headroom_without_pmos_fails(cases, tmp_path):
     setting = Setting(header=tmp_path, netlist=cases / "ports" / "mcc.sp", folder=tmp_path, corner="tt", benches=tmp_path)
     with pytest.raises(ValueError, match="no nmos or no pmos"):
         probe_lists(setting, "headroom")
+
+
+def test_devices_carry_flat_nets(cases):
+    text = netlist.read_netlist(cases / "ports" / "hierarchy.sp")
+    found = {device.path: device for device in netlist.devices(text, "mcc")}
+    assert found["xa.xm1"].nets == ("a", "b", "xa_s", "vss")
+    assert found["xb.xm1"].nets == ("vdd", "b", "xb_s", "vss")
+    assert found["xc"].cell == "cap_cmim" and found["xc"].size() == "w=10u l=10u"
+
+
+def test_roles_of_an_extraction(cases):
+    schematic = netlist.read_netlist(cases / "ports" / "hierarchy.sp")
+    extracted = netlist.read_netlist(cases / "ports" / "extracted.sp")
+    found = netlist.roles(extracted, schematic)
+
+    # fingers and swapped drain and source map to their device, shared nets to both, a dummy to none
+    assert found["x1"] == found["x2"] == ("xa.xm1",)
+    assert found["x3"] == ("xb.xm1",)
+    assert found["x4"] == ("xa.xm4",)
+    assert found["x8"] == ("xa.xm2", "xb.xm2")
+    assert found["x5"] == ()
+    assert found["x6"] == ("xc",)
+
+
+def test_roles_of_the_schematic_are_its_own_paths(cases):
+    schematic = netlist.read_netlist(cases / "ports" / "hierarchy.sp")
+    found = netlist.roles(schematic, schematic)
+    assert found["xa.xm4"] == ("xa.xm4",) and found["xb.xm4"] == ("xb.xm4",)

@@ -19,3 +19,8 @@ rout out 0 1meg
 btia tia 0 v=v(load)
 rtia tia 0 1meg
 .ends lcband
+* an mcc of two devices, never placed, for the names of the headroom bench's margins
+.subckt mcc port1 cpl vdd vss
+xm1 port1 cpl vss vss sg13_lv_nmos w=1u l=0.5u
+xm2 vdd port1 cpl vdd sg13_lv_pmos w=2u l=1u
+.ends mcc
