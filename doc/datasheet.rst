@@ -44,7 +44,7 @@ Pins
 Electrical characteristics
 --------------------------
 
-Every figure below is simulated. The transistor rows simulate the drawn core mcc from its extracted layout (capacitance only) and every other cell from its schematic with junction areas and estimated wire loads. Only stability and stability_element come from schematics alone, because their bench holds the TIA and the follower without the mcc, and the model rows (model_fc, coupling_symmetry and trim_yield) come from the model with block runs of the extracted core. Rows that the design does not meet are marked unmet and stay on the project's list of open items with their best figures.
+Every figure below is simulated. The transistor rows simulate the drawn core mcc from its extracted layout (capacitance only) and every other cell from its schematic with junction areas and estimated wire loads. Only stability and stability_element come from schematics alone, because their bench holds the TIA and the follower without the mcc, the model rows (model_fc, coupling_symmetry and trim_yield) come from the model with block runs of the extracted core, and cap_ratio and pole_ratio come from the model bench's port deck, which drives the extracted mcc's inner nodes with the other nodes held. Rows that the design does not meet are marked unmet and stay on the project's list of open items with their best figures.
 
 .. include:: characteristics.rst
 
@@ -55,7 +55,7 @@ The Python model (shaper/model.py) solves the non-ideal port equations of the VD
 
 .. include:: model_table.rst
 
-The gmF stages drive ZP from P and from N with gains that differ by about 1%, and the lines NB and PB are no AC ground at 5 MHz (8 pF is 4 kOhm there). The model keeps both, because leaving out the lines puts its centre 3.6% low and forcing equal input gains 1.1% low at tt. The design of the model and its limits are in the design review.
+The gmF stages drive ZP from P and from N with gains that differ by about 1%, and the lines NB and PB are no AC ground at 5 MHz (8 pF is 4 kOhm there). The model keeps both. On the parameter set of a model bench run at tt (code 11, on the netlists of the sign-off run of 2026-12-24 15:21 UTC), holding NB and PB at AC ground puts the model's centre 3.7% low, and giving both inputs of each gmF stage the mean of their two gains puts it 0.86% low (1.46% low with the P input's gain for both). The model's review had found 3.6% and 1.1% at tt on an earlier design, with 20 pF tanks driven through Rp. The design of the model and its limits are in the design review.
 
 Code-to-frequency table
 -----------------------
@@ -69,11 +69,11 @@ The trim code is set once per part at 1.2 V and 27 C.
 
 1. Apply two sine tones of equal input current to IN, one at 4.167 MHz and one at 6.0 MHz, one after the other or together, each small enough that OUT stays well inside its 200 mVpp full scale. The relative level error between the two tones, from the sources to the readout of OUT, must be 0.05 dB or less.
 2. Read the amplitude of OUT at each tone and form the difference D = 20 log10(A(4.167 MHz) / A(6.0 MHz)) in dB. A higher code raises the centre and lowers D. D is zero at the equal-level point, which lies within about 0.5% of 5.0 MHz (first row of the trim error budget), so D is positive while the centre lies below that point and negative above it.
-3. Read D at code 0 and at code 31. If D has the same sign at both ends, the part is out of the trim range: stop and report the end nearer to zero difference (code 0 when D is still negative at code 0, code 31 when it is still positive at code 31). Such a part is rejected.
-4. Bisect: keep the two codes low and high whose differences have opposite signs, read D at their middle code, and replace the end whose difference has the same sign. Stop when high and low are neighbours, or when a code reads a difference of exactly zero.
-5. Of the two neighbours, program the code with the smaller magnitude of D (neighbour rule).
+3. Read D at code 0 and at code 31. If D is exactly zero at code 0, program code 0, and otherwise if it is exactly zero at code 31, program code 31. If D has the same sign at both ends, the part is out of the trim range: stop and report the end with the smaller magnitude of D (code 31 when both are equal), which is code 0 when D is still negative at code 0 and code 31 when it is still positive at code 31. Such a part is rejected.
+4. Bisect: keep the two codes low and high whose differences have opposite signs, starting from 0 and 31, and read D at the middle code (low + high) / 2 rounded down. If D is exactly zero there, program that code. Otherwise the middle code replaces low when its D has the sign of D at low, and replaces high when it does not. Stop when high is low + 1.
+5. Of the two neighbours, program the code with the smaller magnitude of D, and the lower code (low) when both magnitudes are equal (neighbour rule). D is compared as read, without rounding.
 
-The search reads 7 codes at most. shaper/trim.py implements it and reads a tester log of code, A(4.167 MHz) and A(6.0 MHz). The codes to expect are 11 at tt, 25 at slow and 3 at fast (the transistors' corners, code table above), and the model parts of the yield run spread over the codes in the yield table below.
+A reading that is not a positive, finite amplitude stops the procedure with an error. The search reads 7 codes at most. shaper/trim.py implements it and reads a tester log of code, A(4.167 MHz) and A(6.0 MHz). The codes to expect are 11 at tt, 25 at slow and 3 at fast (the transistors' corners, code table above), and the model parts of the yield run spread over the codes in the yield table below.
 
 Noise
 -----
@@ -88,7 +88,7 @@ Supply current
 Trim error budget
 -----------------
 
-The trimmed centre frequency departs from 5.0 MHz for four reasons. The figures are from the sign-off run of 2026-12-24 15:21 UTC, the run of the tables above (transistors, the trim and codes benches).
+The trimmed centre frequency departs from 5.0 MHz for three reasons. The figures are from the sign-off run of 2026-12-24 15:21 UTC, the run of the tables above (transistors, the trim and codes benches).
 
 .. list-table:: Trim error budget at the trim point, 1.2 V and 27 C
    :header-rows: 1

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by hand analysis before any circuit was drawn, and every finding below was worked into it. A second reading of the plan and the specification added the last three lines. No limit was eased. The first whole circuit and its repairs had a review of their own, in the second table, and the built circuit another, in the last.
+The plan was reviewed by hand analysis before any circuit was drawn, and every finding below was worked into it. A second reading of the plan and the specification added the last three lines. No limit was eased. The first whole circuit and its repairs had a review of their own, in the second table, the model and the yield run the third, the built circuit the fourth, and the distortion plan the last.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +20,7 @@ The plan was reviewed by hand analysis before any circuit was drawn, and every f
    * - 2
      - VDTA2's tails had to carry their peak signal current at about 95% modulation, so THD was several percent.
      - high
-     - Every tail carries at least 2.5 times its side's peak signal current. VDTA1 runs 500 uA in its gmF tails and 500 uA in its gmS tails, VDTA2 200 uA and 160 uA.
+     - Every tail carries at least 2.5 times its side's peak signal current. In an operating point of the shaper at tt and code 11 (a .op on the netlists of the sign-off run of 2026-12-24 15:21 UTC, mcc extracted), VDTA1's gmF tails carry 239 uA a side (478 uA) and its gmS tails 138 uA a side (277 uA), and VDTA2's 132 and 75 uA a side (264 and 149 uA).
      - thd row at every corner
    * - 3
      - With the DAC setting the gmS tail current, f0 went as I^0.3, so code 31 could not reach the slow corner and the steps at fast were 2.6 to 4%.
@@ -259,3 +259,48 @@ The whole built circuit was read as netlists and run results: its sign-off run o
      - medium
      - The capacitive drive is not held to that ceiling. The ratio is about 0.42, 0.52 and 0.30 at tt, slow and fast (217 mVpp at PORT2 for 200 mVpp at OUT), held down by the ports' own losses (26 and 11% of w0 C at tt).
      - tia_vpp_mv of the thd bench
+
+Review of the distortion plan
+-----------------------------
+
+The circuit as signed off was read as netlists and runs: its sign-off run on a clean clone, the thd bench with the opamp replaced by an ideal amplifier in a copy, the harmonics at every node of the mcc at tt, slow and fast, the TIA's levels, the supply current of each block and the shortest benches at the four crossings. The plan for the distortion repairs was then checked by hand calculation against the specification and the netlists, and the plan was changed for each item below. The fixes are the design repairs of that plan, and the last column names the figure that will cover each once the repaired design is run. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 41
+     - Critical coupling at today's losses. The primary carries 367 uS against w0 Cp of 377 uS (legs 189, PORT1's own 100, CN1's loss seen at the port 49 and the drive resistor 29 uS), so Qp is about 1.0 and Qs about 2.4, and kQ = 1 would need k near 0.64 at tt and more at fast. There the symmetric tuning of the secondary has no real root ((g1 + g2)^2 (1 - k^2) = 1.15 against 4 g1 g2 = 1.64). Equal tuning gives 2.62 MHz with the equal-level point 3.8% high, and tuning for 0.3% of offset narrows the band to 1.90 MHz. The model bench gives qp 0.94, qs 2.52, k 0.304 and kq 0.47 at tt (model bench at tt on the netlists of the sign-off run).
+     - high
+     - Losses and coupling are set in one step: k of 0.38 to 0.44 with a geometric Q of 2.3 to 2.6 and Qs / Qp near 3, which leaves 0.19 of w0 Cp for the primary's own losses and 0.10 of w0 Cs for the secondary's with the present legs. The lever is w0 tau: C1 and C2 larger and gmF raised, with the inductances held.
+     - kq, with qp, qs and k, of the model bench at every corner; bw and fc_trim rows; the crossings
+   * - 42
+     - Raising k through gmF alone pushes the fast corner off the DAC map. Raising k from 0.266 to 0.40 at fast through gmF with C1 and C2 fixed needs tau 1.58 times larger to hold the centre, so gmS falls to 0.63 and the DAC current to 0.56 of the present, 5.1 units against a base of 6. The search then stops at code 0 with the tones 7% high, and tt's code falls from 11 to about 5.5, where the step is 3.5%. The model's continuous gmS does not show this.
+     - high
+     - C1 and C2 rise with tau (about 1.4 times), so that gmS, the DAC map and the codes stay. The model run that sets k shows every corner's code and its step.
+     - every corner's code and the trim_step row; the trim search at fast
+   * - 43
+     - Steering quad at a gm/Id of 25 per volt at 85 C. The weak-inversion ceiling 1/(n kT/q) is 24.9 per volt for n = 1.3 and 23.1 for n = 1.4 at 85 C, so the quad cannot reach it there. At 27 C it would need about three times the present width, which adds about 130 fF on CN2 against 40 fF of cap_ratio margin at fast (about 8 instead of 11).
+     - high
+     - The quad's own HD2 share at OUT is held to 0.1% or less at every corner instead of a gm/Id. The dump devices, whose drains sit on VDD, are widened freely, and the drain capacitance of the X+ devices is paid from the larger C1 and C2 of item 42.
+     - share_quad1_pct and share_quad2_pct of the stage budget at every corner; cap_ratio rows
+   * - 44
+     - Six shares of 0.35% do not close a 0.8% budget. Harmonics of one order add with fixed phases (the TIA's HD2 cancels part of the mcc's at fast), so four VDTA stages at 0.35% in phase give 1.4%, and even the power sum of six such shares is 0.86%.
+     - medium
+     - Each harmonic is budgeted on the sum of magnitudes (HD2 0.6%, HD3 0.5%), the phasor sum is printed beside it, and no cancellation is relied on.
+     - hd2_sum_pct and hd3_sum_pct at every corner; thd row
+   * - 45
+     - gmF devices on the ports leave saturation at fast. At full scale the least Vds - Vdsat over a levelled transient at fast (schematic, code 3) is -86.5 mV for VDTA1's gmF device on PORT1 and -40.0 mV for VDTA2's on PORT2, with VDTA1's gmS pair device at -20.4 mV, and the headroom row looks at slow only. A trial that cut the swings (gmF 1.5 times, C1 and C2 1.4 times, NB and PB at AC ground) still left them at -46 and -45 mV and THD at 2.17% at fast. On the extracted core the headroom bench gives -92.67 mV at fast, set by VDTA1's gmF device on PORT1 (headroom bench at slow on the netlists of the sign-off run).
+     - high
+     - The port level follows the threshold (VPT from a replica), so that the gmF device on ZP covers the port's swing at fast while the gmS stack keeps its margin at slow. The headroom bench prints the least margin at tt and fast beside the slow row, with the device that sets each.
+     - margin_tt_mv and margin_fast_mv of the headroom bench; thd row at fast; headroom at the crossings
+   * - 46
+     - NB and PB carry the signal at fast. Behind 320 kOhm and 8 pF (about 4 kOhm at 5 MHz) they pick up the swinging tails and loads and move every stage. Held at AC ground in a copy, the TIA's swing at fast fell from 822 to 556 mVpp and THD with an ideal amplifier from 3.94 to 2.12%. In the model on the parameter set of the model bench run at tt, holding them at AC ground takes about 76 uS off the primary's load and 29 uS off the secondary's.
+     - high
+     - NB and PB are held at a low impedance at the band where the mcc takes them, with the noise filter and the start-up kept.
+     - tia_vpp_mv and thd at fast; the output's reach at ff, 85 C and 1.08 V

@@ -41,7 +41,11 @@ SPECTRUM_FILE = "spectrum.txt"
 SPECTRUM_TOLERANCE = 0.02
 
 EXTRACTED = "mcc, extracted by Magic"
-MODEL_FIGURES = {"model.fc_error_pct": "model and extracted layout"}
+MODEL_FIGURES = {
+    "model.fc_error_pct": "model and extracted layout",
+    "model.cap_ratio": "port deck of the model bench, extracted mcc",
+    "model.pole_ratio": "port deck of the model bench, extracted mcc",
+}
 MODEL_BENCHES = {"yield": "model", "coupling": "model of the extracted mcc"}
 TRANSISTORS = "extracted mcc, schematic rest"
 SCHEMATIC = "schematic"
@@ -519,6 +523,9 @@ def noise_document(run, tables):
     names = {block for table in tables.values() for block, _, _ in table.blocks}
     if "mcc other" in names and not names & {"VDTA1", "VDTA2"}:
         text.append("The extraction numbers the mcc's devices, so the whole mcc is the block \"mcc other\".")
+    if "VDTA1 or VDTA2" in names:
+        text.append("The ZN loads of both VDTAs share their nets (CPL, PB and VDD) in the extraction, so they form the "
+                    "block \"VDTA1 or VDTA2\".")
     return document(
         run,
         titled(f"Input-referred noise by block at {noise_frequency(tables) / 1e6:g} MHz", header, rows),

@@ -294,3 +294,15 @@ def test_broken_model_or_yield_log(run, tmp_path, capsys, path, old, new, messag
     status, error = generate(run, tmp_path / "doc", capsys, "--no-spectrum")
     assert status == 1
     assert message in error
+
+
+def test_committed_unmet_rows_follow_the_pending_list():
+    root = Path(__file__).resolve().parents[1]
+    pending = datasheet.load_pending(root / "signoff" / "pending")
+    text = (root / "doc" / "characteristics.rst").read_text()
+    unmet = text[text.index(".. table:: Unmet and missing rows"):]
+    rows = [[cell.strip() for cell in line.strip().strip("|").split("|")] for line in unmet.splitlines()
+            if line.strip().startswith("|")][1:]
+    assert rows, "no unmet rows in doc/characteristics.rst"
+    for name, reason in rows:
+        assert reason == datasheet.figure_text(pending[f"shaper:spec:{name}"])

@@ -1,0 +1,2 @@
+* cells of the ac bench
+* mcc, extracted by Magic

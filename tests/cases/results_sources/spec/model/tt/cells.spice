@@ -1,0 +1,2 @@
+* cells of the model bench
+* mcc, extracted by Magic

@@ -43,9 +43,9 @@ The supply bench gives 2.248 mA for the whole macro at tt.
 
 The mcc follows the mutually coupled circuit of "Design of mutually coupled circuit employing voltage differencing transconductance amplifiers (VDTAs)" (section 2). Each VDTA has a degenerated gmF pair with split tails and a fixed-bias gmS pair whose drain currents pass through a steering quad. The quad sends the fraction I_DAC / I_REF of each drain current to the X outputs, so gmS is proportional to the DAC current. The gmS pairs compare ZP with the port reference VPT, and the quad compares STX with STD. The DAC's replica steering pair sets STX and its load replica sets the X load line PL. X- of both VDTAs goes to VDD. VDTA2's gmF tails carry about 132 uA per side at tt, because its ZP output takes one side of the pair alone and the second harmonic follows the modulation of that side.
 
-The TIA drives PORT1 through 417 Ohm and 8.4 pF, so the current into the primary goes as s V(TIA). The primary (12 pF in all) is damped by 5.3 kOhm legs to 0.65 VDD, the level at which the gyrator holds PORT1, and the secondary (11 pF) by 21.7 kOhm legs to 0.35 VDD. The secondary is tuned below the primary and damped about three times less. With that tuning, that damping and the factor s of the drive the response is close to geometrically symmetric, so the trim tones level near the centre of the band at every corner. The derivation and the model search that chose the point are in the design notes. The 417 Ohm keep the drive capacitors off the opamp's output, whose loop would otherwise have 44 degrees of phase margin with a 3 pF element.
+The TIA drives PORT1 through 417 Ohm and 8.4 pF, so the current into the primary goes as s V(TIA). The primary (12 pF in all) is damped by 5.3 kOhm legs to 0.65 VDD, the level at which the gyrator holds PORT1, and the secondary (11 pF) by 21.7 kOhm legs to 0.35 VDD. The secondary is tuned below the primary and damped about three times less. With that tuning, that damping and the factor s of the drive the response is close to geometrically symmetric, so the trim tones level near the centre of the band at every corner. The derivation and the model search that chose the point are in the design notes. The 417 Ohm keep the drive capacitors off the opamp's output. With them shorted the loop has 45.5 degrees of phase margin at tt with a 3 pF element, against 54.6 degrees with them (the stability deck at tt with cel at 3 pF, run with and without the 417 Ohm outside the sign-off on the netlists of the run in Results).
 
-The gate lines reach the mcc through the cell lines, so the noise of the bias core and the DAC's replicas is filtered near 62 kHz. The opamp, dac, buffer and vref take the raw lines. RF at 80 kOhm refers every contribution after the TIA to the input through twice the gain.
+The gate lines reach the mcc through the cell lines, so the noise of the bias core and the DAC's replicas is filtered near 62 kHz. The opamp (in the TIA) and the dac take the raw NB and PB, the buffer takes the raw NB, and vref takes neither. RF at 80 kOhm refers every contribution after the TIA to the input through twice the gain.
 
 The trim procedure (shaper/trim.py) reads the output amplitude at 4.167 MHz and 6.0 MHz and binary-searches the code until the two are equal, keeping the neighbour with the smaller difference. When the difference has one sign at codes 0 and 31 it stops with an error that names the end it reached. At 1.2 V and 27 C it picks code 11 at tt, 25 at slow and 3 at fast.
 
@@ -73,7 +73,7 @@ layout/rules.py measures two of the kit's rules on the GDS apart from the kit's 
 
 shaper/model.py computes the transfer and the input-referred noise of the whole shaper from the non-ideal port equations of "Design of mutually coupled circuit employing voltage differencing transconductance amplifiers (VDTAs)" (section 3). One function gives a VDTA's port matrix (eq. 16 with the tracking gains and the port admittances of its fig. 5), one assembles the network (both VDTAs, C1, C2, the coupling resistor, the TIA as a two-pole transimpedance with its output impedance, the drive into PORT1, the damping legs, Cp, Cs, the follower and the bias lines NB and PB behind their filters), and one sums the noise. Each input of a gmF stage has its own gain into ZP, and the lines NB and PB are nodes of the network, because either simplification moves the centre by more than 1% (doc/design_review.rst, items 20 and 21).
 
-The parameters come from block runs (shaper/blocks.py) through $SIGNOFF_HEADER and $SIGNOFF_NETLIST at the corner's supply, temperature and code: a levels deck reads the shaper's DC levels, then the extracted mcc is held at them with one port driven at a time, and the TIA, the follower and the passives run alone. Every entry is fitted at 5 MHz and written to a parameter file beside the run. The model bench prints fc_error_pct (the model's centre against the transistors' ac run) and the model's noise beside the transistors' .noise figure. The coupling bench prints the mcc's k and M12 / M21 at mid-scale code, which the C2 fault (tests/faults/c2_three_units.patch) moves out of its row.
+The parameters come from block runs (shaper/blocks.py) through $SIGNOFF_HEADER and $SIGNOFF_NETLIST at the corner's supply, temperature and code: a levels deck reads the shaper's DC levels, then the extracted mcc is held at them with one port driven at a time, and the TIA, the follower and the passives run alone. Every entry is fitted at 5 MHz and written to a parameter file beside the run. The model bench prints fc_error_pct (the model's centre against the transistors' ac run), the model's noise beside the transistors' .noise figure, and the loaded Q of each tank (qp, qs), the coupling k and kq = k sqrt(Qp Qs). A tank's Q is w0 times its capacitance (the port's own with Cp and the drive capacitor, or with Cs and the follower's input) over every load on the port: the legs, the port's own conductance, the drive's or the follower's share, and the rest of the mcc seen at the port with the other port open (the C node's loss through the gyrator with the coupling node's and the lines' shares). At tt the model bench gives qp 0.938, qs 2.521, k 0.304 and kq 0.468 (signoff sim model at tt on the netlists of the run in Results), so the tanks are far from critical coupling. Of the primary's 413 uS at tt the legs take 187, the port's own conductance 100, the rest of the mcc 88 and the drive 38 uS, against w0 C of 387 uS. The coupling bench prints the mcc's k and M12 / M21 at mid-scale code, which the C2 fault (tests/faults/c2_three_units.patch) moves out of its row.
 
 The yield bench trims model parts with the tester procedure of shaper/trim.py and counts those within 2% of 5.0 MHz (stretch row trim_yield). It runs the block runs at five process points of the kit at 1.2 V and 27 C (tt, MOS ss and ff, res wcs, cap wcs), sweeps the gmS stages over all 32 codes at each, and sizes the mismatch of gmS1, gmS2, C1 and C2 from 20 mismatch samples. Each of its 2,000 parts (seed 1) draws MOS, R and C in sigmas of those corners, the mismatch, and a level error of 0.05 dB at 3 sigma in every reading. doc/datasheet.rst gives the figures.
 
@@ -99,8 +99,8 @@ The source column says what was simulated. "Extracted core" means the mcc from i
 | monotonic | % | extracted core | 0.9709 | 1.008 | 1.008 | pass |
 | monotonic_mismatch | % | extracted core | 0.8513 to 0.9825 | - | - | pass |
 | headroom | mV | extracted core | - | 17.15 | - | pass |
-| cap_ratio |  | extracted core | 13.3 | 14.72 | 11.93 | pass |
-| pole_ratio |  | extracted core | 10.82 | 10.68 | 11.18 | pass |
+| cap_ratio |  | port deck of the model bench, extracted core | 13.3 | 14.72 | 11.93 | pass |
+| pole_ratio |  | port deck of the model bench, extracted core | 10.82 | 10.68 | 11.18 | pass |
 | model_fc | % | model against extracted core | 0.01093 | 0.001869 | 0.2292 | pass |
 | function_tt | dBohm | extracted core | 88.67 | - | - | pass |
 | function | dBohm | extracted core | 88.67 | 90.66 | 85.95 | pass |
@@ -114,7 +114,18 @@ The source column says what was simulated. "Extracted core" means the mcc from i
 | ripple_tight | dB | extracted core | 0 | 0 | 0 | stretch, met |
 | trim_yield | % | model | 100 | - | - | stretch, met |
 
-model_fc compares the model's centre with the transistors' at each corner's trimmed code (model bench), and coupling_symmetry is the model's M12 / M21 at mid-scale code (coupling bench). cap_ratio and pole_ratio come from the model bench's port deck on the whole macro; the locked cap_ratio of the drawn core alone is in the Layout section. The model's own figures are in doc/datasheet.rst.
+model_fc compares the model's centre with the transistors' at each corner's trimmed code (model bench), and coupling_symmetry is the model's M12 / M21 at mid-scale code (coupling bench). cap_ratio and pole_ratio are not transient or ac runs of the shaper. They come from the model bench's port deck, which drives the extracted mcc's CN1, CN2 and CPL in turn at the corner's code with every other node held, and the locked cap_ratio of the drawn core alone is in the Layout section. The generator of that run printed no source column. It now prints one from the run folder and the configuration, with these two rows labelled as here. The model's own figures are in doc/datasheet.rst.
+
+The headroom bench also names the device that sets each margin (headroom_devices.txt in its run folder and on stderr), and its slow run gives margin_tt_mv and margin_fast_mv at tt and fast, each at its own trimmed code, as figures that gate nothing. It levels the drive on light transients (2 ns step, OUT saved alone) and then probes every mcc transistor once at that drive. A run of the bench at slow with two mismatch samples on the netlists of the run above (signoff sim headroom at slow) gives:
+
+| Corner, code | Margin (mV) | Device |
+|---|---|---|
+| slow, 25 | 17.07 | VDTA2's gmS pair device on PORT2 (xv2.xmsa) |
+| tt, 11 | 14.67 | VDTA2's X+ steering device (xv2.xmxb) |
+| fast, 3 | -92.67 | VDTA1's gmF device on PORT1 (xv1.xmfn) |
+| slow, samples 1 and 2 | 15.97 and 10.35 | xv2.xmsa in both |
+
+The slow figure is 0.08 mV under the row's 17.15, because the probe now runs at 199.53 mVpp instead of the last level's 199.36.
 
 The model bench also prints the VDTAs' own conductances against their nodes (gmS at a C node, w0 C at a port). They are not cut yet, and the design notes give the attempts.
 
@@ -127,7 +138,7 @@ The model bench also prints the VDTAs' own conductances against their nodes (gmS
 
 For 200 mVpp at OUT the TIA swings 514, 416 and 719 mVpp at tt, slow and fast, with 1.57, 2.32 and 6.74% THD at its own output (thd bench, tia_vpp_mv and tia_thd_pct).
 
-Input-referred noise at 5 MHz by block, from the contributions that the noise bench of the same run wrote, tabled by `python3 -m shaper.noise` (make noise-table prints the same tables from a new run). The extraction names the mcc's devices by number, so the mcc is one block here.
+Input-referred noise at 5 MHz by block, from the contributions that the noise bench of the same run wrote, tabled by `python3 -m shaper.noise` (make noise-table prints the same tables from a new run, and `--netlist` with the run's cells.spice splits an extracted mcc). The extraction names the mcc's devices by number, so the mcc is one block in this run's tables. The noise bench now finds each extracted device's schematic device by its model and nets and splits the mcc into VDTA1, VDTA2, the coupling legs, C1 and C2. The ZN loads of both VDTAs share their nets (CPL, PB and VDD), so they form a block "VDTA1 or VDTA2". A noise bench run at tt on the same netlists (signoff sim noise at tt) gives 2.054 pA/rtHz for VDTA2, 0.826 for VDTA1, 0.401 for the ZN loads, 0.154 for the coupling legs and 0.001 each for C1 and C2, which make up the 2.256 of "mcc other" below.
 
 | Block | tt, code 11 | slow, code 25 | fast, code 3 |
 |---|---|---|---|
@@ -172,7 +183,7 @@ The tools signoff (the project's sign-off), ngspice 45, the IHP SG13G2 kit under
 ## Documents
 
 - doc/datasheet.rst: the datasheet, with the characteristics, the code-to-frequency table, the tester procedure, the trim budget and yield, and the generated tables and plots of `make datasheet`.
-- doc/records.rst: the records of `make records`.
+- doc/records.rst: the records of `make records`, last made on an earlier design.
 - doc/design_review.rst: the reviews of the design, with the run or test that covers each case.
 - notes/design-failures.md: each design failure met, with its cause and fix, and every attempt at a limit still open.
 - notes/crossings.md: the runs at the crossings of the ranges.

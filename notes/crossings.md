@@ -29,7 +29,7 @@ The three sign-off corners leave out some combinations of process, supply and te
 
 ## Findings
 
-Every block starts, every loop is stable, and the macro works from power-up with OUT at mid-supply at every crossing. The misses are these, and each is listed on signoff/pending:
+Every block starts, every loop is stable, and the macro works from power-up with OUT at mid-supply at every crossing. The misses are these. The output's reach at ff_hot_low and at ff_slow_rc and the headroom at ss_fast_rc are on signoff/pending (crossing-ff-hot-low, crossing-ff-slow-rc and crossing-ss-fast-rc). The noise of 4.02 pA/rtHz at ff_hot_low and the centre frequencies below 4.7 MHz and 4.9 MHz are not on it, and neither is THD at the crossings, because the pending thd line names the three corners only.
 
 - At ff, 85 C and 1.08 V the output reaches only 188 mVpp: four levelled transients stopped at 188.2 mVpp against 200, so the thd and headroom benches give no value. The noise there is 4.02 pA/rtHz, just over the 4.0 limit, with the trim code of the fast corner.
 - At ss with fast R and C (1.08 V, 0 C) the least Vds - Vdsat over the mcc is -57.7 mV at full scale. The trim code is 4, so the steered fraction is low and the X loads run near their least current.

@@ -48,10 +48,10 @@ RF went to 80 kOhm with CF at 0.28 pF (RF CF within 0.1% of the old product at t
 With the line filters in, the fast search stops at code 0 with the high tone 0.44 dB above the low one (trim bench, fast), where it trimmed at code 1 before. The tt code moved from 9 to 8 and the bandwidth at tt fell from 2.71 to 2.62 MHz (ac bench at code 8). Filtering one line at a time (trim deck at fast, code 0, 1.2 V and 27 C) shows the share of each: PB -0.65 dB, PL -0.25, NB -0.21, STX -0.17, STD and VPT under 0.05. The signal currents through the gate capacitance of the loads and tails used to move the unfiltered lines, and that coupling set part of the centre frequency and damping. The filter core and the DAC range must be set with the filtered lines. The DAC base went from 9 to 6 units, which trims tt at code 11, slow at 23 and fast at 3 (trim bench, drawn core). Bases of 5 and 7 moved every code by one and left each trimmed centre the same.
 
 ## Dead-bias guard of the start-up bench
-The start-up bench also measures the settling of the whole macro's supply current, because the filtered lines reach the mcc with a time constant of about 2.6 us (4.8 us at slow with the gate load). With the start-up fault applied the macro still draws 0.36 mA at tt and 0.45 mA at fast from its dividers and the parts on raw lines, so a guard of 0.5 mA would have passed a dead bias at a slightly higher leakage. The guard is 1 mA, against 1.6 mA for a started macro at slow. Settling after the ramp is 2.1 us at tt, 6.3 us at slow and 1.2 us at fast (startup bench).
+The start-up bench also measures the settling of the whole macro's supply current, because the filtered lines reach the mcc with a time constant of about 2.6 us (4.8 us at slow with the gate load). With the start-up fault applied the macro still draws 0.36 mA at tt and 0.45 mA at fast from its dividers and the parts on raw lines, so a guard of 0.5 mA would have passed a dead bias at a slightly higher leakage. The guard is 1 mA, against 1.6 mA for a started macro at slow. Settling after the ramp was 2.1 us at tt, 6.3 us at slow and 1.2 us at fast (startup bench on the design of that time, with the tt code at 8, before the DAC base of 6 and the drive capacitor). The figures in this section are from that design. On the present design the sign-off run of 2026-12-24 15:21 UTC gives 2.84, 7.14 and 1.76 us for the macro (startup row).
 
 ## Supply current read before the lines settled
-With the line filters in, the supply bench read 2.219 mA at tt (code 8) in its window 13 to 15 us after a 5 us ramp, while the current settles at 2.274 mA. The lines reach the mcc's tails and loads through 320 kOhm, and the gate load of those devices adds about 5 pF to each line's 8 pF. The bench now averages from 43 to 45 us after the ramp, which gives 2.274 mA (supply bench, tt).
+With the line filters in, the supply bench read 2.219 mA at tt (code 8) in its window 13 to 15 us after a 5 us ramp, while the current settles at 2.274 mA. The lines reach the mcc's tails and loads through 320 kOhm, and the gate load of those devices adds about 5 pF to each line's 8 pF. The bench now averages from 43 to 45 us after the ramp, which gave 2.274 mA (supply bench, tt, on the design of that time with the tt code at 8). On the present design the sign-off run of 2026-12-24 15:21 UTC gives 2.248 mA (supply row).
 
 ## Replica loop probe not netlisted
 The stability bench opened the buffer's replica loop at the ports AMP and BIAS of buffer_stage, the cell that buffer wraps. The sign-off tool only netlists cells that a deck instantiates by name, so buffer.sp was left out and ngspice stopped with "Mismatch: 0 formal but 3 actual params" (stability bench, slow). The bench places the closed buffer beside the opened stage.
@@ -63,10 +63,10 @@ The aim was 3.5 pA/rtHz at the worst corner. While the fast corner was out of tr
 VDTA1's gmF degeneration (rppd 2u by 0.3u) is below the PCell's least length of 0.5 um, and the PCell silently draws 0.5 um, so LVS found W=2 L=0.5 against L=0.3. It is now 2.7u by 0.5u, which has the same resistance within 0.2% (73.9 against 73.8 Ohm at tt, head resistance included). vdta.sp takes the width as the parameter wdf.
 
 ## C1 larger than one MIM may be
-C1 as one 81.6 um MIM broke MIM.g (at most 5625 um2 per device). C1 and C2 are now arrays of one 36.5 um unit, five for C1 and two for C2, which keeps both areas within 0.1% and makes their ratio a whole number of units. The bottom plates are joined by narrow Metal5 bridges, because a Metal5 plane over the array is wider than 30 um and needs slits (Slt.c.M5).
+C1 as one 81.6 um MIM broke MIM.g (at most 5625 um2 per device). C1 and C2 became arrays of one 36.5 um unit, five for C1 and two for C2, which kept both areas within 0.1% and made their ratio a whole number of units. The unit was later enlarged to 37.4 um for cap_ratio at fast (see "Bandwidth and PORT2 over the TIA's output" and the design review, item 36), so C1 is five 37.4 um units and C2 two. The bottom plates are joined by narrow Metal5 bridges, because a Metal5 plane over the array is wider than 30 um and needs slits (Slt.c.M5).
 
 ## C node parasitic at the fast corner
-The first drawn core gave cap_ratio 10.03 at fast, against 11.6 on the schematic. The extraction adds about 150 fF on CN1 and 70 fF on CN2, most of it to VSS and to the neighbouring lanes of the routing channel. CN1 and CN2 now share the channel lane next to the output stages, and an empty lane on either side of them and of CPL keeps the lateral coupling down, which gave 10.79. VDTA2 is drawn mirrored, so that its gmF pair and X stages sit next to C2 and the CN2 lane is short, which gave 10.92, and segments with an even finger count keep the X drains inside the segments, which gave 11.04. Note that each 36.5 um MIM unit adds about 8 fF of top-plate fringe to VSS in the extraction, about 40 fF of the 135 fF that the layout adds on CN1.
+The first drawn core gave cap_ratio 10.03 at fast, against 11.6 on the schematic. The extraction adds about 150 fF on CN1 and 70 fF on CN2, most of it to VSS and to the neighbouring lanes of the routing channel. CN1 and CN2 now share the channel lane next to the output stages, and an empty lane on either side of them and of CPL keeps the lateral coupling down, which gave 10.79. VDTA2 is drawn mirrored, so that its gmF pair and X stages sit next to C2 and the CN2 lane is short, which gave 10.92, and segments with an even finger count keep the X drains inside the segments, which gave 11.04. Note that each MIM unit (then 36.5 um) adds about 8 fF of top-plate fringe to VSS in the extraction, about 40 fF of the 135 fF that the layout adds on CN1.
 
 ## Full-scale drive short at slow
 The thd and headroom benches set the tone from the small-signal gain at 5 MHz. At slow the transient then gave 165 mVpp at OUT instead of 200, because the gmS pairs compress at full scale and detune the filter. The first cut's headroom margin of 0.14 mV was measured at that level. Both benches now scale the drive until OUT is within 1% of 200 mVpp (at most four transients). At full scale the first cut reads -2.4 mV of headroom and 3.09% THD at slow (code 22).
@@ -146,6 +146,9 @@ Capacitive coupling of the same sense as the mutual inductance was tried on the 
 ## Sign-off run of 35 minutes
 With the drawn core and the levelled drive, `signoff run signoff/shaper.toml` took 35 minutes on 8 cores shared with another simulation job, and the headroom bench alone used 140 CPU minutes of it. Its mismatch row runs 20 samples at slow, and each sample ran up to four thd transients to level the drive and then the headroom transient. The headroom deck now writes OUT itself and levels on its own runs, which spares one transient per level. The whole run then took 18 minutes (headroom 43 CPU minutes).
 
+## Headroom bench no cheaper with fewer saved vectors
+Each headroom run levelled its drive on the probe deck itself, which saves Vds and Vdsat of all 489 transistors of the extracted mcc, so the saves were taken to be what made a mismatch sample cost 109 s (slow, sample 1: trim search 16 s, ac 2 s, two probe transients of 44 and 47 s). The same deck with no device saved took 45 s as well (0.5 ns step over 3 us, slow sample 1), so the transient's time step, not the saves, sets the cost. The bench now levels on the deck with the lists empty and a 2 ns step over 2 us (6 to 12 s a run, 0.08% under the probe's level), aims at 0.5% there, and runs the probe once at 0.5 ns. A sample then takes 89 s (both counted in runs of two samples side by side, signoff sim headroom at slow with two samples), about 18% less, and the probe is 50 of them. A 4 ns level step took longer than 2 ns (10 s, with smaller steps forced) and read 0.5% low. A probe at 1 ns would halve the probe (26 s) but moves the least margin by +0.025 mV at slow and -0.04 mV at fast (2 ns: +0.14 and -0.20 mV), so the probe keeps the row's own 0.5 ns step. At fast the compressing output needed four light runs to land within 0.5%, so the light runs may take six.
+
 ## Trim step at the fast code with base 6
 With the base at 6 units the fast corner trims at code 3 and the step next to it is 4.58% (codes bench, fast), against 2.28% at tt and 1.46% at slow. The map needs about 3.3 times of DAC current (8.7 to 28.5 units, interpolated) from fast to slow with the filtered lines, against the 2.8 times that a linear DAC with a step of 3% or less at the fast code can hold (see "Trim resolution"). Bases of 5 and 7 moved every code by one and gave the same centres.
 
@@ -153,10 +156,10 @@ With the base at 6 units the fast corner trims at code 3 and the step next to it
 The first block runs of the model drove each mcc copy from its own bias, DAC and line filters, with the signal ports held at the shaper's levels. The filtered VPT sagged by 33 mV against the DAC's output and the CN1 source took 228 uA, so the gmS pair ran unbalanced, and the measured admittances left 4 to 12% of the shaper's node currents unexplained at tt. The levels deck now reads every port and line of the mcc from the shaper's own operating point at the corner and code, and the block runs hold them there. The measured admittances then reproduce the shaper's centre within 0.13%.
 
 ## Model without the bias lines
-With every line held at AC ground the model's centre came out 3.6% low at tt (4.736 against 4.911 MHz). NB and PB carry the tails' and the Z loads' transconductances, and 8 pF is only 4 kOhm at 5 MHz, so the signal moves them by about 1%. The model has both lines as nodes with their filters, which brings it to -0.10%. The other four lines move the centre by 0.13% or less.
+With every line held at AC ground the model's centre came out 3.6% low at tt (4.736 against 4.911 MHz, on the design with 20 pF tanks driven through Rp). On the present design the parameter set of a model bench run at tt gives 3.7% low with NB and PB held. NB and PB carry the tails' and the Z loads' transconductances, and 8 pF is only 4 kOhm at 5 MHz, so the signal moves them by about 1%. The model has both lines as nodes with their filters, which brings it to -0.10%. The other four lines move the centre by 0.13% or less.
 
 ## Model with one gain into ZP
-With the two inputs of each gmF stage given one gain, as eq. 16 of the VDTA paper has it, the model's centre came out 1.1% low at tt although the gains differ by only about 1%. V(CN1) and V(CPL) are close in the mcc, so a small common-mode gain weighs much. Each input now has its own gain.
+With the two inputs of each gmF stage given one gain, as eq. 16 of the VDTA paper has it, the model's centre came out 1.1% low at tt although the gains differ by only about 1% (design with 20 pF tanks driven through Rp). The model bench's parameter set of the present design at tt gives 0.86% low with the mean of the two gains and 1.46% low with the P input's. V(CN1) and V(CPL) are close in the mcc, so a small common-mode gain weighs much. Each input now has its own gain.
 
 ## Figures split by ngspice's notes
 In the code sweep of the yield bench a figure went missing: ngspice wrote "Note: Starting dynamic gmin stepping" to stderr in the middle of a printed line, because both streams shared the run log. Each run now writes stderr to a file of its own.
@@ -184,7 +187,7 @@ Three changes followed:
 
 1. The series capacitors on the opamp's output took the TIA loop's phase margin with a 3 pF element from 63.9 to 43.9 degrees at tt. A resistor between the TIA's output and the drive capacitors, outside the loop, restored it: 250 Ohm gave 53.8, 52.3 and 56.0 degrees at tt, slow and fast, 500 Ohm 60.3 degrees at tt and 1 kOhm 63.9 degrees. Its damping rises with frequency (w^2 Cin^2 R), so it moved the trim up by about three codes and cost about 0.2 MHz of bandwidth at slow in the model.
 2. The trim then ran out of the map at slow (still +0.39 dB at code 31), because the 20 pF primary and the 18.4 pF secondary needed about 1.6 times the gmS of the first cut. Less gmS degeneration and a DAC base of 7 units brought slow back to code 30, but the X loads then carried so much steered current that the headroom bench read -67.4 mV at slow, and THD rose to 3.17% at slow (the TIA's own output 9.5% at 387 mVpp, from the drive capacitors' current).
-3. Both tanks went to 0.6 of their capacitance with every resistor of the tanks 1/0.6 times larger: 8.4 pF of drive behind 417 Ohm, 12 pF in the primary with 5.3 kOhm legs to 0.65 VDD, 11 pF in the secondary with 21.7 kOhm legs to 0.35 VDD. The shape in the model is the same, the trim needs 0.6 of the gmS, and the gmS stages and the steered fraction are back near the first cut's. The replica tail went to 70 uA so that fast and slow trim at codes 3 and 25. The model gives -0.53, +0.56 and -0.65% of offset at tt, slow and fast for this point (d sets of the search), and -0.14 and -2.24% at the two crossings.
+3. Both tanks went to 0.6 of their capacitance with every resistor of the tanks 1/0.6 times larger: 8.4 pF of drive behind 417 Ohm, 12 pF in the primary with 5.3 kOhm legs to 0.65 VDD, 11 pF in the secondary with 21.7 kOhm legs to 0.35 VDD. The shape in the model is the same, the trim needs 0.6 of the gmS, and the gmS stages and the steered fraction are back near the first cut's. The replica tail went to 70 uA so that fast and slow trim at codes 3 and 25. The model gives -0.53, +0.56 and -0.65% of offset at tt, slow and fast for this point (the model search, make design, on the parameter sets measured before this change). Its figures for the two crossings are not kept here, because the make design run below gives them on the built point's own parameter sets.
 
 The built point as recorded by `make design` (the model bench's parameter sets of the final design at each set's own supply and temperature, the gmS of both VDTAs scaled continuously to the equal-level point, run on 2026-12-24 after the sign-off run below):
 
@@ -198,7 +201,7 @@ The built point as recorded by `make design` (the model bench's parameter sets o
 
 No ripple at any set. The first cut gave -16, -20 and -11 dB at 1 MHz at tt, slow and fast, so the drive capacitor steepens the lower skirt by about 10 to 15 dB there.
 
-With the steering line at 0.815 VDD (below) the sign-off run of 2026-12-24 15:21 UTC gives fc_trim of 4.975, 4.987 and 5.021 MHz at tt, slow and fast (codes 11, 25 and 3). The equal-level point, interpolated between the two codes next to the sign change, sits at -0.42, +0.11 and -0.52% of 5.0 MHz, against -2.85, -2.25 and -3.43% before. The offset of 0.2% at every corner that the trim budget asks for is not reached. The model's spread between slow and fast stays near 1.2% over every point of the search, and the crossing of ff MOS with slow R and C sits 2 to 3.5% low in every one. Three attempts are recorded above: the drive capacitor with the tuned secondary (tt 0.00, slow +0.57, fast 0.00% in the model with the first cut's losses), the same with 250 Ohm before the drive (+0.20, +0.98 and -0.16%), and the tanks at 0.6 of their impedance level (-0.53, +0.56 and -0.65%).
+With the steering line at 0.815 VDD (below) the sign-off run of 2026-12-24 15:21 UTC gives fc_trim of 4.975, 4.987 and 5.021 MHz at tt, slow and fast (codes 11, 25 and 3). The equal-level point, interpolated between the two codes next to the sign change, sits at -0.42, +0.11 and -0.52% of 5.0 MHz, against -2.85, -2.25 and -3.43% before. The offset of 0.2% at every corner that the trim budget asks for is not reached. The model's spread between slow and fast stays near 1.2% over every point of the search. The crossing of ff MOS with slow R and C is -0.66% in the make design run of the built point above, which is the figure kept for it. The search on the parameter sets measured before the built point had put it at -2.24% for this point and 2 to 3.5% low for every point searched, and those sets no longer describe the built circuit. Three attempts are recorded above: the drive capacitor with the tuned secondary (tt 0.00, slow +0.57, fast 0.00% in the model with the first cut's losses), the same with 250 Ohm before the drive (+0.20, +0.98 and -0.16%), and the tanks at 0.6 of their impedance level (-0.53, +0.56 and -0.65%).
 
 ## Bandwidth and PORT2 over the TIA's output
 The own conductances of the ports and the C nodes were cut neither at the ports nor at the C nodes (see "Ports' own conductance with longer Z loads"), so the coupling was raised with the coupling legs only. 1.3 kOhm is as far as pole_ratio allows: the model bench gives 10.82, 10.68 and 11.18 at tt, slow and fast. In the model, bandwidth at slow and PORT2 over the TIA's output pull in opposite directions through the secondary's damping: 10 kOhm of secondary legs (20 pF tanks) gave 2.66 MHz at slow with 0.35 at tt, and 20 kOhm gave 2.36 MHz with 0.52. The built point gives 2.94, 2.68 and 3.09 MHz at tt, slow and fast and 2.91 to 3.01 MHz in the mismatch run (sign-off run of 2026-12-24 15:21 UTC). PORT2 over the TIA's output is about 0.42 at tt, so the TIA swings 514 mVpp at full scale there (thd bench, tia_vpp_mv), 416 at slow and 719 at fast. The 0.55 aim needs the ports' own losses cut.
