@@ -69,7 +69,7 @@ C1 as one 81.6 um MIM broke MIM.g (at most 5625 um2 per device). C1 and C2 becam
 The first drawn core gave cap_ratio 10.03 at fast, against 11.6 on the schematic. The extraction adds about 150 fF on CN1 and 70 fF on CN2, most of it to VSS and to the neighbouring lanes of the routing channel. CN1 and CN2 now share the channel lane next to the output stages, and an empty lane on either side of them and of CPL keeps the lateral coupling down, which gave 10.79. VDTA2 is drawn mirrored, so that its gmF pair and X stages sit next to C2 and the CN2 lane is short, which gave 10.92, and segments with an even finger count keep the X drains inside the segments, which gave 11.04. Note that each MIM unit (then 36.5 um) adds about 8 fF of top-plate fringe to VSS in the extraction, about 40 fF of the 135 fF that the layout adds on CN1.
 
 ## Full-scale drive short at slow
-The thd and headroom benches set the tone from the small-signal gain at 5 MHz. At slow the transient then gave 165 mVpp at OUT instead of 200, because the gmS pairs compress at full scale and detune the filter. The first cut's headroom margin of 0.14 mV was measured at that level. Both benches now scale the drive until OUT is within 1% of 200 mVpp (at most four transients). At full scale the first cut reads -2.4 mV of headroom and 3.09% THD at slow (code 22).
+The thd and headroom benches set the tone from the small-signal gain at 5 MHz. At slow the transient then gave 165 mVpp at OUT instead of 200, because the gmS pairs compress at full scale and detune the filter. The first cut's headroom margin of 0.14 mV was measured at that level. Both benches then scaled the drive until OUT was within 1% of 200 mVpp (at most four transients). The thd bench still does; the headroom bench now levels on light transients first ("Headroom bench no cheaper with fewer saved vectors"). At full scale the first cut reads -2.4 mV of headroom and 3.09% THD at slow (code 22).
 
 ## Shorted x- load read as triode
 Once the headroom bench covered the x- loads, the x- load of a VDTA whose X- goes to VDD (drain and source both on VDD) read -139 mV, its own vdsat. The bench now leaves out a load whose |Vds| never exceeds 1 mV.
@@ -144,7 +144,7 @@ A resistor between the ports is the only element that moves the point by more th
 Capacitive coupling of the same sense as the mutual inductance was tried on the schematic (no wire loads; the schematic's own figures are -2.68, -2.10 and -3.24%). X-2 of VDTA2 drove a node of 8 kOhm rail legs, which carries 0.89 V(PORT2) at 166 degrees, and a cap from PORT1 to that node gave -2.72% at tt with 0.6 pF and -3.05% with 1.3 pF. With 4 kOhm and 2.4 pF it gave -3.15%. A direct 1.1 pF between the ports gave -2.30% with the band at tt narrowed to 2.49 MHz, which is the same trade as less coupling resistance. The point follows the strength of the coupling rather than its frequency law, unlike an ideal nodal model of the mcc with the ports' own conductance (122 and 36 uS). That model moved the point by 2% for 0.5 pF and overstates most sensitivities several times (Cs 10% larger gives +2.2% there).
 
 ## Sign-off run of 35 minutes
-With the drawn core and the levelled drive, `signoff run signoff/shaper.toml` took 35 minutes on 8 cores shared with another simulation job, and the headroom bench alone used 140 CPU minutes of it. Its mismatch row runs 20 samples at slow, and each sample ran up to four thd transients to level the drive and then the headroom transient. The headroom deck now writes OUT itself and levels on its own runs, which spares one transient per level. The whole run then took 18 minutes (headroom 43 CPU minutes).
+With the drawn core and the levelled drive, `signoff run signoff/shaper.toml` took 35 minutes on 8 cores shared with another simulation job, and the headroom bench alone used 140 CPU minutes of it. Its mismatch row runs 20 samples at slow, and each sample ran up to four thd transients to level the drive and then the headroom transient. The headroom deck then wrote OUT itself and levelled on its own runs, which spared one transient per level. The whole run then took 18 minutes (headroom 43 CPU minutes). The levelling has changed again since ("Headroom bench no cheaper with fewer saved vectors").
 
 ## Headroom bench no cheaper with fewer saved vectors
 Each headroom run levelled its drive on the probe deck itself, which saves Vds and Vdsat of all 489 transistors of the extracted mcc, so the saves were taken to be what made a mismatch sample cost 109 s (slow, sample 1: trim search 16 s, ac 2 s, two probe transients of 44 and 47 s). The same deck with no device saved took 45 s as well (0.5 ns step over 3 us, slow sample 1), so the transient's time step, not the saves, sets the cost. The bench now levels on the deck with the lists empty and a 2 ns step over 2 us (6 to 12 s a run, 0.08% under the probe's level), aims at 0.5% there, and runs the probe once at 0.5 ns. A sample then takes 89 s (both counted in runs of two samples side by side, signoff sim headroom at slow with two samples), about 18% less, and the probe is 50 of them. A 4 ns level step took longer than 2 ns (10 s, with smaller steps forced) and read 0.5% low. A probe at 1 ns would halve the probe (26 s) but moves the least margin by +0.025 mV at slow and -0.04 mV at fast (2 ns: +0.14 and -0.20 mV), so the probe keeps the row's own 0.5 ns step. At fast the compressing output needed four light runs to land within 0.5%, so the light runs may take six.
