@@ -32,8 +32,9 @@ cclosed closed_out 0 2p
 * starting levels
 * from zero volts newton lost its way in the opamp and the buffer loops, and at ss, 1.08 V and 0 C the
 * operating point came only from the transient fallback. these levels of that corner let it converge directly at all three.
-.nodeset v(nb)=0.44 v(pb)=0.54 v(ref)=0.78 v(in)=0.78 v(out)=0.78
-+ v(xtia.xamp.tail)=0.36 v(xtia.xamp.d1)=0.54 v(xtia.xamp.n1)=0.64 v(xtia.xamp.mid)=0.64
+.nodeset v(nb)=0.44 v(pb)=0.54 v(ref)=0.78 v(in)=0.77 v(out)=0.53
++ v(xtia.xamp.tail)=0.36 v(xtia.xamp.d1)=0.55 v(xtia.xamp.n1)=0.56 v(xtia.xamp.mid)=0.56
++ v(xtia.xamp.ng)=0.40 v(xtia.xamp.nd)=0.40 v(xtia.xamp.nb_tail)=0.44
 + v(amp)=0.95 v(bias)=0.95 v(xbuf.tail)=0.27 v(xbuf.replica)=0.54 v(xbuf.pair1)=0.46 v(xbuf.pair2)=0.48 v(xbuf.cascode)=0.76
 + v(xclosed.bias)=0.95 v(xclosed.xstage.tail)=0.27 v(xclosed.xstage.replica)=0.54 v(xclosed.xstage.pair1)=0.46
 + v(xclosed.xstage.pair2)=0.48 v(xclosed.xstage.cascode)=0.76

@@ -13,6 +13,7 @@ SOURCE = re.compile(r"^onoise_[a-z]+\.(.+)\.([^.]+)$")
 BLOCKS = (
     ("xtia.xamp.", "opamp"),
     ("xtia.xrf.", "RF"),
+    ("xtia.xrs.", "level shift"),
     ("xtia.xcf.", "CF"),
     ("xmcc.xv1.", "VDTA1"),
     ("xmcc.xv2.", "VDTA2"),

@@ -1,5 +1,6 @@
 .subckt tia IN OUT FB REF NB PB VDD VSS
 xamp REF IN OUT NB PB VDD VSS opamp
 xrf FB IN VSS rppd w=1u l=311.4u $ 80 kohm, about 0.45 pA/rtHz
-xcf FB IN cap_cmim w=13.62u l=13.62u $ 0.28 pF, rf*cf within 0.1% of the 40 kohm, 0.57 pF design
+xrs VDD IN VSS rppd w=1u l=396.4u $ 101.8 kohm, its 0.28 vdd drives a current through rf that holds the output at 0.5 vdd
+xcf FB IN cap_cmim w=12.8u l=12.8u $ 0.25 pF, pole near 8 MHz, holds the gain at 4.2 to 5.8 MHz within 1% of the class A opamp's with 0.28 pF
 .ends tia

@@ -31,6 +31,7 @@ def test_unknown_instance_keeps_its_name():
     assert noise.block_of("onoise_n.xdut.xspare.xr1.nr1") == "xspare"
     assert noise.block_of("onoise_n.xdut.xmcc.xv2.xmlxp.nsg13_lv_pmos") == "VDTA2"
     assert noise.block_of("onoise_r.xdut.xlines.xcnb.r1") == "lines"
+    assert noise.block_of("onoise_n.xdut.xtia.xrs.nr1") == "level shift"
 
 
 def test_table_lists_every_block(cases):
