@@ -32,7 +32,7 @@ Each block is one hand-written subcircuit in spice/. The leaf cells bias, vref, 
 |---|---|
 | bias | beta-multiplier constant-gm core with rppd R_B, leakage sink and start-up branch; lines NB and PB |
 | vref | rppd divider to 0.72 VDD with 50 pF of cmim |
-| tia | two-stage Miller opamp (290 uA input pair, PMOS common-source output) with RF 80 kOhm and CF 0.28 pF, RF CF pole near 7 MHz |
+| tia | two-stage Miller opamp (300 uA input pair, class AB output of a PMOS common-source device and an NMOS sink whose gate follows the first stage through 2 pF) with RF 80 kOhm and CF 0.25 pF, RF CF pole near 8 MHz, and 101.8 kOhm from IN to VDD, whose current through RF holds the output at 0.5 VDD |
 | mcc | VDTA1 and VDTA2, C1 (five 37.4 um cmim units, about 10.5 pF) and C2 (two units), coupling resistor of 1.3 kOhm made as rppd legs to the rails at 0.72 VDD |
 | lines | 320 kOhm of rppd and 8 pF of cmim on each of NB, PB, PL, STX, STD and VPT before the mcc |
 | dac | code inverters, PMOS current cells (base of 6 units, then 1, 2, 4, 8 and 16), steering replica on a 70 uA tail, load replica for PL, divider for STD (0.815 VDD) and VPT (0.65 VDD) |

@@ -218,3 +218,29 @@ With each corner's trimmed code held, the ac bench of the sign-off run of 2026-1
 The supply part is +4.1% at slow and +4.0% at fast from 1.08 to 1.32 V at 0 C (+5.1 and +4.3% at 85 C). The temperature part is -2.6% at slow and -1.6% at fast from 0 to 85 C at 1.08 V (-1.6 and -1.3% at 1.32 V). Every corner now meets fc_pvt, with 1.3% to spare at slow, 85 C and 1.08 V.
 
 The parts were placed in the model on the design with 20 pF tanks (slow, code 29): substituting the block runs' parameters of 1.32 V into those of 1.08 V one group at a time moved the centre by +3.1% through gmF, +1.4% through gmS and +0.6% through the X+ losses. The constant-gm core's lines carry about 21% more current at 1.32 V than at 1.08 V at slow (the tails went from 162 to 196 uA in an operating point), because its uncascoded devices see the supply on their drains. Substituting the 85 C parameters moved it by -5.7% through gmS and -1.1% through gmF: at 85 C the X+ steering device of VDTA1 sat 53 mV above its Vdsat, the steered fraction fell from 0.87 to 0.81 and the gmS pair ran unbalanced (97 against 160 uA). Twice as wide X loads did not change the temperature part (-6.1% against -6.3%, ac at fixed code 31), and a steering line at 0.78 VDD recovered 0.4%. The 0.6 scaling of the tanks brought the steered fraction at the slow code from about 0.9 down to 0.55, which is most of the improvement in the table above. A cascoded bias core and a steering line that follows the threshold are the remaining levers.
+
+## TIA distortion at REF with a class A output
+The TIA's own THD was 1.57, 2.32 and 6.74% at tt, slow and fast at full scale (thd bench, tia_thd_pct, sign-off run of 2026-12-24 15:21 UTC), and 1.38, 2.03 and 4.32% from the schematics. RF held its output at REF (0.72 VDD), so at fast the peak came within 28 mV of VDD, and the class A sink of 170 uA at tt saw load peaks of 70 to 95 uA through the drive capacitors. The output PMOS sat near weak inversion, so its current followed n1 almost exponentially.
+
+Trials, thd bench from the schematics unless named (tia_thd_pct, tt / slow / fast):
+
+| Trial | tt | slow | fast |
+|---|---|---|---|
+| 101.8 kOhm from IN to VDD alone, output at 0.5 VDD | 1.35 | - | 1.06 |
+| and a class AB sink: its gate on NB through 205 kOhm, 1 pF from n1 | 0.41 | 0.68 | 0.35 |
+| and the sink's gate on its own diode (built) | 0.10 | 0.12 | 0.27 |
+| built, extracted core | 0.116 | 0.142 | 0.311 |
+
+The level shift alone was not run at slow. It took the fast peak off the rail but left the class A stage's second harmonic (1.31% at tt). The first class AB trial missed 0.5% at slow (HD2 0.67%), because the PMOS ran at a gm/Id near 24 against about 10 for the sink (1u long, at NB's density), so the two devices' second harmonics did not cancel. Transients at that trial's level at slow (code 26) gave 0.59% with 2 pF from n1, 0.55% with the PMOS at 320u and 0.37% with the PMOS at 160u and 2 pF. A sink of twice the width on NB gave 0.15% but drew twice its current, so it was not kept.
+
+The built stage biases the sink (60u by 0.5u) from its own diode (4u by 0.5u, 10 uA from PB) through 205 kOhm, and 2 pF carry n1 to its gate. The PMOS is 80u wide, so both devices run at a gm/Id of 14 to 15. The tail is 2u narrower to pay the diode's 10 uA, and the TIA takes 0.486 mA at tt against 0.491 before. The supply bench gives 2.243 mA at tt (extracted core).
+
+THD at OUT was 1.131, 1.219 and 2.259% and is now 1.295, 1.192 and 3.119% (extracted core), because the TIA's own second harmonic had cancelled part of the mcc's at tt and fast. The mcc's distortion stays open on signoff/pending.
+
+## TIA gain fell with the class AB output
+With CF at 0.28 pF the class AB opamp took the TIA's transimpedance at 5 MHz from 69.1 to 66.2 kOhm at tt (ac of the shaper with the TIA's output probed, code 11, schematic). The ac bench's centre at tt fell from 4.973 to 4.945 MHz, and the noise bench rose from 2.424 to 2.558 pA/rtHz at tt, mostly because every contribution after the TIA rose by about 4%. The TIA loop now crosses at 71 instead of 40 MHz with the 5 pF element, at about the same phase margin (stability deck, tt), so the closed loop lost the peaking that the old opamp added below the RF CF pole. CF went to 0.25 pF (12.8 um), which gives 72.14, 69.14 and 65.15 kOhm at 4.17, 5.0 and 5.83 MHz against 72.15, 69.10 and 65.03 kOhm before at tt, within 1% at slow and fast. The ac bench then gives 4.980 MHz at tt and 5.037 MHz at fast against 4.973 and 5.033 before.
+
+## Bias share of the input noise with the sink off NB
+With the sink biased from its own diode, the bias core's share of the input noise rose from 0.160 to 0.274 pA/rtHz at tt (noise bench, schematic). An ideal current source in place of the diode's PB device left it at 0.277, so it came through NB into the tail. 205 kOhm and 2 pF on the tail's gate took it to 0.058 and the total from 2.468 to 2.454 pA/rtHz at tt.
+
+The noise bench (extracted core) now gives 2.535, 1.866 and 3.794 pA/rtHz at tt, slow and fast against 2.505, 1.836 and 3.739 before. The level shift adds 0.403, 0.368 and 0.462 pA/rtHz of its own, and the opamp gives 0.846, 0.882 and 0.902.
