@@ -13,15 +13,15 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 # each vdta as instantiated in spice/mcc.sp: its pin nets, then its parameters in um
 VDTA1 = {
     "nets": {"P": "CPL", "N": "CN1", "ZP": "PORT1", "ZN": "CPL", "XP": "CN1", "XM": "VDD"},
-    "wf": 86, "lf": 0.8, "ntf": 25, "nlf": 25, "wdf": 2.7, "rdf": 0.5, "ws": 40, "nts": 15, "rds": 0.6, "wst": 150, "nlx": 15,
+    "wf": 120, "lf": 0.5, "ntf": 25, "nlf": 25, "wdf": 5.4, "rdf": 0.5, "ws": 40, "nts": 15, "rds": 0.6, "wst": 150, "lst": 2, "nlx": 15,
 }
 VDTA2 = {
     "nets": {"P": "CPL", "N": "CN2", "ZP": "PORT2", "ZN": "CPL", "XP": "CN2", "XM": "VDD"},
-    "wf": 35, "lf": 0.8, "ntf": 14, "nlf": 14, "wdf": 2, "rdf": 5.5, "ws": 40, "nts": 8, "rds": 6.4, "wst": 80, "nlx": 8,
+    "wf": 49, "lf": 0.5, "ntf": 14, "nlf": 14, "wdf": 2, "rdf": 3.7, "ws": 40, "nts": 8, "rds": 6.4, "wst": 80, "lst": 2, "nlx": 8,
 }
 # capacitor arrays as unit side in um and units, coupling legs as width and length in um
-C1 = (37.4, 5)
-C2 = (37.4, 2)
+C1 = (41, 5)
+C2 = (41, 2)
 LEG_UP = (4, 27.59)
 LEG_DOWN = (4, 71.38)
 PORTS = ["PORT1", "PORT2", "VPT", "STD", "STX", "PL", "NB", "PB", "VDD", "VSS", "CN1", "CN2", "CPL"]

@@ -27,22 +27,31 @@ xs3 STX g3 s3 VDD sg13_lv_pmos w=4u l=0.13u
 xs4 STX g4 s4 VDD sg13_lv_pmos w=4u l=0.13u
 
 * steering replica: the diode carries I_DAC of the 70 uA tail, so STX - STD sets the steered fraction
-xrx STX STX sr VSS sg13_lv_nmos w=60u l=1u ng=12
-xrd VDD STD sr VSS sg13_lv_nmos w=60u l=1u ng=12
+xrx STX STX sr VSS sg13_lv_nmos w=60u l=2u ng=12
+xrd VDD STD sr VSS sg13_lv_nmos w=60u l=2u ng=12
 xrt sr NB VSS VSS sg13_lv_nmos w=14u l=1u ng=7
 
 * load replica: a 30 uA half circuit steered as in the vdta, its x current sets PL
 xlt sl NB VSS VSS sg13_lv_nmos w=6u l=1u ng=3
-xlx PL STX sl VSS sg13_lv_nmos w=30u l=1u ng=6
-xld VDD STD sl VSS sg13_lv_nmos w=30u l=1u ng=6
+xlx PL STX sl VSS sg13_lv_nmos w=30u l=2u ng=6
+xld VDD STD sl VSS sg13_lv_nmos w=30u l=2u ng=6
 xlp PL PL VDD VDD sg13_lv_pmos w=24u l=1u ng=3
 
-* steering line at 0.815 VDD and port reference at 0.65 VDD
-* the steering line sits high for the gmS2 pair device, whose drain must clear PORT2's peak at slow
-* the port reference feeds the gmS pairs directly, so its pole sits near 100 kHz
-xstu VDD STD VSS rppd w=0.5u l=51.2u
-xstm STD VPT VSS rppd w=0.5u l=45.7u
-xstd VPT VSS VSS rppd w=0.5u l=180u
+* steering line at 0.835 VDD
+* the steering line sits high for the gmS pair devices, whose drains must clear the ports' peaks at slow
+xstu VDD STD VSS rppd w=0.5u l=45.7u
+xstd STD VSS VSS rppd w=0.5u l=231.2u
+
+* port reference from a replica of the gmF device on ZP
+* VS sits one gmF Vgs under the coupling node's level and VPT takes 0.22 of it, so the ports rise where
+* the threshold falls and the gmF device on ZP keeps its room at ff, 85 C, 1.32 V
+xgu VDD G73 VSS rppd w=0.5u l=124u
+xgd G73 VSS VSS rppd w=0.5u l=336u
+xvf VDD G73 VS VSS sg13_lv_nmos w=7.5u l=0.5u $ about 2.5 uA/um, near the gmF devices' density
+xvs VS NB VSS VSS sg13_lv_nmos w=4u l=1u ng=2
+xpa VDD VPT VSS rppd w=0.5u l=168.4u
+xpb VPT VS VSS rppd w=0.5u l=442u
+xpc VPT VSS VSS rppd w=0.5u l=447.5u
 xcstd STD VSS cap_cmim w=60u l=60u
 * 45 pF on VPT as six 70.7 um units, because one MIM may hold at most 5625 um2
 xcvpt1 VPT VSS cap_cmim w=70.7u l=70.7u
@@ -57,4 +66,6 @@ cwstx STX VSS 50f
 cwpl PL VSS 50f
 cwsr sr VSS 10f
 cwsl sl VSS 10f
+cwvs VS VSS 10f
+cwg73 G73 VSS 10f
 .ends dac

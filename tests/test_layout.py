@@ -26,8 +26,8 @@ def test_interleave_mirrors_every_other_round(mcc):
 
 def test_stages_follow_the_vdta_rules(mcc):
     sizes = mcc.stages(mcc.VDTA1)
-    assert sizes["gmf"] == (86, 0.8, 17)
-    assert sizes["steering"] == (150, 1, 30)
+    assert sizes["gmf"] == (120, 0.5, 24)
+    assert sizes["steering"] == (150, 2, 30)
     assert sizes["gmf_load"] == (200, 1, 25)
 
 
