@@ -28,6 +28,14 @@ FULL_SCALE_VPP = 2 * OUT_AMPLITUDE
 LEVEL_TOLERANCE = 0.01
 LEVEL_RUNS = 4
 
+# the full-scale transients of the thd and headroom decks, and the coarse one that levels their drive
+# the coarse runs read the level about 0.1% under the full ones, so they aim at 0.5% and the full run must land within 1%
+THD_TRAN = "tran 0.5n 4u 0 0.5n"
+PROBE_TRAN = "tran 0.5n 3u 0 0.5n"
+LEVEL_TRAN = "tran 2n 2u 0 2n"
+LEVEL_AIM = 0.005
+LIGHT_LEVEL_RUNS = 6
+
 
 def code_bits(code, bits=trim.BITS):
     return {f"b{bit}": (code >> bit) & 1 for bit in range(bits)}
@@ -53,14 +61,26 @@ def trim_step_pct(centres, code):
 
 
 def level_drive(measure, drive, target=FULL_SCALE_VPP, tolerance=LEVEL_TOLERANCE, runs=LEVEL_RUNS):
-    """Scale the drive until the level of measure(drive) = (level, record) is within tolerance of target."""
+    """Scale the drive until the level of measure(drive) = (level, record) is within tolerance of target.
+
+    The second and later steps go along the secant of the last two runs, because the output compresses at full
+    scale and a plain ratio step closes in slowly; a secant that does not point up the level falls back to the ratio."""
+    previous = None
     for _ in range(runs):
         level, record = measure(drive)
         if not math.isfinite(level) or level <= 0:
             raise ValueError(f"output level {level!r} at a drive of {drive:g}")
         if abs(level / target - 1) <= tolerance:
             return drive, level, record
-        drive *= target / level
+        step = drive * target / level
+        if previous is not None:
+            slope = (level - previous[1]) / (drive - previous[0]) if drive != previous[0] else 0.0
+            if slope > 0:
+                secant = drive + (target - level) / slope
+                if 0.5 * step < secant < 2 * step:
+                    step = secant
+        previous = (drive, level)
+        drive = step
     raise ValueError(f"output level still {level:g} against {target:g} after {runs} runs")
 
 
@@ -145,19 +165,32 @@ class Setting:
         freq, magnitude = self.response(code, label)
         return OUT_AMPLITUDE / magnitude_at(freq, magnitude, THD_TONE_HZ)
 
-    def full_scale(self, code, deck="thd", output="thd.txt", lines=None):
+    def full_scale(self, code, deck="thd", output="thd.txt", lines=None, light=None, final="full_scale"):
         """Run DECK at the tone drive that gives 200 mVpp at the output; returns the drive, the level and (figures, record).
 
-        The small-signal estimate alone can fall well short at full scale, because the gmS pairs compress and detune the filter."""
-        runs = iter(range(LEVEL_RUNS))
+        The small-signal estimate alone can fall well short at full scale, because the gmS pairs compress and detune the
+        filter. With LIGHT, a pair (the deck's transient line, a coarser one), the drive is levelled on the coarse
+        transient without LINES and the deck then runs once at it with them, and its level must land within the tolerance."""
+        if light is not None:
+            full, coarse = light
+            if f"\n{full}\n" not in (self.benches / f"{deck}.sp").read_text():
+                raise ValueError(f"{self.benches / f'{deck}.sp'}: no line '{full}' to level the drive on")
+        runs = iter(range(LIGHT_LEVEL_RUNS if light else LEVEL_RUNS))
 
-        def measure(iin):
+        def run(iin, label, replaced):
             params = {**code_bits(code), "iin": iin}
-            found, folder = self.simulate(deck, f"{deck}/level_{next(runs)}", params, output=output, lines=lines)
+            found, folder = self.simulate(deck, label, params, output=output, lines=replaced)
             record = read_sweep(folder / output, "v(out)", scale="time")
             return peak_to_peak(record.scale, record.values, THD_TONE_HZ), (found, record, folder / output)
 
-        return level_drive(measure, self.drive(code, "ac"))
+        if light is None:
+            return level_drive(lambda iin: run(iin, f"{deck}/level_{next(runs)}", lines), self.drive(code, "ac"))
+        drive, _, _ = level_drive(lambda iin: run(iin, f"{deck}/level_{next(runs)}", {full: coarse}),
+                                  self.drive(code, "ac"), tolerance=LEVEL_AIM, runs=LIGHT_LEVEL_RUNS)
+        vpp, result = run(drive, f"{deck}/{final}", lines)
+        if abs(vpp / FULL_SCALE_VPP - 1) > LEVEL_TOLERANCE:
+            raise ValueError(f"{result[2]}: {vpp * 1e3:.1f} mVpp at the drive levelled on the coarse transient for 200")
+        return drive, vpp, result
 
 
 # benches
@@ -197,7 +230,7 @@ def bench_codes(setting):
 def full_scale_thd(setting):
     """THD at OUT for 200 mVpp and the swing and THD that the TIA's output carries for it; also the drive and the record."""
     code = setting.search()
-    drive, vpp, (_, record, path) = setting.full_scale(code)
+    drive, vpp, (_, record, path) = setting.full_scale(code, light=(THD_TRAN, LEVEL_TRAN))
     distortion = thd_percent(record.scale, record.values, THD_TONE_HZ)
     tia = read_sweep(path, "v(xdut.tia)", scale="time")
     figures = {"code": code, "thd_pct": distortion.thd_pct, "out_vpp_mv": vpp * 1e3,
@@ -239,7 +272,7 @@ def stage_budget(setting, code, drive, record_path):
 def bench_stages(setting):
     """The budget by stage alone, for design work: the trim search, the levelled transient and the stage deck."""
     code = setting.search()
-    drive, _, (_, _, path) = setting.full_scale(code)
+    drive, _, (_, _, path) = setting.full_scale(code, light=(THD_TRAN, LEVEL_TRAN))
     return {"code": code, **stage_budget(setting, code, drive, path)}
 
 
@@ -265,12 +298,6 @@ def bench_deck(name, setting):
     return {"code": code, **found}
 
 
-# the headroom probe's transient, and the lighter one that levels its drive
-PROBE_TRAN = "tran 0.5n 3u 0 0.5n"
-# the light runs read the level about 0.1% under the probe, so they aim at 0.5% and the probe must land within 1%
-LEVEL_TRAN = "tran 2n 2u 0 2n"
-LEVEL_AIM = 0.005
-LIGHT_LEVEL_RUNS = 6
 MARGIN_LINE = re.compile(r"^margin_mv\s+(\S+)\s+(\S+)\s*$")
 
 # the slow corner's headroom run also reports these corners, as figures that gate nothing
@@ -334,29 +361,11 @@ def is_sample(setting):
 
 
 def headroom_at(setting, code):
-    """Least margin at full scale: the drive levelled on light transients, then one probe of every device at it."""
-    deck = setting.benches / "headroom.sp"
-    if not deck.is_file():
-        raise ValueError(f"{deck}: no such deck")
-    if f"\n{PROBE_TRAN}\n" not in deck.read_text():
-        raise ValueError(f"{deck}: no line '{PROBE_TRAN}' to level the drive on")
-    runs = iter(range(LIGHT_LEVEL_RUNS))
-
-    def measure(iin):
-        label = f"headroom/level_{next(runs)}"
-        _, folder = setting.simulate("headroom", label, {**code_bits(code), "iin": iin}, output="out.txt",
-                                     lines={PROBE_TRAN: LEVEL_TRAN})
-        record = read_sweep(folder / "out.txt", "v(out)", scale="time")
-        return peak_to_peak(record.scale, record.values, THD_TONE_HZ), None
-
-    drive, _, _ = level_drive(measure, setting.drive(code, "ac"), tolerance=LEVEL_AIM, runs=LIGHT_LEVEL_RUNS)
-    _, folder = setting.simulate("headroom", "headroom/probe", {**code_bits(code), "iin": drive}, output="out.txt",
-                                 lines=probe_lists(setting, "headroom"))
-    record = read_sweep(folder / "out.txt", "v(out)", scale="time")
-    vpp = peak_to_peak(record.scale, record.values, THD_TONE_HZ)
-    if abs(vpp / FULL_SCALE_VPP - 1) > LEVEL_TOLERANCE:
-        raise ValueError(f"{folder}: the probe run gave {vpp * 1e3:.1f} mVpp at the drive levelled for 200")
-    device, margin = least_margin(read_margins((folder / "run.log").read_text(errors="replace"), str(folder / "run.log")))
+    """Least margin at full scale: the drive levelled on coarse transients, then one probe of every device at it."""
+    drive, vpp, (_, _, path) = setting.full_scale(code, "headroom", "out.txt", probe_lists(setting, "headroom"),
+                                                  light=(PROBE_TRAN, LEVEL_TRAN), final="probe")
+    log = path.parent / "run.log"
+    device, margin = least_margin(read_margins(log.read_text(errors="replace"), str(log)))
     return margin, device, vpp, drive
 
 

@@ -207,17 +207,22 @@ def test_thd_typical(tmp_path, monkeypatch):
                         ("SIGNOFF_DIR", tmp_path), ("SIGNOFF_CORNER", "tt"), ("SIGNOFF_VDD", TT["vdd"]), ("SIGNOFF_TEMP", TT["temp"])):
         monkeypatch.setenv(name, str(value))
     found, drive, path = full_scale_thd(Setting.from_environment(STANDIN))
-    assert path == tmp_path / "thd" / "level_1" / "thd.txt"
+    assert path == tmp_path / "thd" / "full_scale" / "thd.txt"
     assert drive == pytest.approx(CUBIC_LEVEL / 10 ** (ZT_DBOHM / 20), rel=3e-3)
 
-    # v at the cubic stage input: fundamental v + 0.75 * 4 * v^3, third harmonic 4 * v^3 / 4
-    v = CUBIC_LEVEL
+    # v at the cubic stage input: fundamental v + 0.75 * 4 * v^3, third harmonic 4 * v^3 / 4, peak v + 4 v^3;
+    # the level lands within 1% of 200 mVpp, so v is taken from the TIA's swing that the run reached
+    assert found["out_vpp_mv"] == pytest.approx(200, rel=0.01)
+    v = found["tia_vpp_mv"] / 2e3
+    assert v == pytest.approx(CUBIC_LEVEL, rel=0.01)
     assert found["thd_pct"] == pytest.approx(100 * v**3 / (v + 3 * v**3), rel=2e-3)
     assert found["out_vpp_mv"] == pytest.approx(2 * (v + 4 * v**3) * 1e3, abs=0.1)
-    assert found["tia_vpp_mv"] == pytest.approx(2 * v * 1e3, abs=0.1)
     assert found["tia_thd_pct"] < 0.01
-    assert sorted(path.name for path in (tmp_path / "thd").iterdir()) == ["level_0", "level_1"]
-    assert "iin=" in (tmp_path / "thd" / "level_1" / "deck.sp").read_text().splitlines()[-2]
+    # coarse runs level the drive, then the deck runs once at it with its own time step
+    assert sorted(path.name for path in (tmp_path / "thd").iterdir()) == ["full_scale", "level_0", "level_1"]
+    assert "\ntran 2n 2u 0 2n\n" in (tmp_path / "thd" / "level_1" / "deck.sp").read_text()
+    assert "\ntran 0.5n 4u 0 0.5n\n" in (tmp_path / "thd" / "full_scale" / "deck.sp").read_text()
+    assert "iin=" in (tmp_path / "thd" / "full_scale" / "deck.sp").read_text().splitlines()[-2]
 
 
 def test_thd_bench_fails_without_the_node_swings(tmp_path):
@@ -373,3 +378,16 @@ def test_missing_environment_fails(tmp_path):
 def test_unknown_bench(tmp_path):
     process, found = signoff("gain", tmp_path)
     assert process.returncode == 2
+
+
+def test_level_drive_follows_the_secant_on_a_compressing_stage():
+    # level = 2 d / (1 + 4 d): from d = 0.1 a ratio step alone needs ten runs to reach 1e-4, the secant five
+    runs = []
+
+    def measure(drive):
+        runs.append(drive)
+        return 2 * drive / (1 + 4 * drive), None
+
+    drive, level, _ = level_drive(measure, 0.1, target=0.2, tolerance=1e-4, runs=5)
+    assert drive == pytest.approx(1 / 6, rel=1e-3)
+    assert len(runs) == 5

@@ -4,7 +4,7 @@ stand-in distortion
 iin 0 in dc 0 sin(0 {iin} 5meg)
 xdut in out lcband b0={b0} b1={b1} b2={b2} b3={b3} b4={b4}
 .control
-tran 0.25n 6u 0 0.25n
+tran 0.5n 4u 0 0.5n
 set wr_vecnames
 set wr_singlescale
 wrdata thd.txt v(out) v(xdut.tia)
