@@ -26,10 +26,10 @@ xs2 STX g2 s2 VDD sg13_lv_pmos w=4u l=0.13u
 xs3 STX g3 s3 VDD sg13_lv_pmos w=4u l=0.13u
 xs4 STX g4 s4 VDD sg13_lv_pmos w=4u l=0.13u
 
-* steering replica: the diode carries I_DAC of the 70 uA tail, so STX - STD sets the steered fraction
+* steering replica: the diode carries I_DAC of the 68 uA tail, so STX - STD sets the steered fraction
 xrx STX STX sr VSS sg13_lv_nmos w=60u l=2u ng=12
 xrd VDD STD sr VSS sg13_lv_nmos w=60u l=2u ng=12
-xrt sr NB VSS VSS sg13_lv_nmos w=14u l=1u ng=7
+xrt sr NB VSS VSS sg13_lv_nmos w=13.6u l=1u ng=7 $ 68 uA, which puts the fast corner's equal-level point on a code
 
 * load replica: a 30 uA half circuit steered as in the vdta, its x current sets PL
 xlt sl NB VSS VSS sg13_lv_nmos w=6u l=1u ng=3

@@ -250,3 +250,29 @@ With CF at 0.28 pF the class AB opamp took the TIA's transimpedance at 5 MHz fro
 With the sink biased from its own diode, the bias core's share of the input noise rose from 0.160 to 0.274 pA/rtHz at tt (noise bench, schematic). An ideal current source in place of the diode's PB device left it at 0.277, so it came through NB into the tail. 205 kOhm and 2 pF on the tail's gate took it to 0.058 and the total from 2.468 to 2.454 pA/rtHz at tt.
 
 The noise bench (extracted core) now gives 2.535, 1.866 and 3.794 pA/rtHz at tt, slow and fast against 2.505, 1.836 and 3.739 before. The level shift adds 0.403, 0.368 and 0.462 pA/rtHz of its own, and the opamp gives 0.846, 0.882 and 0.902.
+
+## Distortion of the mcc at full scale
+THD stayed above 1% at some corner in every trial below. The trials were made on the schematic with a transient of the whole shaper at a fixed code, levelled by its drive to 200 mVpp at OUT (0.5 ns step, the last five periods read), outside the sign-off. Each row adds to the one before unless it says otherwise. The least margin is the least Vds - Vdsat over the mcc in the last 1.4 us, with the device that sets it.
+
+| Trial | Code tt / slow / fast | THD tt / slow / fast (%) | Least margin at fast (mV) |
+|---|---|---|---|
+| landed design, fast only | - / - / 3 | - / - / 2.18 (210 mVpp) | -93.0, xv1.xmfn |
+| NB and PB behind 80 kOhm and 32 pF | - / - / 3 | - / - / 2.18 (233 mVpp, same drive) | -100.0, xv1.xmfn |
+| gmF devices 0.5u long and about 1.5 times gmF, C1 seven and C2 three 37.4 um units | 17.5 / over 31 / 5.5 | - / - / 1.68 (code 6) | -46.0, xv1.xmfn |
+| and VPT at 0.68 VDD, STD at 0.835 VDD | - / - / 6 | - / - / 0.99 | -41.4, xv2.xmxb |
+| as the row before with C1 and C2 as built in 41 um units | 12 / 29 / 3 | 1.06 / 1.30 / 1.26 | -33.5, xv2.xmxb |
+| and STD at 0.82 VDD | - / - / 3 | - / - / 1.16 | -19.3, xv2.xmxb |
+| dump devices four times wider | - / - / 6 | - / - / 1.32 | -31.2, xv2.xmxb |
+| VPT and STD on a divider to a replica foot instead (STD 0.97 V at tt) | 12 / 29 / 3 | 1.06 / 1.45 / 1.30 | -37.2, xv2.xmxb |
+| dump devices eight and steering devices three times wider | 13 / 25 / 5 | 1.58 / 1.62 / 1.31 | -53.5, xv1.xmxb |
+| STD at 0.815 VDD, VPT from the replica network as built | 12 / 29 / 3 | 1.06 / 1.39 / 1.18 | -28.9, xv2.xmsa |
+| steering devices and their replica 2u long | 11 / 28 / 2 | 0.84 / 1.13 / 1.51 | -70.5, xv2.xmsa |
+| STD at 0.835 VDD and the class AB TIA (built) | 11 / 29 / 2 | 1.02 / 1.21 / 1.36 | -25.7, xv2.xmsa |
+
+The landed design's fast corner was set by saturation: at the peaks the gmF device on PORT1 stood 93 mV in triode, and the primary swung 1.4 times the secondary. The shorter, wider gmF devices raised k from 0.27 to 0.44 at fast (model bench), so PORT1 now swings less than PORT2 at every corner, and the replica lifts VPT at fast so that the gmF devices on the ports stay within a few millivolts of saturation there.
+
+What remains is the stack of the gmS side at fast. The X+ steering device (drain on the C node), the gmS pair device under it and the pair device on the port share the room between the C node and VPT, and their margins add up to about Vth of the gmF device plus Vth of the pair device, less the steering device's Vdsat and the swings. At ff, 85 C and 1.32 V that sum is below zero at full scale in every trial, so moving STD or VPT only moves the miss from one device to the other.
+
+At tt and slow the stacks are saturated, and the stage budget of the thd bench shows where the second harmonic comes from: the steering quads make most of each gmS stage's HD2 (0.68 and 0.91% shares at OUT at tt with the wide quad, target 0.1%). The mechanism is the steering device's output conductance times its signal current: its drain sits on the C node, whose swing modulates the passed fraction by about gds / Id times the swing (1.35 per volt times 53 mV, 7%, in the landed design), and that product with the current's own modulation is a second harmonic of about half of it. Widening the quad deepened its weak inversion but lowered the dumps' Vgs, so the steering device lost Vds and the product grew (the row with eight times wider dumps). Lengthening the steering devices to 2u halved gds / Id and took tt from 1.06 to 0.84%, but their higher Vgs took the room of the pair devices at fast.
+
+The next step is more room for the steering device: a C-node swing cut by a larger w0 tau (gmF higher again with the coupling node's conductance), or a steering device whose drain is held by a cascode of its own, which needs more than the sixteen transistors of each VDTA.
