@@ -33,9 +33,9 @@ Each block is one hand-written subcircuit in spice/. The leaf cells bias, vref, 
 | bias | beta-multiplier constant-gm core with rppd R_B, leakage sink and start-up branch; lines NB and PB |
 | vref | rppd divider to 0.72 VDD with 50 pF of cmim |
 | tia | two-stage Miller opamp (300 uA input pair, class AB output of a PMOS common-source device and an NMOS sink whose gate follows the first stage through 2 pF) with RF 80 kOhm and CF 0.25 pF, RF CF pole near 8 MHz, and 101.8 kOhm from IN to VDD, whose current through RF holds the output at 0.5 VDD |
-| mcc | VDTA1 and VDTA2, C1 (five 37.4 um cmim units, about 10.5 pF) and C2 (two units), coupling resistor of 1.3 kOhm made as rppd legs to the rails at 0.72 VDD |
-| lines | 320 kOhm of rppd and 8 pF of cmim on each of NB, PB, PL, STX, STD and VPT before the mcc |
-| dac | code inverters, PMOS current cells (base of 6 units, then 1, 2, 4, 8 and 16), steering replica on a 70 uA tail, load replica for PL, divider for STD (0.815 VDD) and VPT (0.65 VDD) |
+| mcc | VDTA1 and VDTA2 (gmF devices 0.5 um long, steering quads 2 um long), C1 (five 41 um cmim units, about 12.6 pF) and C2 (two units), coupling resistor of 1.3 kOhm made as rppd legs to the rails at 0.72 VDD |
+| lines | 320 kOhm of rppd and 8 pF of cmim on each of PL, STX, STD and VPT before the mcc, and 80 kOhm with 32 pF on NB and PB, the same pole at a quarter of the impedance in the band |
+| dac | code inverters, PMOS current cells (base of 6 units, then 1, 2, 4, 8 and 16), steering replica on a 68 uA tail, load replica for PL, divider for STD (0.835 VDD), and VPT from a replica of the gmF device on ZP, which sets it near 0.65 VDD at tt and slow and 0.67 VDD at fast |
 | buffer | NMOS source follower in an isolated p-well, AC-coupled through Cc of 3 pF, biased through Rg of 400 kOhm by a cascoded replica loop that holds OUT at 0.5 VDD |
 | shaper | drive of 417 Ohm and 8.4 pF from the TIA into PORT1, Cp 3.6 pF with 5.3 kOhm legs to 0.65 VDD, Cs 11 pF with 21.7 kOhm legs to 0.35 VDD |
 
@@ -43,9 +43,13 @@ The supply bench gives 2.248 mA for the whole macro at tt.
 
 The mcc follows the mutually coupled circuit of "Design of mutually coupled circuit employing voltage differencing transconductance amplifiers (VDTAs)" (section 2). Each VDTA has a degenerated gmF pair with split tails and a fixed-bias gmS pair whose drain currents pass through a steering quad. The quad sends the fraction I_DAC / I_REF of each drain current to the X outputs, so gmS is proportional to the DAC current. The gmS pairs compare ZP with the port reference VPT, and the quad compares STX with STD. The DAC's replica steering pair sets STX and its load replica sets the X load line PL. X- of both VDTAs goes to VDD. VDTA2's gmF tails carry about 132 uA per side at tt, because its ZP output takes one side of the pair alone and the second harmonic follows the modulation of that side.
 
+The gmF devices are 0.5 um long with half the degeneration of a 0.8 um design, so gmF is about 1.5 times higher at the same tail current. That raises k to about 0.44 (model bench), so PORT1 swings less than PORT2 at every corner, and C1 and C2 are made of 41 um units to hold the trim codes. The steering devices are 2 um long, as is the DAC's replica, because the steering device's output conductance times its signal current gives most of the gmS stage's second harmonic, and a longer device halves it.
+
+The gmF device on ZP has Vds - Vdsat of about VPT - V(CN) + Vth less the swings, so a port reference that is a fraction of VDD leaves it in triode at ff, 85 C and 1.32 V, where Vth is lowest. VPT therefore comes from a network of three resistors to VDD, VSS and the source of a replica of that device (gate at 0.73 VDD, at the gmF devices' current density), which puts VPT at 0.648 VDD at slow, 0.661 VDD at tt and 0.674 VDD at fast. The steering line STD is a divider at 0.835 VDD.
+
 The TIA drives PORT1 through 417 Ohm and 8.4 pF, so the current into the primary goes as s V(TIA). The primary (12 pF in all) is damped by 5.3 kOhm legs to 0.65 VDD, the level at which the gyrator holds PORT1, and the secondary (11 pF) by 21.7 kOhm legs to 0.35 VDD. The secondary is tuned below the primary and damped about three times less. With that tuning, that damping and the factor s of the drive the response is close to geometrically symmetric, so the trim tones level near the centre of the band at every corner. The derivation and the model search that chose the point are in the design notes. The 417 Ohm keep the drive capacitors off the opamp's output. With them shorted the loop has 45.5 degrees of phase margin at tt with a 3 pF element, against 54.6 degrees with them (the stability deck at tt with cel at 3 pF, run with and without the 417 Ohm outside the sign-off on the netlists of the run in Results).
 
-The gate lines reach the mcc through the cell lines, so the noise of the bias core and the DAC's replicas is filtered near 62 kHz. The opamp (in the TIA) and the dac take the raw NB and PB, the buffer takes the raw NB, and vref takes neither. RF at 80 kOhm refers every contribution after the TIA to the input through twice the gain.
+The gate lines reach the mcc through the cell lines, so the noise of the bias core and the DAC's replicas is filtered near 62 kHz. NB and PB feed the tails and loads whose drains and sources swing, so they have 80 kOhm and 32 pF instead of 320 kOhm and 8 pF, which keeps the pole and cuts their impedance in the band to a quarter. The opamp (in the TIA) and the dac take the raw NB and PB, the buffer takes the raw NB, and vref takes neither. RF at 80 kOhm refers every contribution after the TIA to the input through twice the gain.
 
 The trim procedure (shaper/trim.py) reads the output amplitude at 4.167 MHz and 6.0 MHz and binary-searches the code until the two are equal, keeping the neighbour with the smaller difference. When the difference has one sign at codes 0 and 31 it stops with an error that names the end it reached. At 1.2 V and 27 C it picks code 11 at tt, 25 at slow and 3 at fast.
 
