@@ -278,29 +278,29 @@ The circuit as signed off was read as netlists and runs: its sign-off run on a c
      - Critical coupling at today's losses. The primary carries 367 uS against w0 Cp of 377 uS (legs 189, PORT1's own 100, CN1's loss seen at the port 49 and the drive resistor 29 uS), so Qp is about 1.0 and Qs about 2.4, and kQ = 1 would need k near 0.64 at tt and more at fast. There the symmetric tuning of the secondary has no real root ((g1 + g2)^2 (1 - k^2) = 1.15 against 4 g1 g2 = 1.64). Equal tuning gives 2.62 MHz with the equal-level point 3.8% high, and tuning for 0.3% of offset narrows the band to 1.90 MHz. The model bench gives qp 0.94, qs 2.52, k 0.304 and kq 0.47 at tt (model bench at tt on the netlists of the sign-off run).
      - high
      - Losses and coupling are set in one step: k of 0.38 to 0.44 with a geometric Q of 2.3 to 2.6 and Qs / Qp near 3, which leaves 0.19 of w0 Cp for the primary's own losses and 0.10 of w0 Cs for the secondary's with the present legs. The lever is w0 tau: C1 and C2 larger and gmF raised, with the inductances held.
-     - kq, with qp, qs and k, of the model bench at every corner; bw and fc_trim rows; the crossings
+     - kq, with qp, qs and k, of the model bench at every corner; bw and fc_trim rows; the crossings. Built as 0.5 um gmF devices at about 1.5 times gmF per tail current and C1 and C2 of 41 um units: k 0.452, 0.446 and 0.440, kq 0.88, 1.05 and 0.72, bw 3.36, 3.22 and 3.42 MHz at tt, slow and fast (sign-off run of commit 1d5e410)
    * - 42
      - Raising k through gmF alone pushes the fast corner off the DAC map. Raising k from 0.266 to 0.40 at fast through gmF with C1 and C2 fixed needs tau 1.58 times larger to hold the centre, so gmS falls to 0.63 and the DAC current to 0.56 of the present, 5.1 units against a base of 6. The search then stops at code 0 with the tones 7% high, and tt's code falls from 11 to about 5.5, where the step is 3.5%. The model's continuous gmS does not show this.
      - high
      - C1 and C2 rise with tau (about 1.4 times), so that gmS, the DAC map and the codes stay. The model run that sets k shows every corner's code and its step.
-     - every corner's code and the trim_step row; the trim search at fast
+     - every corner's code and the trim_step row; the trim search at fast. Built with C1 and C2 1.2 times larger, which held the codes at 10, 28 and 2; trim_step 4.71% at fast stays open (sign-off run of commit 1d5e410)
    * - 43
      - Steering quad at a gm/Id of 25 per volt at 85 C. The weak-inversion ceiling 1/(n kT/q) is 24.9 per volt for n = 1.3 and 23.1 for n = 1.4 at 85 C, so the quad cannot reach it there. At 27 C it would need about three times the present width, which adds about 130 fF on CN2 against 40 fF of cap_ratio margin at fast (about 8 instead of 11).
      - high
      - The quad's own HD2 share at OUT is held to 0.1% or less at every corner instead of a gm/Id. The dump devices, whose drains sit on VDD, are widened freely, and the drain capacitance of the X+ devices is paid from the larger C1 and C2 of item 42.
-     - share_quad1_pct and share_quad2_pct of the stage budget at every corner; cap_ratio rows
+     - share_quad1_pct and share_quad2_pct of the stage budget at every corner; cap_ratio rows. The quads' shares are 0.27 and 0.61% at tt, 0.13 and 0.51% at slow, 0.49 and 0.83% at fast, still over 0.1%: the steering device's output conductance times its signal current makes them, and 2 um steering devices halved it. cap_ratio of the drawn core 11.94 at fast (sign-off run of commit 1d5e410)
    * - 44
      - Six shares of 0.35% do not close a 0.8% budget. Harmonics of one order add with fixed phases (the TIA's HD2 cancels part of the mcc's at fast), so four VDTA stages at 0.35% in phase give 1.4%, and even the power sum of six such shares is 0.86%.
      - medium
      - Each harmonic is budgeted on the sum of magnitudes (HD2 0.6%, HD3 0.5%), the phasor sum is printed beside it, and no cancellation is relied on.
-     - hd2_sum_pct and hd3_sum_pct at every corner; thd row
+     - hd2_sum_pct and hd3_sum_pct at every corner; thd row. HD2 sums 1.23, 1.45 and 1.82% against 0.6, HD3 sums 0.23, 0.39 and 0.26% against 0.5; thd 1.004, 1.224 and 1.325% stays open with its trials in the design notes (sign-off run of commit 1d5e410)
    * - 45
      - gmF devices on the ports leave saturation at fast. At full scale the least Vds - Vdsat over a levelled transient at fast (schematic, code 3) is -86.5 mV for VDTA1's gmF device on PORT1 and -40.0 mV for VDTA2's on PORT2, with VDTA1's gmS pair device at -20.4 mV, and the headroom row looks at slow only. A trial that cut the swings (gmF 1.5 times, C1 and C2 1.4 times, NB and PB at AC ground) still left them at -46 and -45 mV and THD at 2.17% at fast. On the extracted core the headroom bench gives -92.67 mV at fast, set by VDTA1's gmF device on PORT1 (headroom bench at slow on the netlists of the sign-off run).
      - high
      - The port level follows the threshold (VPT from a replica), so that the gmF device on ZP covers the port's swing at fast while the gmS stack keeps its margin at slow. The headroom bench prints the least margin at tt and fast beside the slow row, with the device that sets each.
-     - margin_tt_mv and margin_fast_mv of the headroom bench; thd row at fast; headroom at the crossings
+     - margin_tt_mv and margin_fast_mv of the headroom bench; thd row at fast; headroom at the crossings. Built: VPT from a network to a replica of the gmF device on ZP, 0.648 to 0.674 VDD. The gmF devices now hold at fast, and the least margin there is -25.2 mV on VDTA2's gmS pair device on PORT2 (8.3 mV at tt, 24.4 at slow); -68.6 mV at ff, 85 C and 1.08 V on VDTA1's gmF device (sign-off run of commit 1d5e410, crossings of commit eb00602)
    * - 46
      - NB and PB carry the signal at fast. Behind 320 kOhm and 8 pF (about 4 kOhm at 5 MHz) they pick up the swinging tails and loads and move every stage. Held at AC ground in a copy, the TIA's swing at fast fell from 822 to 556 mVpp and THD with an ideal amplifier from 3.94 to 2.12%. In the model on the parameter set of the model bench run at tt, holding them at AC ground takes about 76 uS off the primary's load and 29 uS off the secondary's.
      - high
      - NB and PB are held at a low impedance at the band where the mcc takes them, with the noise filter and the start-up kept.
-     - tia_vpp_mv and thd at fast; the output's reach at ff, 85 C and 1.08 V
+     - tia_vpp_mv and thd at fast; the output's reach at ff, 85 C and 1.08 V. Built as 80 kOhm and 32 pF on NB and PB, the same pole at a quarter of the impedance: the TIA swings 454 mVpp at fast and the output reaches 200.1 mVpp at ff, 85 C and 1.08 V (sign-off run of commit 1d5e410, crossings of commit eb00602)

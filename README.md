@@ -39,7 +39,7 @@ Each block is one hand-written subcircuit in spice/. The leaf cells bias, vref, 
 | buffer | NMOS source follower in an isolated p-well, AC-coupled through Cc of 3 pF, biased through Rg of 400 kOhm by a cascoded replica loop that holds OUT at 0.5 VDD |
 | shaper | drive of 417 Ohm and 8.4 pF from the TIA into PORT1, Cp 3.6 pF with 5.3 kOhm legs to 0.65 VDD, Cs 11 pF with 21.7 kOhm legs to 0.35 VDD |
 
-The supply bench gives 2.248 mA for the whole macro at tt.
+The supply bench gives 2.275 mA for the whole macro at tt.
 
 The mcc follows the mutually coupled circuit of "Design of mutually coupled circuit employing voltage differencing transconductance amplifiers (VDTAs)" (section 2). Each VDTA has a degenerated gmF pair with split tails and a fixed-bias gmS pair whose drain currents pass through a steering quad. The quad sends the fraction I_DAC / I_REF of each drain current to the X outputs, so gmS is proportional to the DAC current. The gmS pairs compare ZP with the port reference VPT, and the quad compares STX with STD. The DAC's replica steering pair sets STX and its load replica sets the X load line PL. X- of both VDTAs goes to VDD. VDTA2's gmF tails carry about 132 uA per side at tt, because its ZP output takes one side of the pair alone and the second harmonic follows the modulation of that side.
 
@@ -51,7 +51,7 @@ The TIA drives PORT1 through 417 Ohm and 8.4 pF, so the current into the primary
 
 The gate lines reach the mcc through the cell lines, so the noise of the bias core and the DAC's replicas is filtered near 62 kHz. NB and PB feed the tails and loads whose drains and sources swing, so they have 80 kOhm and 32 pF instead of 320 kOhm and 8 pF, which keeps the pole and cuts their impedance in the band to a quarter. The opamp (in the TIA) and the dac take the raw NB and PB, the buffer takes the raw NB, and vref takes neither. RF at 80 kOhm refers every contribution after the TIA to the input through twice the gain.
 
-The trim procedure (shaper/trim.py) reads the output amplitude at 4.167 MHz and 6.0 MHz and binary-searches the code until the two are equal, keeping the neighbour with the smaller difference. When the difference has one sign at codes 0 and 31 it stops with an error that names the end it reached. At 1.2 V and 27 C it picks code 11 at tt, 25 at slow and 3 at fast.
+The trim procedure (shaper/trim.py) reads the output amplitude at 4.167 MHz and 6.0 MHz and binary-searches the code until the two are equal, keeping the neighbour with the smaller difference. When the difference has one sign at codes 0 and 31 it stops with an error that names the end it reached. At 1.2 V and 27 C it picks code 10 at tt, 28 at slow and 2 at fast.
 
 ## Layout
 
@@ -66,7 +66,7 @@ mcc has three test pins beside its ports (CN1, CN2 and the coupling node CPL), w
 | drc | no errors in the kit's KLayout deck |
 | lvs | match |
 | pex | capacitance only |
-| cap_ratio | tt 13.12, slow 14.96, fast 11.18 (at least 10) |
+| cap_ratio | tt 15.35, slow 17.65, fast 11.94 (at least 10) |
 | own rules | LU.b and the wide-line spacing rules: no violation |
 
 Figures from `signoff run signoff/mcc.toml` and `make rules` in the same run of `bash .ci/run` as the Results below. The fault tests/faults/x_load_on_pb.patch straps the X+ loads to PB and is caught by lvs.
@@ -87,111 +87,112 @@ A gmS stage's steering quad is separated from its pair. The deck reads the drain
 
 ## Results
 
-Figures from `signoff run signoff/shaper.toml` in `bash .ci/run` on a clean clone, run on 2026-12-24 at 15:21 UTC (26 minutes on 8 cores) on the commit that set the steering line at 0.815 VDD. The commits after it changed the thd bench's largest time step from 0.25 to 0.5 ns (1.1300 against 1.1307% THD at tt in a rerun of that run's last transient), the results and datasheet generators, the noise table's block names and documents. Figures are printed by `python3 -m shaper.results build/signoff/shaper`. Every row is measured at the code the trim procedure picks for that process at 1.2 V and 27 C (tt code 11, slow 25, fast 3). Ranges cover the supply and temperature combinations, the element capacitances or the 20 mismatch samples. Rows that fail are on signoff/pending with their best figures. The stretch rows ripple_tight and trim_yield gate nothing.
+Figures from `signoff run signoff/shaper.toml` in `bash .ci/run` on a clean clone of commit 1d5e410, run on 2026-12-24 and finished at 23:02 UTC (16 minutes for the whole of .ci/run on 8 cores, 889 s of spec and 42 s of faults in the sign-off). Figures are printed by `python3 -m shaper.results build/signoff/shaper`. Every row is measured at the code the trim procedure picks for that process at 1.2 V and 27 C (tt code 10, slow 28, fast 2). Ranges cover the supply and temperature combinations, the element capacitances or the 20 mismatch samples. Rows that fail are on signoff/pending with their best figures. The stretch rows ripple_tight and trim_yield gate nothing.
 
 The source column says what was simulated. "Extracted core" means the mcc from its extracted layout (capacitance only) with every other cell from its schematic with junction areas and estimated wire loads. The tool's own values table labels every row "schematic", because the configuration is of kind models, but each run's cells.spice opens with the mcc extracted by Magic.
 
 | Row | Unit | Source | tt | slow | fast | Status |
 |---|---|---|---|---|---|---|
-| fc_trim | MHz | extracted core | 4.975 | 4.987 | 5.021 | pass |
-| fc_pvt | MHz | extracted core | 4.822 to 5.056 | 4.762 to 5.089 | 4.824 to 5.097 | pass |
-| bw | MHz | extracted core | 2.942 | 2.682 | 3.089 | pass |
-| bw_mismatch | MHz | extracted core | 2.905 to 3.01 | - | - | pass |
+| fc_trim | MHz | extracted core | 4.93 | 5.089 | 4.967 | pass |
+| fc_pvt | MHz | extracted core | 4.756 to 5.022 | 4.787 to 5.227 | 4.748 to 5.054 | pass |
+| bw | MHz | extracted core | 3.361 | 3.22 | 3.424 | pass |
+| bw_mismatch | MHz | extracted core | 3.312 to 3.478 | - | - | pass |
 | ripple | dB | extracted core | 0 | 0 | 0 | pass |
 | ripple_mismatch | dB | extracted core | 0 | - | - | pass |
-| zt | dBohm | extracted core | 88.81 | 91.06 | 86.18 | pass |
-| noise | pA/rtHz | extracted core | 2.505 | 1.836 | 3.739 | pass |
-| thd | % | extracted core | 1.131 | 1.219 | 2.259 | fail |
-| supply | mA | extracted core | 2.248 | - | - | pass |
-| trim_span |  | extracted core | 1.932 | 1.978 | 1.898 | pass |
-| monotonic | % | extracted core | 0.9709 | 1.008 | 1.008 | pass |
-| monotonic_mismatch | % | extracted core | 0.8513 to 0.9825 | - | - | pass |
-| headroom | mV | extracted core | - | 17.15 | - | pass |
-| cap_ratio |  | port deck of the model bench, extracted core | 13.3 | 14.72 | 11.93 | pass |
-| pole_ratio |  | port deck of the model bench, extracted core | 10.82 | 10.68 | 11.18 | pass |
-| model_fc | % | model against extracted core | 0.01093 | 0.001869 | 0.2292 | pass |
-| function_tt | dBohm | extracted core | 88.67 | - | - | pass |
-| function | dBohm | extracted core | 88.67 | 90.66 | 85.95 | pass |
-| stability | deg | schematic | 60.9 to 63.87 | 59.55 to 69.88 | 61.06 to 62.55 | pass |
-| startup | us | extracted core | 0 to 2.836 | 0 to 7.136 | 0 to 1.761 | pass |
-| out_dc |  | extracted core | 0.5005 | 0.5008 | 0.5002 | pass |
-| stability_element | deg | schematic | 54.63 to 65.31 | 53.28 to 69.88 | 56.57 to 66.12 | pass |
-| trim_step | % | extracted core | 2.17 | 1.193 | 4.438 | fail |
-| headroom_mismatch | mV | extracted core | - | 10.43 to 31.07 | - | pass |
-| coupling_symmetry |  | model of the extracted core | 0.8894 | 0.913 | 0.913 | pass |
+| zt | dBohm | extracted core | 91.72 | 93.73 | 89.5 | pass |
+| noise | pA/rtHz | extracted core | 1.958 | 1.54 | 2.728 | pass |
+| thd | % | extracted core | 1.004 | 1.224 | 1.325 | fail |
+| supply | mA | extracted core | 2.275 | - | - | pass |
+| trim_span |  | extracted core | 1.822 | 1.858 | 1.802 | pass |
+| monotonic | % | extracted core | 0.8603 | 0.8689 | 0.7435 | pass |
+| monotonic_mismatch | % | extracted core | 0.8132 to 0.894 | - | - | pass |
+| headroom | mV | extracted core | - | 24.39 | - | pass |
+| cap_ratio |  | port deck of the model bench, extracted core | 15.68 | 17.08 | 13.97 | pass |
+| pole_ratio |  | port deck of the model bench, extracted core | 10.45 | 10.01 | 10.93 | pass |
+| model_fc | % | model against extracted core | 0.08684 | 0.06618 | 0.1033 | pass |
+| function_tt | dBohm | extracted core | 91.54 | - | - | pass |
+| function | dBohm | extracted core | 91.54 | 93.38 | 89.29 | pass |
+| stability | deg | schematic | 63.87 to 64.59 | 63.19 to 69.88 | 61.06 to 65.74 | pass |
+| startup | us | extracted core | 0 to 4.589 | 0 to 9.526 | 0 to 2.623 | pass |
+| out_dc |  | extracted core | 0.4993 | 0.498 | 0.4991 | pass |
+| stability_element | deg | schematic | 57.5 to 71.08 | 56.41 to 69.88 | 58.23 to 72.34 | pass |
+| trim_step | % | extracted core | 2.113 | 0.9704 | 4.714 | fail |
+| headroom_mismatch | mV | extracted core | - | 11.65 to 31.83 | - | pass |
+| coupling_symmetry |  | model of the extracted core | 0.8966 | 0.9244 | 0.9182 | pass |
 | ripple_tight | dB | extracted core | 0 | 0 | 0 | stretch, met |
-| trim_yield | % | model | 100 | - | - | stretch, met |
+| trim_yield | % | model | 99.9 | - | - | stretch, met |
 
-model_fc compares the model's centre with the transistors' at each corner's trimmed code (model bench), and coupling_symmetry is the model's M12 / M21 at mid-scale code (coupling bench). cap_ratio and pole_ratio are not transient or ac runs of the shaper. They come from the model bench's port deck, which drives the extracted mcc's CN1, CN2 and CPL in turn at the corner's code with every other node held, and the locked cap_ratio of the drawn core alone is in the Layout section. The generator of that run printed no source column. It now prints one from the run folder and the configuration, with these two rows labelled as here. The model's own figures are in doc/datasheet.rst.
+model_fc compares the model's centre with the transistors' at each corner's trimmed code (model bench), and coupling_symmetry is the model's M12 / M21 at mid-scale code (coupling bench). cap_ratio and pole_ratio are not transient or ac runs of the shaper. They come from the model bench's port deck, which drives the extracted mcc's CN1, CN2 and CPL in turn at the corner's code with every other node held, and the locked cap_ratio of the drawn core alone is in the Layout section. The model's own figures are in doc/datasheet.rst.
 
-The headroom bench also names the device that sets each margin (headroom_devices.txt in its run folder and on stderr), and its slow run gives margin_tt_mv and margin_fast_mv at tt and fast, each at its own trimmed code, as figures that gate nothing. It levels the drive on light transients (2 ns step, OUT saved alone) and then probes every mcc transistor once at that drive. A run of the bench at slow with two mismatch samples on the netlists of the run above (signoff sim headroom at slow) gives:
+The headroom bench names the device that sets each margin (headroom_devices.txt in its run folder and on stderr), and its slow run gives margin_tt_mv and margin_fast_mv at tt and fast, each at its own trimmed code, as figures that gate nothing. It levels the drive on coarse transients (2 ns step, OUT saved alone) and then probes every mcc transistor once at that drive.
 
 | Corner, code | Margin (mV) | Device |
 |---|---|---|
-| slow, 25 | 17.07 | VDTA2's gmS pair device on PORT2 (xv2.xmsa) |
-| tt, 11 | 14.67 | VDTA2's X+ steering device (xv2.xmxb) |
-| fast, 3 | -92.67 | VDTA1's gmF device on PORT1 (xv1.xmfn) |
-| slow, samples 1 and 2 | 15.97 and 10.35 | xv2.xmsa in both |
+| slow, 28 | 24.39 | VDTA2's gmS pair device on PORT2 (xv2.xmsa) |
+| tt, 10 | 8.32 | VDTA2's X+ steering device (xv2.xmxb) |
+| fast, 2 | -25.24 | VDTA2's gmS pair device on PORT2 (xv2.xmsa) |
 
-The slow figure is 0.08 mV under the row's 17.15, because the probe now runs at 199.53 mVpp instead of the last level's 199.36.
+The model bench prints the loaded Q of each tank, k and kQ (model.tank_q), and the VDTAs' own conductances against their nodes (gmS at a C node, w0 C at a port).
 
-The model bench also prints the VDTAs' own conductances against their nodes (gmS at a C node, w0 C at a port). They are not cut yet, and the design notes give the attempts.
-
-| Figure (%) | tt | slow | fast |
+| Figure | tt | slow | fast |
 |---|---|---|---|
-| loss_cn1_pct | 16.5 | 10.5 | 21.2 |
-| loss_cn2_pct | 25.1 | 15.3 | 32.2 |
-| loss_port1_pct | 26.5 | 19.9 | 39.6 |
-| loss_port2_pct | 11.2 | 8.8 | 15.8 |
+| qp | 1.149 | 1.346 | 0.982 |
+| qs | 3.293 | 4.124 | 2.748 |
+| k | 0.452 | 0.446 | 0.440 |
+| kq | 0.880 | 1.050 | 0.722 |
+| loss_cn1_pct | 12.0 | 7.6 | 14.4 |
+| loss_cn2_pct | 18.0 | 10.7 | 21.8 |
+| loss_port1_pct | 38.0 | 27.2 | 54.4 |
+| loss_port2_pct | 15.5 | 11.7 | 21.6 |
 
-For 200 mVpp at OUT the TIA swings 514, 416 and 719 mVpp at tt, slow and fast, with 1.57, 2.32 and 6.74% THD at its own output (thd bench, tia_vpp_mv and tia_thd_pct).
+For 200 mVpp at OUT the TIA swings 364, 301 and 454 mVpp at tt, slow and fast, with 0.063, 0.075 and 0.084% THD at its own output (thd bench, tia_vpp_mv and tia_thd_pct).
 
-Input-referred noise at 5 MHz by block, from the contributions that the noise bench of the same run wrote, tabled by `python3 -m shaper.noise` (make noise-table prints the same tables from a new run, and `--netlist` with the run's cells.spice splits an extracted mcc). The extraction names the mcc's devices by number, so the mcc is one block in this run's tables. The noise bench now finds each extracted device's schematic device by its model and nets and splits the mcc into VDTA1, VDTA2, the coupling legs, C1 and C2. The ZN loads of both VDTAs share their nets (CPL, PB and VDD), so they form a block "VDTA1 or VDTA2". A noise bench run at tt on the same netlists (signoff sim noise at tt) gives 2.054 pA/rtHz for VDTA2, 0.826 for VDTA1, 0.401 for the ZN loads, 0.154 for the coupling legs and 0.001 each for C1 and C2, which make up the 2.256 of "mcc other" below.
-
-| Block | tt, code 11 | slow, code 25 | fast, code 3 |
-|---|---|---|---|
-| mcc other | 2.256 | 1.522 | 3.491 |
-| opamp | 0.837 | 0.871 | 0.894 |
-| RF | 0.455 | 0.415 | 0.521 |
-| lines | 0.428 | 0.259 | 0.701 |
-| buffer | 0.189 | 0.135 | 0.301 |
-| bias | 0.159 | 0.123 | 0.250 |
-| secondary legs | 0.138 | 0.100 | 0.213 |
-| damping legs | 0.096 | 0.077 | 0.127 |
-| vref | 0.089 | 0.074 | 0.114 |
-| drive | 0.039 | 0.038 | 0.043 |
-| dac | 0.019 | 0.011 | 0.034 |
-| Cs | 0.001 | 0.001 | 0.002 |
-| CF | 0.000 | 0.000 | 0.000 |
-| Cp | 0.000 | 0.000 | 0.000 |
-| total | 2.505 | 1.836 | 3.739 |
-
-Phase margin of the TIA loop with a 3, 5 and 8 pF element is 54.6 to 65.3 degrees at tt, 53.3 to 69.9 at slow and 56.6 to 66.1 at fast, with the buffer's replica loop among them (stability bench, stability_element row).
-
-The shortest benches at four crossings of the ranges that the three corners leave out (`make crossings`) were last run on the design with 20 pF tanks driven through Rp, and have not been run on this one. notes/crossings.md gives those runs. The model's parameter sets at the crossings of ss MOS with fast R and C and of ff MOS with slow R and C are part of `make design`, and the design notes give what the model predicts there.
-
-The distortion by stage comes from `signoff sim signoff/shaper.toml thd` with the extracted core at each corner on the commit that added the budget, not from the sign-off run above. Its THD is 1.130, 1.218 and 2.258% at codes 11, 25 and 3, within 0.002% of that run. Every figure is in % of OUT's fundamental.
+The thd bench also finds where the distortion is made (the stage budget above). Every figure is in % of OUT's fundamental, from the same run.
 
 | Figure (%) | tt | slow | fast | Budget |
 |---|---|---|---|---|
-| share_tia_pct | 0.386 | 0.479 | 1.793 | |
-| share_gmf1_pct | 0.164 | 0.118 | 2.944 | |
-| share_gms1_pct | 0.730 | 0.475 | 1.273 | |
-| share_gmf2_pct | 0.283 | 0.618 | 0.850 | |
-| share_gms2_pct | 0.641 | 0.571 | 0.732 | |
-| share_buffer_pct | 0.062 | 0.086 | 0.055 | |
-| share_quad1_pct | 0.750 | 0.454 | 1.383 | 0.1 |
-| share_quad2_pct | 0.681 | 0.583 | 0.814 | 0.1 |
-| hd2_sum_pct | 2.227 | 2.226 | 7.481 | 0.6 |
-| hd3_sum_pct | 0.364 | 0.598 | 1.508 | 0.5 |
-| hd2_phasor_pct | 1.081 | 1.231 | 3.293 | |
-| hd3_phasor_pct | 0.169 | 0.277 | 0.725 | |
-| out_hd2_pct | 1.121 | 1.188 | 2.221 | |
-| out_hd3_pct | 0.143 | 0.266 | 0.282 | |
+| share_tia_pct | 0.026 | 0.026 | 0.032 | |
+| share_gmf1_pct | 0.090 | 0.052 | 0.239 | |
+| share_gms1_pct | 0.221 | 0.149 | 0.422 | |
+| share_gmf2_pct | 0.333 | 0.723 | 0.304 | |
+| share_gms2_pct | 0.544 | 0.497 | 0.824 | |
+| share_buffer_pct | 0.045 | 0.066 | 0.036 | |
+| share_quad1_pct | 0.268 | 0.129 | 0.486 | 0.1 |
+| share_quad2_pct | 0.608 | 0.515 | 0.831 | 0.1 |
+| hd2_sum_pct | 1.234 | 1.451 | 1.822 | 0.6 |
+| hd3_sum_pct | 0.229 | 0.391 | 0.265 | 0.5 |
+| hd2_phasor_pct | 0.963 | 1.294 | 1.098 | |
+| hd3_phasor_pct | 0.103 | 0.218 | 0.119 | |
+| out_hd2_pct | 1.002 | 1.208 | 1.322 | |
+| out_hd3_pct | 0.068 | 0.192 | 0.083 | |
 
-port1_over_port2 is 1.143, 1.034 and 1.472 at tt, slow and fast. At tt and slow the phasor sums come within 4% of OUT's own HD2 and within 19% of its HD3, so the stages alone account for the shaper's distortion there. At fast the sums exceed OUT's own harmonics by 1.5 times (HD2) and 2.6 times (HD3). The gmF devices on the ports leave saturation at full scale at fast, and the shaper's own node harmonics, which the pure sinusoids of the stage deck leave out, mix with the fundamental in them. A copy of the fast stage deck with the four VDTA stages on one shared bias, DAC and set of line filters, carried with the record of an earlier level run, moved the HD2 phasor sum by 3% (3.30 against 3.39%), so the separate line filters do not explain the difference. Nor does the model's transfer, which is fitted at 5 MHz. An ac run of a copy of the shaper with a current source on each node (slow, extracted core, code 25) gives OUT within 1.1% and 4 degrees of the model at 10 MHz for a current into PORT2, CN1, CN2 or CPL, and within 4.1% and 5 degrees at 15 MHz. A current into PORT1 reaches OUT 8% (10 MHz) and 29% (15 MHz) stronger than the model has it, so the TIA's share and that of gmF1's ZP output read low by about as much.
+port1_over_port2 is 0.652, 0.512 and 0.797 at tt, slow and fast, so the primary now swings less than the secondary at every corner. The phasor sums of HD2 come within 4% of OUT's own at tt and 7% at slow, and 17% under it at fast, where VDTA2's gmS pair device on PORT2 leaves saturation at the peaks. HD3 is within its budget at every corner. The second harmonic of the gmS stages, and of VDTA2's quad above all, keeps THD over 1%: the quads are 1.3 to 8 times over their 0.1% share, and the design notes ("Distortion of the mcc at full scale") give the mechanism and the trials.
 
-Nearly all of each gmS stage's second harmonic comes from its steering quad. At tt (schematic) the X+ steering device's drain current carries 3.7% HD2 and the pair device's 0.22%, and the small-signal fraction of 0.33 lies above the DC fraction of 0.30, so the steered fraction rises with the current. Both quads are 4.5 to 14 times over their budget at every corner, and the HD2 sum is 3.7 times over at tt and slow.
+Input-referred noise at 5 MHz by block, from the contributions that the noise bench of the same run wrote, tabled by `python3 -m shaper.noise` with `--netlist` and the run's cells.spice, which finds each extracted device's schematic device by its model and nets (make noise-table prints the same tables from a new run). The ZN loads of both VDTAs share their nets (CPL, PB and VDD), so they form one block.
+
+| Block | tt, code 10 | slow, code 28 | fast, code 2 |
+|---|---|---|---|
+| VDTA2 | 1.350 | 0.897 | 2.074 |
+| opamp | 0.846 | 0.882 | 0.902 |
+| VDTA1 | 0.790 | 0.569 | 1.097 |
+| RF | 0.455 | 0.415 | 0.521 |
+| VDTA1 or VDTA2 (ZN loads) | 0.416 | 0.308 | 0.586 |
+| level shift | 0.403 | 0.368 | 0.462 |
+| lines | 0.240 | 0.147 | 0.392 |
+| coupling legs | 0.153 | 0.118 | 0.210 |
+| buffer | 0.134 | 0.098 | 0.204 |
+| damping legs | 0.096 | 0.077 | 0.128 |
+| secondary legs | 0.090 | 0.066 | 0.136 |
+| vref | 0.089 | 0.074 | 0.113 |
+| bias | 0.049 | 0.029 | 0.089 |
+| drive | 0.039 | 0.037 | 0.043 |
+| dac | 0.013 | 0.007 | 0.022 |
+| C1, C2, Cs, Cp, CF | 0.002 or less | 0.001 or less | 0.002 or less |
+| total | 1.958 | 1.540 | 2.728 |
+
+Phase margin of the TIA loop with a 3, 5 and 8 pF element is 57.5 to 71.1 degrees at tt, 56.4 to 69.9 at slow and 58.2 to 72.3 at fast, with the buffer's replica loop among them (stability bench, stability_element row).
+
+The shortest benches at four crossings of the ranges that the three corners leave out were run on commit eb00602, which differs from the commit above only in documents and the pending list. notes/crossings.md gives the table: the output reaches 200 mVpp at every crossing, THD is 1.28 to 2.82%, and the headroom misses at three of them.
 
 ## Use
 

@@ -276,3 +276,6 @@ What remains is the stack of the gmS side at fast. The X+ steering device (drain
 At tt and slow the stacks are saturated, and the stage budget of the thd bench shows where the second harmonic comes from: the steering quads make most of each gmS stage's HD2 (0.68 and 0.91% shares at OUT at tt with the wide quad, target 0.1%). The mechanism is the steering device's output conductance times its signal current: its drain sits on the C node, whose swing modulates the passed fraction by about gds / Id times the swing (1.35 per volt times 53 mV, 7%, in the landed design), and that product with the current's own modulation is a second harmonic of about half of it. Widening the quad deepened its weak inversion but lowered the dumps' Vgs, so the steering device lost Vds and the product grew (the row with eight times wider dumps). Lengthening the steering devices to 2u halved gds / Id and took tt from 1.06 to 0.84%, but their higher Vgs took the room of the pair devices at fast.
 
 The next step is more room for the steering device: a C-node swing cut by a larger w0 tau (gmF higher again with the coupling node's conductance), or a steering device whose drain is held by a cascode of its own, which needs more than the sixteen transistors of each VDTA.
+
+## Start-up at slow near its limit
+The macro's supply current settles within 10% 9.53 us after the supply ramp at slow (startup row, limit 10 us; sign-off run of commit 1d5e410), against 7.14 us for the landed design. The bias core itself settles at once. A run with the VPT network at half its resistance (and twice its current) gave 9.49 us (startup bench at slow, extracted core), so the network's own time constant is not the cause. The lines keep their 62 kHz pole, and the class AB TIA alone gave 7.2 us, so the rest is the repaired mcc's settling behind the lines. It was not found in this work and is left as a risk: the row holds with 0.47 us to spare.
