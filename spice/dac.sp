@@ -42,7 +42,7 @@ xlp PL PL VDD VDD sg13_lv_pmos w=24u l=1u ng=3
 xstu VDD STD VSS rppd w=0.5u l=45.7u
 xstd STD VSS VSS rppd w=0.5u l=231.2u
 
-* port reference from a replica of the gmF device on ZP
+* port reference from a replica of the gmF device on ZP, pole near 70 kHz on its 45 pF
 * VS sits one gmF Vgs under the coupling node's level and VPT takes 0.22 of it, so the ports rise where
 * the threshold falls and the gmF device on ZP keeps its room at ff, 85 C, 1.32 V
 xgu VDD G73 VSS rppd w=0.5u l=124u

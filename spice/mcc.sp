@@ -11,7 +11,7 @@ xv1 CPL CN1 PORT1 CPL CN1 VDD VPT STD STX PL NB PB VDD VSS vdta
 xv2 CPL CN2 PORT2 CPL CN2 VDD VPT STD STX PL NB PB VDD VSS vdta
 + wf=49u lf=0.5u ntf=14 nlf=14 wdf=2u rdf=3.7u ws=40u nts=8 rds=6.4u wst=80u lst=2u nlx=8
 
-* w0 C1/gmS1 is about 1.6 and w0 C2/gmS2 about 1.8 at tt's code (port over c-node swing at full scale)
+* w0 C1/gmS1 is about 1.6 and w0 C2/gmS2 about 1.85 at tt's code (port over c-node swing in the thd bench)
 * both are arrays of one unit, because a single MIM may not exceed 5625 um2
 xc1a CN1 VSS cap_cmim w=41u l=41u
 xc1b CN1 VSS cap_cmim w=41u l=41u
