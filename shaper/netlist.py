@@ -66,21 +66,10 @@ def defines(text, name):
     return re.search(rf"^\s*\.subckt\s+{name}\s", text, re.IGNORECASE | re.MULTILINE) is not None
 
 
-def transistors(text, name, path="", nodes=None):
+def transistors(text, name):
     """Paths and kinds of the MOS devices below one subcircuit, leaving out those whose drain is their source."""
-    cell = subcircuit(text, name)
-    nodes = nodes or {}
-    found = []
-    for part in cell.instances:
-        local = [nodes.get(node.upper(), f"{path}{node}".upper()) for node in part.nodes]
-        if part.cell in MOS:
-            if local[0] != local[2]:
-                found.append((f"{path}{part.name}".lower(), part.cell))
-        elif defines(text, part.cell):
-            inner = subcircuit(text, part.cell)
-            mapping = {port.upper(): node for port, node in zip(inner.ports, local)}
-            found += transistors(text, part.cell, f"{path}{part.name}.", mapping)
-    return found
+    return [(device.path, device.cell) for device in devices(text, name)
+            if device.cell in MOS and device.nets[0] != device.nets[2]]
 
 
 PASSIVES = ("rppd", "cap_cmim")

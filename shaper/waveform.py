@@ -51,9 +51,7 @@ def _window(time, value, f0, periods, harmonics):
 
 
 def _harmonics(time, value, f0, periods, harmonics):
-    _, resampled = _window(time, value, f0, periods, harmonics)
-    spectrum = np.fft.rfft(resampled) * (2 / len(resampled))
-    return np.abs(spectrum[periods : periods * (harmonics + 1) : periods])
+    return np.abs(harmonic_phasors(time, value, f0, harmonics, periods).phasors)
 
 
 def thd_percent(time, value, f0, harmonics=9, periods=PERIODS):
