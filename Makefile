@@ -1,6 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: tt test pytest rules signoff corners noise-table stage-budget datasheet crossings design records gds layout-png clean
+.PHONY: tt test pytest rules signoff corners noise-table stage-budget datasheet crossings design records gds layout-png interface-supply clean
 
 # main job at the typical corner: trim search, then the response figures
 tt: gds
@@ -82,7 +82,16 @@ gds:
 	python3 layout/mcc.py build/gds/mcc.gds
 
 layout-png: gds
-	python3 layout/picture.py build/gds/mcc.gds doc/mcc-layout.png
+	python3 layout/picture.py build/gds/mcc.gds doc/mcc-layout.png --facts doc/interface_layout.rst
+
+# supply current by block at each corner's trimmed code, then its datasheet table
+# the corners run in one call, because every call of signoff sim empties the bench's run folder first
+SUPPLY_RUNS := build/signoff/interface.sim.supply_blocks/spec/supply_blocks
+INTERFACE_JOBS ?= 3
+
+interface-supply: gds
+	signoff sim benches/interface.toml supply_blocks --corner tt,slow,fast --samples 0 -j $(INTERFACE_JOBS)
+	python3 -m shaper.placement table --runs $(SUPPLY_RUNS) --out doc/interface_supply.rst
 
 clean:
 	rm -rf build

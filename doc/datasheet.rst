@@ -41,6 +41,51 @@ Pins
      - supply
      - 1.08 to 1.32 V, 0 to 85 C
 
+Integration
+-----------
+
+Supply current by block and the drawn core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The supply current splits by block as in the table below, at each corner's supply and temperature and the code that the trim procedure picks for its process. The bench supply_blocks of benches/interface.toml runs the supply deck (a 5 us ramp, the current averaged from 48 to 50 us) once as it is and once on a generated copy of the shaper in which every instance on VDD takes it through a 0 V source of its own block. The tia and the mcc are split inside their own copies. The coupling legs are the rppd legs from VDD to CPL in the extracted mcc, and the mcc row holds every other element of the core on VDD, its extracted capacitance included. xrpd and xrsd return the legs' current to VSS, so the two leg rows are the currents of xrpu and xrsu. The bench fails when an instance on VDD is in no block, and when the blocks differ from the supply deck's idd_ma by more than 1%. ``make interface-supply`` runs the three corners and writes the table.
+
+.. include:: interface_supply.rst
+
+The drawn core mcc is one top cell. Its size and pin labels are given below from the lower left corner of the top cell's bounding box. Every label is a Metal2 pin on its lane of the routing channel in the middle of the cell, so no pin lies on the cell boundary, and the table gives the nearest edge and the distance to it. The top level must reach each pin inside the cell. ``make layout-png`` writes the table and the picture in Figures, which shows the pin names and a 100 um scale bar.
+
+.. include:: interface_layout.rst
+
+The follower (spice/buffer.sp) is not drawn yet and is simulated from its schematic. Its NMOS devices stand in three isolated p-wells whose bodies are not on VSS: the follower xmf on OUT, the replica xmr on the replica node, and the error amplifier's pair and cascodes (xm1, xm2, xmc1, xmc2) on their tail node. In SG13G2 an isolated p-well is a PWell over nBuLay inside an unbroken ring of NWell and nBuLay ("SG13G2 Layout Rules", Rev. 0.4, section 6.5, nmosi and nmosiHV). The ring must be tied to VDD, the highest potential of the macro, so that the well and the buried layer stay reverse-biased. The rules that the drawing and its neighbours must meet are listed below (section 6.5 and section 5.3, nBuLay). The kit recommends one well contact per 50 um2, with 3 kOhm per square for the drop in the well (section 6.5, note 4), and LU.b (section 7.2) also applies inside each well. The kit's KLayout PCells have no ptapsb for the well tie, which that note names, and offer isolbox instead (section 6.6). The junctions of the wells to the buried layer load OUT, the replica node and the tail node, and no simulation includes them, because the kit's MOS model has no well terminal. Sections 5.3, 6.5, 6.6 and 7.2 of the layout rules were read, with the rule tables of the kit's KLayout DRC deck, which give the same values. The process specification and the device documentation were not read, and no isolated well has been drawn or checked by DRC.
+
+.. list-table:: Rules for the follower's isolated p-wells
+   :header-rows: 1
+   :widths: 14 66 20
+
+   * - Rule
+     - Requirement
+     - Value (um)
+   * - nmosi.b
+     - nBuLay enclosure of the isolated well's Activ
+     - 1.24
+   * - nmosi.c
+     - NWell space to the isolated well's Activ
+     - 0.39
+   * - nmosi.d
+     - width of the unbroken NWell and nBuLay ring
+     - 0.62
+   * - NBL.c
+     - PWell width between nBuLay regions on different nets
+     - 3.20
+   * - NBL.d
+     - PWell width between nBuLay and NWell on different nets
+     - 2.20
+   * - NBL.e
+     - nBuLay space to unrelated N+ Activ
+     - 1.00
+   * - NBL.f
+     - nBuLay space to unrelated P+ Activ
+     - 0.50
+
 Electrical characteristics
 --------------------------
 
@@ -131,4 +176,4 @@ Figures
 
 .. figure:: mcc-layout.png
 
-   The drawn core mcc, from layout/mcc.py (make layout-png).
+   The drawn core mcc with its pin names and a 100 um scale bar, rendered by make layout-png from the GDS of layout/mcc.py, the same drawing as the size and pin table in Integration.

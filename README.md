@@ -204,7 +204,8 @@ The tools signoff (the project's sign-off), ngspice 45, the IHP SG13G2 kit under
 | `make tt` | the main job at the typical corner: the trim search, then the response figures |
 | `make gds` | draws the mcc core into build/gds/mcc.gds |
 | `make rules` | LU.b and the wide-line spacing rules on that GDS |
-| `make layout-png` | renders doc/mcc-layout.png from that GDS |
+| `make layout-png` | renders doc/mcc-layout.png from that GDS with the pin names and a scale bar, and writes the core's size and pin table into doc/interface_layout.rst |
+| `make interface-supply` | the supply current of every block at tt, slow and fast at each corner's trimmed code (bench supply_blocks of benches/interface.toml), tabled into doc/interface_supply.rst |
 | `make stage-budget` | the thd bench at tt, slow and fast, each with its table of HD2 and HD3 at OUT by stage (SIGNOFF_FLAGS=--schematic runs the mcc from its schematic) |
 | `make noise-table` | the noise bench at tt, slow and fast, each with every block's share of the input-referred noise at 5 MHz |
 | `make records` | records too long for sign-off, from the model and the yield bench's saved spread of the last run: 20,000 parts, the trim map at each corner in a mismatch run and a long spectrum, into doc/records.rst |
