@@ -90,3 +90,15 @@ def test_document_gives_size_and_every_pin(tmp_path):
     assert "| Width  | 200.00 um" in text and "| Height | 40.00 um" in text and "0.0080 mm2" in text
     row = next(line for line in text.splitlines() if line.startswith("   | B "))
     assert [cell.strip() for cell in row.split("|")[1:7]] == ["B", "Metal1", "150.00", "38.00", "top", "2.00"]
+
+
+def test_picture_is_a_small_png(tmp_path):
+    from PIL import Image
+
+    gds = write(tmp_path, GOOD)
+    png = tmp_path / "core.png"
+    picture.picture(gds, png, picture.read_facts(gds, PORTS))
+    with Image.open(png) as image:
+        assert image.format == "PNG"
+        assert image.width == picture.FIGURE_WIDTH_IN * picture.DPI
+    assert png.stat().st_size < picture.MAX_BYTES
