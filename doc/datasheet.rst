@@ -55,7 +55,7 @@ The drawn core mcc is one top cell. Its size and pin labels are given below from
 
 .. include:: interface_layout.rst
 
-The follower (spice/buffer.sp) is not drawn yet and is simulated from its schematic. Its NMOS devices stand in three isolated p-wells whose bodies are not on VSS: the follower xmf on OUT, the replica xmr on the replica node, and the error amplifier's pair and cascodes (xm1, xm2, xmc1, xmc2) on their tail node. In SG13G2 an isolated p-well is a PWell over nBuLay inside an unbroken ring of NWell and nBuLay ("SG13G2 Layout Rules", Rev. 0.4, section 6.5, nmosi and nmosiHV). The ring must be tied to VDD, the highest potential of the macro, so that the well and the buried layer stay reverse-biased. The rules that the drawing and its neighbours must meet are listed below (section 6.5 and section 5.3, nBuLay). The kit recommends one well contact per 50 um2, with 3 kOhm per square for the drop in the well (section 6.5, note 4), and LU.b (section 7.2) also applies inside each well. The kit's KLayout PCells have no ptapsb for the well tie, which that note names, and offer isolbox instead (section 6.6). The junctions of the wells to the buried layer load OUT, the replica node and the tail node, and no simulation includes them, because the kit's MOS model has no well terminal. Sections 5.3, 6.5, 6.6 and 7.2 of the layout rules were read, with the rule tables of the kit's KLayout DRC deck, which give the same values. The process specification and the device documentation were not read, and no isolated well has been drawn or checked by DRC.
+The follower (spice/buffer.sp) is not drawn yet and is simulated from its schematic. Its NMOS devices stand in three isolated p-wells whose bodies are not on VSS: the follower xmf on OUT, the replica xmr on the replica node, and the error amplifier's pair and cascodes (xm1, xm2, xmc1, xmc2) on their tail node. In SG13G2 an isolated p-well is a PWell over nBuLay inside an unbroken ring of NWell and nBuLay ("SG13G2 Layout Rules", Rev. 0.4, section 6.5, nmosi and nmosiHV). The ring must be tied to VDD, the highest potential of the macro, so that the well and the buried layer stay reverse-biased. The rules that the drawing and its neighbours must meet are listed below (section 6.5 and section 5.3, nBuLay). The kit recommends one well contact per 50 um2, with 3 kOhm per square for the drop in the well (section 6.5, note 4), and LU.b (section 7.2.2, every N+ Activ within 20 um of a PWell tie) applies inside each well, although the kit's deck checks latch-up rules only when they are switched on. The kit's KLayout PCells have no ptapsb for the well tie, which that note names, and offer isolbox instead (section 6.6). The junctions of the wells to the buried layer load OUT, the replica node and the tail node, and no simulation includes them, because the kit's MOS model has no well terminal. Sections 5.3, 6.5, 6.6 and 7.2 of the layout rules were read, with the rule tables of the kit's KLayout DRC deck, which give the same values. The process specification and the device documentation were not read, and no isolated well has been drawn or checked by DRC.
 
 .. list-table:: Rules for the follower's isolated p-wells
    :header-rows: 1
