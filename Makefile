@@ -1,6 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: tt test pytest rules signoff corners noise-table stage-budget datasheet crossings design records gds layout-png clean
+.PHONY: tt test pytest rules signoff corners noise-table stage-budget datasheet interface-pins crossings design records gds layout-png clean
 
 # main job at the typical corner: trim search, then the response figures
 tt: gds
@@ -47,6 +47,15 @@ stage-budget: gds
 # generated parts of the datasheet from the last sign-off run, with the noise spectrum simulated at each corner
 datasheet:
 	python3 -m shaper.datasheet build/signoff/shaper
+
+# pins of the macro at tt, slow and fast from benches/interface.toml, then their table in the datasheet
+# every run goes into one folder that signoff empties first, because a later run of a bench clears its other corners
+INTERFACE_PINS_RUNS := build/interface-pins
+INTERFACE_JOBS ?= 4
+
+interface-pins: gds
+	signoff sim benches/interface.toml pins code_inputs --corner tt,slow,fast --samples 0 -j $(INTERFACE_JOBS) --out $(INTERFACE_PINS_RUNS)
+	python3 -m shaper.interface table $(INTERFACE_PINS_RUNS) --out doc/interface_pins.rst
 
 # shortest benches at the crossings that the sign-off corners leave out; a design check, not run by CI
 CROSSINGS := ss_cold_high ff_hot_low ss_fast_rc ff_slow_rc

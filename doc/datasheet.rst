@@ -41,6 +41,18 @@ Pins
      - supply
      - 1.08 to 1.32 V, 0 to 85 C
 
+Integration
+-----------
+
+Pins and code inputs
+~~~~~~~~~~~~~~~~~~~~
+
+IN is the virtual ground of the TIA. The element sees a few hundred Ohm there, with an inductive part in the band, where the opamp's loop gain falls. OUT is the source of an NMOS follower at 0.5 VDD. A load above 2 pF lowers the follower's output pole, which narrows the band and lowers the centre at the code trimmed with 2 pF, so the part should be trimmed with the load it will drive. The replica loop holds OUT at 0.5 VDD, so below the band OUT follows half of the supply's ripple (about 6 dB of rejection at 100 kHz). VDD also reaches both tanks through their damping legs, so ripple in the band appears at OUT with gain, and the supply must be clean near 5 MHz. CODE4 to CODE0 drive the gates of the code inverters alone.
+
+The tables below come from the benches pins and code_inputs of benches/interface.toml, a configuration of its own that gates nothing, with the mcc from its extracted layout. `make interface-pins` runs them at tt, slow and fast and writes the tables.
+
+.. include:: interface_pins.rst
+
 Electrical characteristics
 --------------------------
 

@@ -1,0 +1,3 @@
+[[spec]]
+name = "fc_trim"
+min = 4.9

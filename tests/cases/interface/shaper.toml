@@ -1,0 +1,3 @@
+[[spec]]
+name = "stability_element"
+min = 45

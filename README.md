@@ -207,6 +207,7 @@ The tools signoff (the project's sign-off), ngspice 45, the IHP SG13G2 kit under
 | `make layout-png` | renders doc/mcc-layout.png from that GDS |
 | `make stage-budget` | the thd bench at tt, slow and fast, each with its table of HD2 and HD3 at OUT by stage (SIGNOFF_FLAGS=--schematic runs the mcc from its schematic) |
 | `make noise-table` | the noise bench at tt, slow and fast, each with every block's share of the input-referred noise at 5 MHz |
+| `make interface-pins` | the pins and code_inputs benches of benches/interface.toml at tt, slow and fast (impedances and levels of IN and OUT, the largest load at OUT, supply rejection, the skirts, the code inputs' levels and current), then doc/interface_pins.rst |
 | `make records` | records too long for sign-off, from the model and the yield bench's saved spread of the last run: 20,000 parts, the trim map at each corner in a mismatch run and a long spectrum, into doc/records.rst |
 | `make datasheet` | the datasheet's tables and plots in doc/ from the last run of signoff/shaper.toml, with a noise spectrum simulated at each corner |
 | `make crossings` | the shortest benches at the crossings of the ranges (benches/crossings.toml), a design check outside sign-off |

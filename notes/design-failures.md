@@ -279,3 +279,9 @@ The next step is more room for the steering device: a C-node swing cut by a larg
 
 ## Start-up at slow near its limit
 The macro's supply current settles within 10% 9.53 us after the supply ramp at slow (startup row, limit 10 us; sign-off run of commit 1d5e410), against 7.14 us for the landed design. The bias core itself settles at once. A run with the VPT network at half its resistance (and twice its current) gave 9.49 us (startup bench at slow, extracted core), so the network's own time constant is not the cause. The lines keep their 62 kHz pole, and the class AB TIA alone gave 7.2 us, so the rest is the repaired mcc's settling behind the lines. It was not found in this work and is left as a risk: the row holds with 0.47 us to spare.
+
+## Tian probe in the follower's source lead
+To show the follower's own stability with a large load, a probe was put between the follower's source and OUT inside the whole shaper (a copy of buffer_stage and shaper generated with the source lead brought out, pins bench at tt, code 10, 2 pF). Tian's formula gave -95 dB at 1 kHz falling to -195 dB at 2 GHz with no 0 dB crossing, so no phase margin exists. The follower's feedback acts through its own Vgs inside one device, so cutting the source lead splits two one-ports (the device's 1/gm, about 600 Ohm at 5 MHz, and the load) instead of opening a loop. Not kept. The pins bench gives the margin of the replica loop, the follower's only loop, with each load, and requires the transfer not to rise again above the band.
+
+## Code input sweeps over the target's time
+The first code_inputs bench swept each pin in 2 mV steps with the other four held low and then high, which took 140 s of CPU at tt, about 7 CPU minutes over the three corners against 10 for the whole of `make interface-pins`. Holding the others high moved no VIL or VIH by 0.1 mV at tt at either supply, because each code inverter sits alone on its pin. The bench now holds the others low and steps 5 mV (36 s at tt). A trial with abstol 1e-15 for the pin current changed the fast corner's current at 0 V by less than 0.1% and at VDD from 125.7 to 128.4 pA (1.32 V, one pin), at four times the run time, so ngspice's default abstol of 1 pA was kept, and the table notes that currents of a few pA lie near it.
