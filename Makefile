@@ -1,6 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: tt test pytest rules signoff corners noise-table stage-budget datasheet crossings design records gds layout-png clean
+.PHONY: tt test pytest rules signoff corners noise-table stage-budget datasheet interface-transients crossings design records gds layout-png clean
 
 # main job at the typical corner: trim search, then the response figures
 tt: gds
@@ -47,6 +47,23 @@ stage-budget: gds
 # generated parts of the datasheet from the last sign-off run, with the noise spectrum simulated at each corner
 datasheet:
 	python3 -m shaper.datasheet build/signoff/shaper
+
+# code-step and power-up settling at tt, slow and fast and THD against level at tt, then doc/interface_transients.rst
+# the levels run beside the code steps and then the power-up runs, each side with half of TRANSIENT_JOBS simulations at once
+TRANSIENT_JOBS ?= 4
+TRANSIENT_LOGS := build/interface-transients
+
+interface-transients: gds
+	@mkdir -p $(TRANSIENT_LOGS); half=$$(( $(TRANSIENT_JOBS) > 1 ? $(TRANSIENT_JOBS) / 2 : 1 )); \
+	SHAPER_LEVEL_WORKERS=$$half signoff sim benches/interface.toml thd_level --corner tt --samples 0 \
+	  > $(TRANSIENT_LOGS)/thd_level.log 2>&1 & level=$$!; \
+	status=0; for bench in code_step power_up; do \
+	  signoff sim benches/interface.toml $$bench --corner tt,slow,fast --samples 0 -j $$half \
+	    > $(TRANSIENT_LOGS)/$$bench.log 2>&1 || status=1; done; \
+	wait $$level || status=1; \
+	for bench in code_step power_up thd_level; do \
+	  grep "^$$bench " $(TRANSIENT_LOGS)/$$bench.log || tail -n 20 $(TRANSIENT_LOGS)/$$bench.log; done; \
+	[ $$status -eq 0 ] && python3 -m shaper.transients table
 
 # shortest benches at the crossings that the sign-off corners leave out; a design check, not run by CI
 CROSSINGS := ss_cold_high ff_hot_low ss_fast_rc ff_slow_rc

@@ -41,6 +41,18 @@ Pins
      - supply
      - 1.08 to 1.32 V, 0 to 85 C
 
+Integration
+-----------
+
+Settling and level
+~~~~~~~~~~~~~~~~~~
+
+The code-step and power-up benches drive IN with a 5 MHz tone and take the amplitude of OUT in every 200 ns period, fitted together with an offset, a slope and the harmonics. The settling time is the end of the last period whose amplitude lies more than 1% from the final amplitude, the mean of the last five periods. A run counts only when those five periods differ from the five before them by 0.02% or less and the last ten periods lie within 1%, and a run that misses is repeated once at twice its length. In the code-step bench all code pins step together 1 us into the run, with 1 ns edges at the pins, from 0 to 31 and in a second run from 31 to 0, and the tone gives about 100 mVpp at the louder of the two codes. The power-up bench applies the supply ramp of the function bench (0 to VDD in 5 us, the code pins following it) with the tone present from the start, at the corner's trimmed code and a tone of about 100 mVpp there. After a code change the tester must wait at least the larger code-step time of its corner before it reads OUT, and after power-up at least the power-up time. The gate lines reach the mcc through filters near 62 kHz, so both times are counted in microseconds.
+
+THD against the level at OUT is taken at tt and the trimmed code. Each level is reached the way the thd bench reaches full scale: the drive is levelled on coarse transients, the thd deck then runs once at that drive, and the level must land within 1% of its target. Full scale is levelled first from the small-signal gain, and each other level starts from the full-scale drive scaled by the level. `make interface-transients` runs the three benches and writes the tables below.
+
+.. include:: interface_transients.rst
+
 Electrical characteristics
 --------------------------
 

@@ -160,22 +160,31 @@ class Setting:
         sweep = read_sweep(folder / "ac.txt", "vm(out)", scale="frequency")
         return sweep.scale, sweep.values
 
+    def gain(self, code, label, nominal=False):
+        """Small-signal transimpedance at the tone, in ohms."""
+        freq, magnitude = self.response(code, label, nominal=nominal)
+        return magnitude_at(freq, magnitude, THD_TONE_HZ)
+
     def drive(self, code, label):
         """Input amplitude for 200 mVpp at the output, from the small-signal gain at the tone."""
-        freq, magnitude = self.response(code, label)
-        return OUT_AMPLITUDE / magnitude_at(freq, magnitude, THD_TONE_HZ)
+        return OUT_AMPLITUDE / self.gain(code, label)
 
-    def full_scale(self, code, deck="thd", output="thd.txt", lines=None, light=None, final="full_scale"):
-        """Run DECK at the tone drive that gives 200 mVpp at the output; returns the drive, the level and (figures, record).
+    def full_scale(self, code, deck="thd", output="thd.txt", lines=None, light=None, final="full_scale",
+                   target=FULL_SCALE_VPP, start=None, label=None):
+        """Run DECK at the tone drive that gives TARGET (200 mVpp) at the output; returns the drive, the level and
+        (figures, record).
 
         The small-signal estimate alone can fall well short at full scale, because the gmS pairs compress and detune the
         filter. With LIGHT, a pair (the deck's transient line, a coarser one), the drive is levelled on the coarse
-        transient without LINES and the deck then runs once at it with them, and its level must land within the tolerance."""
+        transient without LINES and the deck then runs once at it with them, and its level must land within the tolerance.
+        START replaces the small-signal estimate as the first drive, and LABEL (default DECK) names the runs' folder."""
         if light is not None:
             full, coarse = light
             if f"\n{full}\n" not in (self.benches / f"{deck}.sp").read_text():
                 raise ValueError(f"{self.benches / f'{deck}.sp'}: no line '{full}' to level the drive on")
         runs = iter(range(LIGHT_LEVEL_RUNS if light else LEVEL_RUNS))
+        stem = label or deck
+        first = start if start is not None else OUT_AMPLITUDE * target / FULL_SCALE_VPP / self.gain(code, "ac")
 
         def run(iin, label, replaced):
             params = {**code_bits(code), "iin": iin}
@@ -184,12 +193,13 @@ class Setting:
             return peak_to_peak(record.scale, record.values, THD_TONE_HZ), (found, record, folder / output)
 
         if light is None:
-            return level_drive(lambda iin: run(iin, f"{deck}/level_{next(runs)}", lines), self.drive(code, "ac"))
-        drive, _, _ = level_drive(lambda iin: run(iin, f"{deck}/level_{next(runs)}", {full: coarse}),
-                                  self.drive(code, "ac"), tolerance=LEVEL_AIM, runs=LIGHT_LEVEL_RUNS)
-        vpp, result = run(drive, f"{deck}/{final}", lines)
-        if abs(vpp / FULL_SCALE_VPP - 1) > LEVEL_TOLERANCE:
-            raise ValueError(f"{result[2]}: {vpp * 1e3:.1f} mVpp at the drive levelled on the coarse transient for 200")
+            return level_drive(lambda iin: run(iin, f"{stem}/level_{next(runs)}", lines), first, target)
+        drive, _, _ = level_drive(lambda iin: run(iin, f"{stem}/level_{next(runs)}", {full: coarse}),
+                                  first, target, tolerance=LEVEL_AIM, runs=LIGHT_LEVEL_RUNS)
+        vpp, result = run(drive, f"{stem}/{final}", lines)
+        if abs(vpp / target - 1) > LEVEL_TOLERANCE:
+            raise ValueError(f"{result[2]}: {vpp * 1e3:.1f} mVpp at the drive levelled on the coarse transient for "
+                             f"{target * 1e3:.0f}")
         return drive, vpp, result
 
 

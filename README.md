@@ -209,6 +209,7 @@ The tools signoff (the project's sign-off), ngspice 45, the IHP SG13G2 kit under
 | `make noise-table` | the noise bench at tt, slow and fast, each with every block's share of the input-referred noise at 5 MHz |
 | `make records` | records too long for sign-off, from the model and the yield bench's saved spread of the last run: 20,000 parts, the trim map at each corner in a mismatch run and a long spectrum, into doc/records.rst |
 | `make datasheet` | the datasheet's tables and plots in doc/ from the last run of signoff/shaper.toml, with a noise spectrum simulated at each corner |
+| `make interface-transients` | the code-step and power-up settling at tt, slow and fast and THD against level at tt (benches/interface.toml), then doc/interface_transients.rst from their runs; TRANSIENT_JOBS (default 4) bounds the simulations at once |
 | `make crossings` | the shortest benches at the crossings of the ranges (benches/crossings.toml), a design check outside sign-off |
 | `make design` | the model's parameter sets at tt, slow, fast and two crossings of MOS against R and C, and the filter as built over them (shaper/design.py) |
 | `make corners` | every bench at the three corners, one after another |

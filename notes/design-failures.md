@@ -279,3 +279,12 @@ The next step is more room for the steering device: a C-node swing cut by a larg
 
 ## Start-up at slow near its limit
 The macro's supply current settles within 10% 9.53 us after the supply ramp at slow (startup row, limit 10 us; sign-off run of commit 1d5e410), against 7.14 us for the landed design. The bias core itself settles at once. A run with the VPT network at half its resistance (and twice its current) gave 9.49 us (startup bench at slow, extracted core), so the network's own time constant is not the cause. The lines keep their 62 kHz pole, and the class AB TIA alone gave 7.2 us, so the rest is the repaired mcc's settling behind the lines. It was not found in this work and is left as a risk: the row holds with 0.47 us to spare.
+
+## Integration transients with gear at 8 ns
+The code-step deck first ran with gear integration at 8 ns, half the cost of gear at 4 ns. In a 24 us run at tt (code 0 to 31 at 2 us) the amplitude of OUT differed from the 4 ns run by up to 2.3% of the final amplitude from 4 us after the step on, and its 1% settling time came out 0.4 us short. Trapezoidal integration at 8 ns stayed within 0.05% of the 4 ns envelope from 2 us after the step on and gave the same settling time, so the code-step and power-up decks use it.
+
+## Amplitude fit without the harmonics
+The period-by-period amplitude was first fitted with an offset, a slope and the tone alone. Over one period the slope is not orthogonal to the harmonics, so it took part of them and passed it to the tone: a tone with a second harmonic of a third of its amplitude read 25% low in the unit test. The fit now carries the harmonics up to the ninth.
+
+## Code-step run of 32 us
+The first code-step runs lasted 32 us with the step at 1 us. At tt the step from 31 to 0 had not settled in them (the last five periods 0.034% under the five before, against 0.02%), and the longer run of 64 us gave 22.2 us. The deck now runs 44 us, in which every corner settled at the first run (slowest 25.4 us, step from 31 to 0 at slow).
