@@ -13,11 +13,12 @@ import pytest
 from shaper.bench import Setting
 from shaper.sweep import SweepError
 from shaper.transients import (LEVELS_MVPP, STEP_FIGURES, SettlingError, Settling, TableError, bench_code_step,
-                               bench_thd_level, check_settled,
-                               collect, level_workers, period_amplitudes, run_log, settle_record, settling, table_text,
-                               transient_length, write_table)
+                               bench_thd_level, check_settled, collect, fixed, level_workers, period_amplitudes, run_log,
+                               settle_record, settling, table_text, transient_length, write_table)
 
 ROOT = Path(__file__).resolve().parents[1]
+STANDIN = ROOT / "tests" / "cases" / "standin"
+RUNS_CASE = ROOT / "tests" / "cases" / "transients" / "runs"
 
 F0 = 5e6
 PERIOD = 1 / F0
@@ -42,6 +43,11 @@ def expected_settle(excess, tau, tolerance=0.01):
     """End of the last period whose centre lies outside the band, for the envelope above."""
     crossing = tau * math.log(abs(excess) / tolerance)
     return (math.floor(crossing / PERIOD - 0.5) + 1) * PERIOD
+
+
+def settle_from(time, value, start):
+    starts, amplitudes = period_amplitudes(time, value, start)
+    return settling(starts, amplitudes), amplitudes
 
 
 def test_amplitude_of_each_period():
@@ -157,14 +163,6 @@ def test_garbled_transient_lines_fail(line):
         transient_length(line)
 
 
-def settle_from(time, value, start):
-    starts, amplitudes = period_amplitudes(time, value, start)
-    return settling(starts, amplitudes), amplitudes
-
-
-STANDIN = Path(__file__).resolve().parent / "cases" / "standin"
-
-
 def standin_setting(folder, lagtau):
     header = folder / "header.sp"
     header.write_text(f".param cscale=1 w3=8 lagtau={lagtau}\n.temp 27\n.param vdd=1.2\n")
@@ -236,9 +234,6 @@ def test_level_workers_must_be_a_positive_count(monkeypatch, text):
 
 
 # generated table
-
-RUNS_CASE = Path(__file__).resolve().parent / "cases" / "transients" / "runs"
-
 
 def copy_runs(folder):
     shutil.copytree(RUNS_CASE, folder / "runs")
@@ -336,3 +331,9 @@ def test_thd_against_level_on_the_stand_in(tmp_path, monkeypatch):
 def test_thd_against_level_needs_full_scale(tmp_path):
     with pytest.raises(ValueError, match="leave out full scale"):
         bench_thd_level(standin_setting(tmp_path, "1u"), levels=(50, 100))
+
+
+@pytest.mark.parametrize("value, digits, text", [(-4.8e-7, 4, "0.0000"), (-0.00046, 4, "-0.0005"), (16.84, 1, "16.8"),
+                                                 (0.04, 1, "0.0"), (-12.0, 0, "-12")])
+def test_fixed_drops_the_sign_of_a_rounded_zero(value, digits, text):
+    assert fixed(value, digits) == text
