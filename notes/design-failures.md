@@ -285,3 +285,12 @@ To show the follower's own stability with a large load, a probe was put between 
 
 ## Code input sweeps over the target's time
 The first code_inputs bench swept each pin in 2 mV steps with the other four held low and then high, which took 140 s of CPU at tt, about 7 CPU minutes over the three corners against 10 for the whole of `make interface-pins`. Holding the others high moved no VIL or VIH by 0.1 mV at tt at either supply, because each code inverter sits alone on its pin. The bench now holds the others low and steps 5 mV (36 s at tt). A trial with abstol 1e-15 for the pin current changed the fast corner's current at 0 V by less than 0.1% and at VDD from 125.7 to 128.4 pA (1.32 V, one pin), at four times the run time, so ngspice's default abstol of 1 pA was kept, and the table notes that currents of a few pA lie near it.
+
+## Integration transients with gear at 8 ns
+The code-step deck first ran with gear integration at 8 ns, half the cost of gear at 4 ns. In a 24 us run at tt (code 0 to 31 at 2 us) the amplitude of OUT differed from the 4 ns run by up to 2.3% of the final amplitude from 4 us after the step on, and its 1% settling time came out 0.4 us short. Trapezoidal integration at 8 ns stayed within 0.05% of the 4 ns envelope from 2 us after the step on and gave the same settling time, so the code-step and power-up decks use it.
+
+## Amplitude fit without the harmonics
+The period-by-period amplitude was first fitted with an offset, a slope and the tone alone. Over one period the slope is not orthogonal to the harmonics, so it took part of them and passed it to the tone: a tone with a second harmonic of a third of its amplitude read 25% low in the unit test. The fit now carries the harmonics up to the ninth.
+
+## Code-step run of 32 us
+The first code-step runs lasted 32 us with the step at 1 us. At tt the step from 31 to 0 had not settled in them (the last five periods 0.034% under the five before, against 0.02%), and the longer run of 64 us gave 22.2 us. The deck now runs 44 us, in which every corner settled at the first run (slowest 25.4 us, step from 31 to 0 at slow).
