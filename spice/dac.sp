@@ -12,24 +12,63 @@ xip3 g3 CODE3 VDD VDD sg13_lv_pmos w=1u l=0.13u
 xin4 g4 CODE4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xip4 g4 CODE4 VDD VDD sg13_lv_pmos w=1u l=0.13u
 
-* binary cells of 1u/1u unit fingers on PB, base of 6 units always on
-xcb sb PB VDD VDD sg13_lv_pmos w=6u l=1u ng=6
-xc0 s0 PB VDD VDD sg13_lv_pmos w=1u l=1u ng=1
-xc1 s1 PB VDD VDD sg13_lv_pmos w=2u l=1u ng=2
-xc2 s2 PB VDD VDD sg13_lv_pmos w=4u l=1u ng=4
-xc3 s3 PB VDD VDD sg13_lv_pmos w=8u l=1u ng=8
-xc4 s4 PB VDD VDD sg13_lv_pmos w=16u l=1u ng=16
-xsb STX VSS sb VDD sg13_lv_pmos w=4u l=0.13u
-xs0 STX g0 s0 VDD sg13_lv_pmos w=4u l=0.13u
-xs1 STX g1 s1 VDD sg13_lv_pmos w=4u l=0.13u
-xs2 STX g2 s2 VDD sg13_lv_pmos w=4u l=0.13u
-xs3 STX g3 s3 VDD sg13_lv_pmos w=4u l=0.13u
-xs4 STX g4 s4 VDD sg13_lv_pmos w=4u l=0.13u
+* unit line into 116 unit fingers, about 0.09 uA each
+* the units are 4 um long because in weak inversion a 1u/1u finger mismatches by about 10%
+* xuf is 2 um long where the tails are 1 um: its current rises less with the supply, so the steered fraction
+* falls about 4% from 1.08 to 1.32 V and offsets the rise of the gmS pairs' current with the supply
+xpf NU PB VDD VDD sg13_lv_pmos w=8u l=1u
+xnd NU NU VSS VSS sg13_lv_nmos w=2u l=1u
+xuf PU NU VSS VSS sg13_lv_nmos w=2u l=1u
+xud PU PU VDD VDD sg13_lv_pmos w=123u l=4u ng=123
 
-* steering replica: the diode carries I_DAC of the 68 uA tail, so STX - STD sets the steered fraction
-xrx STX STX sr VSS sg13_lv_nmos w=60u l=2u ng=12
-xrd VDD STD sr VSS sg13_lv_nmos w=60u l=2u ng=12
-xrt sr NB VSS VSS sg13_lv_nmos w=13.6u l=1u ng=7 $ 68 uA, which puts the fast corner's equal-level point on a code
+* numerator dac into the divider's diode: base of 22 units, then 1, 2, 4, 8, 16
+xcb sb PU VDD VDD sg13_lv_pmos w=22u l=4u ng=22
+xc0 s0 PU VDD VDD sg13_lv_pmos w=1u l=4u ng=1
+xc1 s1 PU VDD VDD sg13_lv_pmos w=2u l=4u ng=2
+xc2 s2 PU VDD VDD sg13_lv_pmos w=4u l=4u ng=4
+xc3 s3 PU VDD VDD sg13_lv_pmos w=8u l=4u ng=8
+xc4 s4 PU VDD VDD sg13_lv_pmos w=16u l=4u ng=16
+xsb GA VSS sb VDD sg13_lv_pmos w=1u l=0.5u $ always on, matches the switches' drop
+xs0 GA g0 s0 VDD sg13_lv_pmos w=1u l=0.5u
+xs1 GA g1 s1 VDD sg13_lv_pmos w=1u l=0.5u
+xs2 GA g2 s2 VDD sg13_lv_pmos w=1u l=0.5u
+xs3 GA g3 s3 VDD sg13_lv_pmos w=1u l=0.5u
+xs4 GA g4 s4 VDD sg13_lv_pmos w=1u l=0.5u
+
+* denominator dac into the divider's tail, five units a code step
+xd0 t0 PU VDD VDD sg13_lv_pmos w=5u l=4u ng=5
+xd1 t1 PU VDD VDD sg13_lv_pmos w=10u l=4u ng=10
+xd2 t2 PU VDD VDD sg13_lv_pmos w=20u l=4u ng=20
+xd3 t3 PU VDD VDD sg13_lv_pmos w=40u l=4u ng=40
+xd4 t4 PU VDD VDD sg13_lv_pmos w=80u l=4u ng=80
+xt0 CA g0 t0 VDD sg13_lv_pmos w=1u l=0.5u
+xt1 CA g1 t1 VDD sg13_lv_pmos w=1u l=0.5u
+xt2 CA g2 t2 VDD sg13_lv_pmos w=1u l=0.5u
+xt3 CA g3 t3 VDD sg13_lv_pmos w=1u l=0.5u
+xt4 CA g4 t4 VDD sg13_lv_pmos w=1u l=0.5u
+
+* weak-inversion divider
+* pair A splits its tail, 20 uA less the denominator dac, so that its diode carries the numerator dac.
+* pair B sees the same gate step on a fixed 10 uA and passes 10 uA * I_NUM / (20 uA - I_DEN).
+* the steered fraction then grows as (22 + code) / (212 - 5 code) at tt, which keeps the centre's step
+* near 2% from fast to slow where a linear fraction gave 4.7% at the fast code.
+* the reference gates sit on PU, one Vsg under VDD like B's output BO, so xaa and xba keep equal drain
+* voltages at every supply; from a fraction of VDD the split of B rose 11% from 1.08 to 1.32 V
+xaa GA GA CA VSS sg13_lv_nmos w=320u l=1u ng=64 $ inversion coefficient near 0.1 at 20 uA
+xab VDD PU CA VSS sg13_lv_nmos w=320u l=1u ng=64
+xat CA NB VSS VSS sg13_lv_nmos w=4u l=1u ng=2
+xba BO GA CB VSS sg13_lv_nmos w=320u l=1u ng=64
+xbb VDD PU CB VSS sg13_lv_nmos w=320u l=1u ng=64
+xbt CB NB VSS VSS sg13_lv_nmos w=2u l=1u
+
+* B's output, 3.5 times into the steering replica
+xmd BO BO VDD VDD sg13_lv_pmos w=16u l=1u ng=4
+xmo STX BO VDD VDD sg13_lv_pmos w=56u l=1u ng=14
+
+* steering replica at the quads' density, 1 uA/um: STX - STD passes the divider's output of 30 uA
+xrx STX STX sr VSS sg13_lv_nmos w=30u l=2u ng=6
+xrd VDD STD sr VSS sg13_lv_nmos w=30u l=2u ng=6
+xrt sr NB VSS VSS sg13_lv_nmos w=6u l=1u ng=3
 
 * load replica: a 30 uA half circuit steered as in the vdta, its x current sets PL
 xlt sl NB VSS VSS sg13_lv_nmos w=6u l=1u ng=3
@@ -65,6 +104,11 @@ xcvpt6 VPT VSS cap_cmim w=70.7u l=70.7u
 cwstx STX VSS 50f
 cwpl PL VSS 50f
 cwsr sr VSS 10f
+cwga GA VSS 20f
+cwca CA VSS 20f
+cwcb CB VSS 20f
+cwbo BO VSS 20f
+cwpu PU VSS 20f
 cwsl sl VSS 10f
 cwvs VS VSS 10f
 cwg73 G73 VSS 10f
