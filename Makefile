@@ -79,7 +79,7 @@ CROSSINGS := ss_cold_high ff_hot_low ss_fast_rc ff_slow_rc
 
 crossings: gds
 	@mkdir -p build/crossings; status=0; for corner in $(CROSSINGS); do \
-	  for bench in startup stability trim ac thd noise headroom function; do \
+	  for bench in startup stability trim codes ac thd noise headroom function; do \
 	    signoff sim benches/crossings.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1 || status=1; \
 	    grep "^$$bench $$corner" build/crossings/$$bench.$$corner.log || echo "$$bench $$corner: failed, see build/crossings/$$bench.$$corner.log"; \
 	  done; done; exit $$status
