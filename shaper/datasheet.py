@@ -613,6 +613,12 @@ YIELD_FIGURES = ("yield_pct", "draws", "out_of_range", "fc_mean_mhz", "fc_sigma_
                  "nominal_code", "nominal_fc_mhz")
 
 
+def worst_trim_error_pct(low_mhz, high_mhz, target_mhz=5.0):
+    """The trimmed centre farthest from the target, as a signed error."""
+    errors = [(value / target_mhz - 1) * 100 for value in (low_mhz, high_mhz)]
+    return max(errors, key=abs)
+
+
 def yield_document(run):
     folder = run.spec / "yield" / "tt"
     found = logged_figures(folder / "command.log", YIELD_FIGURES)
@@ -638,6 +644,7 @@ def yield_document(run):
         ["trimmed fc, mean (MHz)", f"{found['fc_mean_mhz']:.4f}"],
         ["trimmed fc, standard deviation (%)", f"{found['fc_sigma_pct']:.2f}"],
         ["trimmed fc, lowest to highest (MHz)", f"{found['fc_low_mhz']:.4f} to {found['fc_high_mhz']:.4f}"],
+        ["worst trimmed error against 5.0 MHz (%)", f"{worst_trim_error_pct(found['fc_low_mhz'], found['fc_high_mhz']):+.2f}"],
         ["typical part: code and fc (MHz)", f"{int(found['nominal_code'])}, {found['nominal_fc_mhz']:.4f}"],
     ]
     parts = {"vdta1_gms": "gmS1", "vdta2_gms": "gmS2", "c1": "C1", "c2": "C2"}

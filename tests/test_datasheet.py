@@ -283,6 +283,14 @@ def test_model_and_yield_tables(generated):
     assert found["Trim yield of the model"]["draws"][1] == "10"
     assert found["Trimmed codes of the model parts"]["11"] == ["11", "4"]
 
+    # the lowest part, 4.85 MHz, lies farther from 5.0 MHz than the highest, 5.02 MHz
+    assert found["Trim yield of the model"]["worst trimmed error against 5.0 MHz (%)"][1] == "-3.00"
+
+
+@pytest.mark.parametrize("low, high, worst", [(4.85, 5.02, -3.0), (4.99, 5.12, 2.4), (5.01, 5.03, 0.6)])
+def test_worst_trim_error(low, high, worst):
+    assert datasheet.worst_trim_error_pct(low, high) == pytest.approx(worst)
+
 
 @pytest.mark.parametrize("path, old, new, message", [
     ("yield/tt/yield_codes.txt", "  11      4", "  11      5", "do not add up"),
