@@ -294,3 +294,21 @@ The period-by-period amplitude was first fitted with an offset, a slope and the 
 
 ## Code-step run of 32 us
 The first code-step runs lasted 32 us with the step at 1 us. At tt the step from 31 to 0 had not settled in them (the last five periods 0.034% under the five before, against 0.02%), and the longer run of 64 us gave 22.2 us. The deck now runs 44 us, in which every corner settled at the first run (slowest 25.4 us, step from 31 to 0 at slow).
+
+## Trim law as the square of the DAC current
+A current law fed ideally into the steering replica (a behavioural source in a scratch copy of the DAC, schematic mcc, 32-code AC maps at 1.2 V and 27 C over the tt, ss and ff sections with their R and C) placed the square law first. With the steered fraction as (b + code) squared and bases of 20, 22 and 24, the fast corner trimmed at code 2 with steps of 3.32, 3.03 and 2.77%, and slow at codes 24, 26 and 28. The centre does not go as the square root of the steered fraction. The model gives f as gmS to the power 0.45 (the equal-level centre with both gmS scaled), and the quads' split of the signal current, in moderate inversion, gives gmS as the DC fraction to the power 0.75, so the square law makes f go as I_DAC to the power 0.68. That leaves two codes at the fast end and steps near 3%. Not kept.
+
+## Hyperbolic fraction from the replica's own tail
+The ideal law a (b + code) / (N - b - code) with b 22 and N 74 gave codes 3, 15 and 27 at fast, tt and slow and steps of 2.14, 1.83 and 2.35%. Built the cheap way, as a second DAC that shrinks the replica's tail, the replica's current density falls with the code while the quads' stays, so the quads' split drifts from the replica's. With the same parameters fast trimmed at code 0, out of range low, and the best retuning (b 18, N 66) gave fast at code 2 with 2.54% and steps up to 3.98% above slow. Not kept: the replica stays at the quads' density, and the division is done apart from it.
+
+## Weak-inversion divider, first cuts
+The divider of spice/dac.sp with three denominator units a code step and 78 unit fingers starved pair A's dump device at code 31 (A's split 0.986), so B's output stopped rising. With 87 unit fingers the map was too flat: span 1.63 to 1.69 and the fast corner out of range low (code 0 at 5.086 MHz). Five units a step, 120 unit fingers and pair devices of 320u gave codes 3, 17 and 29 and steps of 1.93, 1.74 and 2.69% (schematic mcc).
+
+## Node names that differ only in case
+Pair B's common source was named SB beside the base cell's node sb. SPICE names are case-insensitive, so the base current flowed into B's tail and A's diode carried 7 nA. The common sources are CA and CB.
+
+## Divider's gate reference at a fraction of VDD
+With the pairs' reference gates on a tap of the STD divider at 0.6 VDD, B's output device sat one Vsg under VDD on BO while A's diode sat at its own Vgs over CA. B's split rose 11% from 1.08 to 1.32 V through DIBL, and fc_pvt fell to 4.686 MHz at tt, 85 C, 1.08 V (extracted core). Pair devices of 4 um cut it to 8% only. With the gates on PU, one Vsg under VDD like BO, both drains keep their voltages and the steered fraction moves 1.1% over the supply.
+
+## Unit line fed from NB
+Fed from an NMOS finger on NB, the unit line made the steered fraction nearly flat with the supply (-1.5% from 1.08 to 1.32 V at 0 C), where the older DAC's cells on PB made it fall 7.2% and so offset the rise of the gmS pairs' current with the supply. fc_pvt reached only 4.701 MHz (fast, 85 C, 1.08 V). A 2 um long NMOS feeder gave -4.5% with the supply but a temperature term of its own: slow at 85 C and 1.08 V fell to 4.601 MHz and slow at 0 C and 1.32 V rose to 5.345 MHz. The unit line now takes one 8u/1u finger of PB through an NMOS mirror. At 85 C and 1.08 V the fraction stands 5.3% above its 27 C, 1.2 V value (2.5% before), and fc_pvt is 4.725 to 5.260 MHz over the three corners (ac benches at fast, tt and slow on the extracted core, before the final run).
