@@ -1,6 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: tt test pytest rules signoff corners noise-table stage-budget datasheet interface interface-pins interface-transients interface-supply crossings design records gds layout-png clean
+.PHONY: tt test pytest rules signoff corners noise-table stage-budget datasheet interface interface-quick crossings design records gds layout-png clean
 
 # main job at the typical corner: trim search, then the response figures
 tt: gds
@@ -48,31 +48,33 @@ stage-budget: gds
 datasheet:
 	python3 -m shaper.datasheet build/signoff/shaper
 
-# pins of the macro at tt, slow and fast from benches/interface.toml, then their table in the datasheet
-# every run goes into one folder that signoff empties first, because a later run of a bench clears its other corners
-INTERFACE_PINS_RUNS := build/interface-pins
+# benches of benches/interface.toml and their datasheet tables, every run below build/interface
+# signoff sim empties its --out folder first, so the three-corner call and thd_level each get a subfolder of their own;
+# thd_level runs its levels one at a time beside the other call, which holds INTERFACE_JOBS simulations
 INTERFACE_JOBS ?= 4
+INTERFACE_RUNS := build/interface
+INTERFACE_BENCHES := pins code_inputs supply_blocks code_step power_up
+INTERFACE_CORNERS := signoff sim benches/interface.toml $(INTERFACE_BENCHES) --corner tt,slow,fast --samples 0 \
+  -j $(INTERFACE_JOBS) --out $(INTERFACE_RUNS)/corners
 
-interface-pins: gds
-	signoff sim benches/interface.toml pins code_inputs --corner tt,slow,fast --samples 0 -j $(INTERFACE_JOBS) --out $(INTERFACE_PINS_RUNS)
-	python3 -m shaper.interface table $(INTERFACE_PINS_RUNS) --out doc/interface_pins.rst
+define interface_tables
+python3 -m shaper.interface table --runs $(INTERFACE_RUNS) --out doc/interface_pins.rst
+python3 -m shaper.placement table --runs $(INTERFACE_RUNS) --out doc/interface_supply.rst
+python3 -m shaper.transients table --runs $(INTERFACE_RUNS) --out doc/interface_transients.rst $(1)
+endef
 
-# code-step and power-up settling at tt, slow and fast and THD against level at tt, then doc/interface_transients.rst
-# the levels run beside the code steps and then the power-up runs, each side with half of TRANSIENT_JOBS simulations at once
-TRANSIENT_JOBS ?= 4
-TRANSIENT_LOGS := build/interface-transients
+interface: gds
+	@mkdir -p $(INTERFACE_RUNS); \
+	SHAPER_LEVEL_WORKERS=1 signoff sim benches/interface.toml thd_level --corner tt --samples 0 --out $(INTERFACE_RUNS)/level \
+	  > $(INTERFACE_RUNS)/level.log 2>&1 & level=$$!; \
+	status=0; $(INTERFACE_CORNERS) || status=1; \
+	wait $$level || status=1; cat $(INTERFACE_RUNS)/level.log; exit $$status
+	$(call interface_tables)
 
-interface-transients: gds
-	@mkdir -p $(TRANSIENT_LOGS); half=$$(( $(TRANSIENT_JOBS) > 1 ? $(TRANSIENT_JOBS) / 2 : 1 )); \
-	SHAPER_LEVEL_WORKERS=$$half signoff sim benches/interface.toml thd_level --corner tt --samples 0 \
-	  > $(TRANSIENT_LOGS)/thd_level.log 2>&1 & level=$$!; \
-	status=0; for bench in code_step power_up; do \
-	  signoff sim benches/interface.toml $$bench --corner tt,slow,fast --samples 0 -j $$half \
-	    > $(TRANSIENT_LOGS)/$$bench.log 2>&1 || status=1; done; \
-	wait $$level || status=1; \
-	for bench in code_step power_up thd_level; do \
-	  grep "^$$bench " $(TRANSIENT_LOGS)/$$bench.log || tail -n 20 $(TRANSIENT_LOGS)/$$bench.log; done; \
-	[ $$status -eq 0 ] && python3 -m shaper.transients table
+# the same without thd_level, keeping the THD table of doc/interface_transients.rst as it stands
+interface-quick: gds
+	$(INTERFACE_CORNERS)
+	$(call interface_tables,--keep-level)
 
 # shortest benches at the crossings that the sign-off corners leave out; a design check, not run by CI
 CROSSINGS := ss_cold_high ff_hot_low ss_fast_rc ff_slow_rc
@@ -109,15 +111,6 @@ gds:
 
 layout-png: gds
 	python3 layout/picture.py build/gds/mcc.gds doc/mcc-layout.png --facts doc/interface_layout.rst
-
-# supply current by block at each corner's trimmed code, then its datasheet table
-# the corners run in one call, because every call of signoff sim empties the bench's run folder first
-SUPPLY_RUNS := build/signoff/interface.sim.supply_blocks/spec/supply_blocks
-INTERFACE_JOBS ?= 3
-
-interface-supply: gds
-	signoff sim benches/interface.toml supply_blocks --corner tt,slow,fast --samples 0 -j $(INTERFACE_JOBS)
-	python3 -m shaper.placement table --runs $(SUPPLY_RUNS) --out doc/interface_supply.rst
 
 clean:
 	rm -rf build

@@ -49,14 +49,14 @@ Pins and code inputs
 
 IN is the virtual ground of the TIA. The element sees a few hundred Ohm there, with an inductive part in the band, where the opamp's loop gain falls. OUT is the source of an NMOS follower at 0.5 VDD. A load above 2 pF lowers the follower's output pole, which narrows the band and lowers the centre at the code trimmed with 2 pF, so the part should be trimmed with the load it will drive. The replica loop holds OUT at 0.5 VDD, so below the band OUT follows half of the supply's ripple (about 6 dB of rejection at 100 kHz). VDD also reaches both tanks through their damping legs, so ripple in the band appears at OUT with gain, and the supply must be clean near 5 MHz. CODE4 to CODE0 drive the gates of the code inverters alone.
 
-The tables below come from the benches pins and code_inputs of benches/interface.toml, a configuration of its own that gates nothing, with the mcc from its extracted layout. `make interface-pins` runs them at tt, slow and fast and writes the tables.
+The tables below come from the benches pins and code_inputs of benches/interface.toml, a configuration of its own that gates nothing, with the mcc from its extracted layout. `make interface` runs every bench of that configuration at tt, slow and fast (thd_level at tt alone) and writes the tables of this section.
 
 .. include:: interface_pins.rst
 
 Supply current by block and the drawn core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The supply current splits by block as in the table below, at each corner's supply and temperature and the code that the trim procedure picks for its process. The bench supply_blocks of benches/interface.toml runs the supply deck (a 5 us ramp, the current averaged from 48 to 50 us) once as it is and once on a generated copy of the shaper in which every instance on VDD takes it through a 0 V source of its own block. The tia and the mcc are split inside their own copies. The coupling legs are the rppd legs from VDD to CPL in the extracted mcc, and the mcc row holds every other element of the core on VDD, its extracted capacitance included. xrpd and xrsd return the legs' current to VSS, so the two leg rows are the currents of xrpu and xrsu. The bench fails when an instance on VDD is in no block, and when the blocks differ from the supply deck's idd_ma by more than 1%. ``make interface-supply`` runs the three corners and writes the table.
+The supply current splits by block as in the table below, at each corner's supply and temperature and the code that the trim procedure picks for its process. The bench supply_blocks of benches/interface.toml runs the supply deck (a 5 us ramp, the current averaged from 48 to 50 us) once as it is and once on a generated copy of the shaper in which every instance on VDD takes it through a 0 V source of its own block. The tia and the mcc are split inside their own copies. The coupling legs are the rppd legs from VDD to CPL in the extracted mcc, and the mcc row holds every other element of the core on VDD, its extracted capacitance included. xrpd and xrsd return the legs' current to VSS, so the two leg rows are the currents of xrpu and xrsu. The bench fails when an instance on VDD is in no block, and when the blocks differ from the supply deck's idd_ma by more than 1%.
 
 .. include:: interface_supply.rst
 
@@ -100,7 +100,7 @@ Settling and level
 
 The code-step and power-up benches drive IN with a 5 MHz tone and take the amplitude of OUT in every 200 ns period, fitted together with an offset, a slope and the harmonics. The settling time is the end of the last period whose amplitude lies more than 1% from the final amplitude, the mean of the last five periods. A run counts only when those five periods differ from the five before them by 0.02% or less and the last ten periods lie within 1%, and a run that misses is repeated once at twice its length. In the code-step bench all code pins step together 1 us into the run, with 1 ns edges at the pins, from 0 to 31 and in a second run from 31 to 0, and the tone gives about 100 mVpp at the louder of the two codes. The power-up bench applies the supply ramp of the function bench (0 to VDD in 5 us, the code pins following it) with the tone present from the start, at the corner's trimmed code and a tone of about 100 mVpp there. After a code change the tester must wait at least the larger code-step time of its corner before it reads OUT, and after power-up at least the power-up time. The gate lines reach the mcc through filters near 62 kHz, so both times are counted in microseconds.
 
-THD against the level at OUT is taken at tt and the trimmed code. Each level is reached the way the thd bench reaches full scale: the drive is levelled on coarse transients, the thd deck then runs once at that drive, and the level must land within 1% of its target. Full scale is levelled first from the small-signal gain, and each other level starts from the full-scale drive scaled by the level. `make interface-transients` runs the three benches and writes the tables below.
+THD against the level at OUT is taken at tt and the trimmed code. Full scale is reached the way the thd bench reaches it: the drive is levelled on coarse transients from the small-signal gain, and the thd deck then runs once at that drive. Every other level takes its drive from the curve 2 g d (1 + a d^2) through the small-signal transimpedance g and the full-scale point, and the thd deck runs once at it. A level missed by more than 0.3% is run once more at the drive scaled by the miss, every level must land within 1% of its target, and the table gives the level reached. `make interface-quick` reruns the other benches and keeps the THD table as it stands, with its own line naming the run that made it.
 
 .. include:: interface_transients.rst
 

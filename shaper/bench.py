@@ -36,6 +36,8 @@ LEVEL_TRAN = "tran 2n 2u 0 2n"
 LEVEL_AIM = 0.005
 LIGHT_LEVEL_RUNS = 6
 
+INTERFACE_RUNS = spice.ROOT / "build" / "interface"
+
 
 def code_bits(code, bits=trim.BITS):
     return {f"b{bit}": (code >> bit) & 1 for bit in range(bits)}
@@ -556,29 +558,52 @@ BENCHES = {
 }
 
 
-def _number_text(value):
+def number_text(value):
     return str(value) if isinstance(value, int) else f"{value:.10g}"
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m shaper.bench", description="Command benches of the sign-off tool.")
-    parser.add_argument("name", choices=sorted(BENCHES))
+@dataclass(frozen=True)
+class Table:
+    write: object
+    out: Path
+    flags: tuple = ()
+
+
+def main(argv=None, benches=None, prog="python3 -m shaper.bench", description="Command benches of the sign-off tool.",
+         table=None):
+    """Run one command bench and print its figures; with TABLE, the name 'table' writes a generated table instead."""
+    benches = benches or BENCHES
+    parser = argparse.ArgumentParser(prog=prog, description=description)
+    parser.add_argument("name", choices=sorted(benches) + (["table"] if table else []))
     parser.add_argument(
         "--benches",
         default=os.environ.get("SHAPER_BENCHES", str(spice.ROOT / "benches")),
         help="folder of the bench decks (default $SHAPER_BENCHES, else benches/ of the project)",
     )
+    if table:
+        parser.add_argument("--runs", default=str(INTERFACE_RUNS), help="for table: the folder of the signoff sim --out folders")
+        parser.add_argument("--out", default=str(table.out), help="for table: the file to write")
+        for flag, text in table.flags:
+            parser.add_argument(f"--{flag.replace('_', '-')}", action="store_true", help=text)
     arguments = parser.parse_args(argv)
 
     try:
+        if arguments.name == "table":
+            table.write(Path(arguments.runs), Path(arguments.out), **{flag: getattr(arguments, flag) for flag, _ in table.flags})
+            print(f"wrote {arguments.out}", file=sys.stderr)
+            return 0
         setting = Setting.from_environment(arguments.benches)
-        found = BENCHES[arguments.name](setting)
+        found = benches[arguments.name](setting)
     except (ValueError, RuntimeError, OSError) as error:
         print(f"{arguments.name}: {error}", file=sys.stderr)
         return 1
 
+    missing = [name for name, value in found.items() if not math.isfinite(value)]
     for name, value in found.items():
-        print(f"{name} = {_number_text(value)}")
+        print(f"{name} = {number_text(value)}")
+    if missing:
+        print(f"{arguments.name}: no value for {', '.join(missing)}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -1,14 +1,12 @@
-import argparse
 import math
-import os
 import re
 import sys
 from dataclasses import dataclass
-from datetime import datetime, timezone
 from pathlib import Path
 
-from . import spice
-from .bench import Setting, code_bits
+from . import bench, runs, spice
+from .bench import code_bits
+from .datasheet import titled
 from .netlist import read_netlist
 from .stamp import commit_label, generated_line
 
@@ -279,102 +277,40 @@ BENCHES = {"supply_blocks": bench_supply_blocks}
 # generated table
 
 CORNERS = ("tt", "slow", "fast")
-COMMAND = "make interface-supply (shaper/placement.py)"
-FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$")
+COMMAND = "make interface (shaper/placement.py)"
+TABLE = spice.ROOT / "doc" / "interface_supply.rst"
+BENCH = "supply_blocks"
 
 
-@dataclass
-class Run:
-    corner: str
-    figures: dict
-    time: datetime
-
-
-def read_figures(log):
-    """The 'name = number' lines that a bench printed; a repeated name or a value that is no number fails."""
-    if not log.is_file():
-        raise SplitError(f"{log}: no such file")
-    found = {}
-    for line in log.read_text(errors="replace").splitlines():
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise SplitError(f"{log}: {name} is no number: {text!r}") from None
-        if not math.isfinite(value):
-            raise SplitError(f"{log}: {name} is not finite")
-        if name in found:
-            raise SplitError(f"{log}: {name} is printed twice")
-        found[name] = value
-    return found
-
-
-def read_runs(runs, corners=CORNERS):
-    """Each corner's figures from its run folder, with every figure that the table needs."""
+def read_runs(folder, corners=CORNERS):
+    """Each corner's run, with every figure that the table needs."""
     needed = ["code", *(f"{block.name}_ua" for block in BLOCKS), "total_ma", "idd_ma", "total_error_pct"]
-    found = {}
-    for corner in corners:
-        log = Path(runs) / corner / "command.log"
-        figures = read_figures(log)
-        missing = [name for name in needed if name not in figures]
-        if missing:
-            raise SplitError(f"{log}: no {', '.join(missing)}")
-        found[corner] = Run(corner, figures, datetime.fromtimestamp(log.stat().st_mtime, timezone.utc))
-    return found
+    return {corner: runs.load_run(folder, BENCH, corner, needed) for corner in corners}
 
 
-def supply_document(runs, commit):
-    from .datasheet import titled
-
-    time = max(run.time for run in runs.values())
-    header = ["Block", "Instances", *(f"{corner} (uA)" for corner in runs)]
-    rows = [["trimmed code", "", *(f"{run.figures['code']:.0f}" for run in runs.values())]]
+def supply_document(loaded, commit):
+    header = ["Block", "Instances", *(f"{corner} (uA)" for corner in loaded)]
+    figures = [run.figures for run in loaded.values()]
+    rows = [["trimmed code", "", *(f"{found['code']:.0f}" for found in figures)]]
     for block in BLOCKS:
-        rows.append([block.label, block.instances, *(f"{run.figures[f'{block.name}_ua']:.1f}" for run in runs.values())])
-    rows.append(["total", "", *(f"{run.figures['total_ma'] * 1e3:.1f}" for run in runs.values())])
-    rows.append(["supply deck alone (idd_ma)", "", *(f"{run.figures['idd_ma'] * 1e3:.1f}" for run in runs.values())])
-    rows.append(["difference (%)", "", *(f"{round(run.figures['total_error_pct'], 3) or 0.0:+.3f}" for run in runs.values())])
-    lines = [generated_line(COMMAND, "the runs of benches/interface.toml", time, commit), ""]
+        rows.append([block.label, block.instances, *(f"{found[f'{block.name}_ua']:.1f}" for found in figures)])
+    rows.append(["total", "", *(f"{found['total_ma'] * 1e3:.1f}" for found in figures)])
+    rows.append(["supply deck alone (idd_ma)", "", *(f"{found['idd_ma'] * 1e3:.1f}" for found in figures)])
+    rows.append(["difference (%)", "", *(f"{round(found['total_error_pct'], 3) or 0.0:+.3f}" for found in figures)])
+    lines = [generated_line(COMMAND, "the runs of benches/interface.toml", runs.newest(loaded.values()), commit), ""]
     lines += titled("Supply current by block", header, rows)
     return "\n".join(lines) + "\n"
 
 
-def write_table(runs_folder, out, corners=CORNERS, commit=None):
-    runs = read_runs(runs_folder, corners)
-    text = supply_document(runs, commit or commit_label(("spice", "shaper")))
+def write_table(folder, out, corners=CORNERS, commit=None):
+    text = supply_document(read_runs(folder, corners), commit or commit_label(("spice", "shaper")))
     Path(out).write_text(text)
     return text
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m shaper.placement",
-                                     description="Supply current by block: the command bench and its datasheet table.")
-    parser.add_argument("name", choices=[*BENCHES, "table"])
-    parser.add_argument("--benches", default=os.environ.get("SHAPER_BENCHES", str(spice.ROOT / "benches")),
-                        help="folder of the bench decks (default $SHAPER_BENCHES, else benches/ of the project)")
-    parser.add_argument("--runs", help="for table: the bench's folder of corner runs")
-    parser.add_argument("--out", help="for table: the reStructuredText file to write")
-    arguments = parser.parse_args(argv)
-
-    try:
-        if arguments.name == "table":
-            if not arguments.runs or not arguments.out:
-                raise SplitError("table needs --runs and --out")
-            write_table(arguments.runs, arguments.out)
-            print(f"placement: wrote {arguments.out}")
-            return 0
-        setting = Setting.from_environment(arguments.benches)
-        found = BENCHES[arguments.name](setting)
-    except (ValueError, RuntimeError, OSError) as error:
-        print(f"{arguments.name}: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in found.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.10g}")
-    return 0
+    return bench.main(argv, BENCHES, "python3 -m shaper.placement", "Supply current by block.",
+                      bench.Table(write_table, TABLE))
 
 
 if __name__ == "__main__":

@@ -1,11 +1,7 @@
-import argparse
 import math
 import os
-import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from datetime import datetime, timezone
 from pathlib import Path
 from typing import NamedTuple
 
@@ -14,15 +10,20 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 import numpy as np  # noqa: E402
 from scipy.interpolate import CubicSpline  # noqa: E402
 
-from . import spice, trim  # noqa: E402
-from .bench import FULL_SCALE_VPP, LEVEL_TRAN, THD_TONE_HZ, THD_TRAN, Setting, code_bits  # noqa: E402
+from . import bench, runs, spice, trim  # noqa: E402
+from .bench import (FULL_SCALE_VPP, LEVEL_TOLERANCE, LEVEL_TRAN, OUT_AMPLITUDE, THD_TONE_HZ, THD_TRAN,  # noqa: E402
+                    code_bits)
+from .blocks import spice_number  # noqa: E402
+from .datasheet import titled  # noqa: E402
+from .stamp import commit_label, generated_line  # noqa: E402
 from .sweep import read_sweep  # noqa: E402
-from .waveform import thd_percent  # noqa: E402
+from .waveform import WaveformError, checked_record, peak_to_peak, thd_percent  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 TOP_CODE = (1 << trim.BITS) - 1
-COMMAND = "make interface-transients (shaper/transients.py)"
+COMMAND = "make interface (shaper/transients.py)"
 CONFIG = "benches/interface.toml"
+TABLE = spice.ROOT / "doc" / "interface_transients.rst"
 
 # settling of the amplitude at OUT, period by period
 WINDOW_SAMPLES = 64
@@ -44,9 +45,11 @@ POWER_RUNS = (POWER_TRAN, "tran 8n 80u 0 8n uic")
 
 LEVELS_MVPP = (50, 100, 150, 200, 250, 300)
 LEVEL_WORKERS = 3
+LEVEL_ACCURACY = 0.003
+LEVEL_RUNS = 2
 
 
-class SettlingError(ValueError):
+class SettlingError(WaveformError):
     pass
 
 
@@ -59,16 +62,10 @@ class Settling(NamedTuple):
 
 def period_amplitudes(time, value, start, frequency=THD_TONE_HZ):
     """Amplitude of the tone in each whole period from START on, fitted beside an offset, a slope and the harmonics."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or value.shape != time.shape:
-        raise SettlingError("time and value must be one-dimensional and of equal length")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise SettlingError("non-finite time or value")
-    if len(time) < 4 or np.any(np.diff(time) <= 0):
-        raise SettlingError("time is not strictly ascending")
+    time, value = checked_record(time, value)
     if not frequency > 0:
         raise SettlingError(f"tone frequency {frequency!r} is not positive")
+
     # a record from uic can open one small step after zero
     period = 1 / frequency
     if not time[0] - period / 100 <= start < time[-1]:
@@ -143,14 +140,6 @@ def transient_length(line):
     return spice_number(fields[2])
 
 
-def spice_number(text):
-    scales = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
-    lower = text.lower()
-    if lower and lower[-1] in scales:
-        return float(lower[:-1]) * scales[lower[-1]]
-    return float(lower)
-
-
 def settled_run(setting, deck, label, params, output, runs, start):
     """Run DECK with each transient line of RUNS in turn until its record has settled; the last must settle."""
     path = setting.benches / f"{deck}.sp"
@@ -209,12 +198,43 @@ def bench_power_up(setting):
             "out_mvpp": 2 * result.final * 1e3, "drift_pct": result.drift * 100, "run_us": length * 1e6}
 
 
-def thd_at(setting, code, level, start=None):
-    """THD at OUT with the drive levelled for LEVEL (volts peak to peak), as the thd bench levels full scale."""
-    label = "thd" if start is None else f"thd_{level * 1e3:03.0f}"
-    drive, vpp, (_, record, _) = setting.full_scale(code, light=(THD_TRAN, LEVEL_TRAN), target=level, start=start,
-                                                     label=label)
-    return drive, vpp, thd_percent(record.scale, record.values, THD_TONE_HZ).thd_pct
+def compressed_drive(gain, full_drive, full_vpp, level):
+    """Drive for LEVEL (volts peak to peak) on the curve 2 gain d (1 + a d^2) through the levelled full-scale point.
+
+    GAIN is the small-signal transimpedance at the tone, and the cubic term takes the compression (or expansion) that
+    the full-scale run showed."""
+    if not (gain > 0 and full_drive > 0 and full_vpp > 0 and level > 0):
+        raise ValueError(f"gain {gain!r}, full-scale drive {full_drive!r} and levels must be positive")
+    cubic = (full_vpp / (2 * gain * full_drive) - 1) / full_drive**2
+    roots = np.roots([2 * gain * cubic, 0.0, 2 * gain, -level])
+    rising = sorted(root.real for root in roots if abs(root.imag) <= 1e-9 * abs(root) and root.real > 0)
+    if not rising:
+        raise ValueError(f"{level * 1e3:.0f} mVpp lies beyond the compressed curve through full scale")
+    return float(rising[0])
+
+
+def thd_run(setting, code, drive, label):
+    """Level and THD at OUT of one run of the thd deck at DRIVE."""
+    _, folder = setting.simulate("thd", label, {**code_bits(code), "iin": drive}, output="thd.txt")
+    record = read_sweep(folder / "thd.txt", "v(out)", scale="time")
+    return peak_to_peak(record.scale, record.values, THD_TONE_HZ), thd_percent(record.scale, record.values, THD_TONE_HZ).thd_pct
+
+
+def thd_at(setting, code, gain, full, level):
+    """THD at LEVEL from runs of the full thd deck alone, starting at the drive that the full-scale point predicts.
+
+    A run that misses LEVEL by more than LEVEL_ACCURACY is repeated once at the drive scaled by the miss, and the
+    last must land within the thd bench's tolerance."""
+    drive = compressed_drive(gain, *full, level)
+    for attempt in range(LEVEL_RUNS):
+        used = drive
+        vpp, distortion = thd_run(setting, code, used, f"thd_{level * 1e3:03.0f}/run_{attempt}")
+        if abs(vpp / level - 1) <= LEVEL_ACCURACY:
+            break
+        drive = used * level / vpp
+    if abs(vpp / level - 1) > LEVEL_TOLERANCE:
+        raise ValueError(f"{vpp * 1e3:.1f} mVpp against {level * 1e3:.0f} after {LEVEL_RUNS} runs of the thd deck")
+    return used, vpp, distortion
 
 
 def level_workers():
@@ -225,18 +245,21 @@ def level_workers():
 
 
 def bench_thd_level(setting, levels=LEVELS_MVPP):
-    """THD against the level at OUT; full scale is levelled first and every other level starts from its drive."""
+    """THD against the level at OUT; full scale is levelled as the thd bench levels it, and every other level is
+    driven from the curve through that point."""
     workers = level_workers()
     if round(FULL_SCALE_VPP * 1e3) not in levels:
         raise ValueError(f"the levels {levels} leave out full scale, whose drive the others start from")
     code = setting.search()
-    full_drive, full_vpp, full_thd = thd_at(setting, code, FULL_SCALE_VPP)
+    gain = setting.gain(code, "ac")
+    full_drive, full_vpp, (_, record, _) = setting.full_scale(code, light=(THD_TRAN, LEVEL_TRAN), start=OUT_AMPLITUDE / gain,
+                                                              label="thd")
+    full_thd = thd_percent(record.scale, record.values, THD_TONE_HZ).thd_pct
     points = {round(FULL_SCALE_VPP * 1e3): (full_drive, full_vpp, full_thd)}
 
     others = [level for level in levels if level not in points]
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {level: pool.submit(thd_at, setting, code, level / 1e3, full_drive * level / (FULL_SCALE_VPP * 1e3))
-                   for level in others}
+        futures = {level: pool.submit(thd_at, setting, code, gain, (full_drive, full_vpp), level / 1e3) for level in others}
         for level, future in futures.items():
             points[level] = future.result()
 
@@ -263,68 +286,15 @@ STEP_FIGURES = ("drive_na", "settle_up_us", "drift_up_pct", "out_31_mvpp", "run_
 POWER_FIGURES = ("code", "drive_na", "settle_us", "out_mvpp", "drift_pct", "run_us")
 LEVEL_FIGURES = ("code",) + tuple(f"{kind}_{level}_{unit}" for level in LEVELS_MVPP
                                   for kind, unit in (("thd", "pct"), ("out", "mvpp"), ("drive", "ua")))
-RUNS = (("code_step", CORNERS, STEP_FIGURES), ("power_up", CORNERS, POWER_FIGURES),
-        ("thd_level", ("tt",), LEVEL_FIGURES))
-FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
+RUNS = (("code_step", CORNERS, STEP_FIGURES), ("power_up", CORNERS, POWER_FIGURES))
+LEVEL_RUN = ("thd_level", ("tt",), LEVEL_FIGURES)
+LEVEL_TITLE = ".. table:: THD against the level at OUT"
 
 
-class TableError(ValueError):
-    pass
-
-
-def read_values(log):
-    """Figures that a bench printed as 'name = number' into its command.log."""
-    log = Path(log)
-    if not log.is_file():
-        raise TableError(f"{log}: no such file")
-    found = {}
-    for line in log.read_text(errors="replace").splitlines():
-        match = FIGURE_LINE.match(line)
-        if not match:
-            continue
-        name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise TableError(f"{log}: {name} is no number: {text!r}") from None
-        if not math.isfinite(value):
-            raise TableError(f"{log}: {name} is not finite")
-        if name in found:
-            raise TableError(f"{log}: {name} is given twice")
-        found[name] = value
-    return found
-
-
-def run_log(runs, bench, corner):
-    return Path(runs) / f"interface.sim.{bench}" / "spec" / bench / corner / "command.log"
-
-
-def collect(runs):
-    """Every figure of the table from the run folders, and the time of the newest run read."""
-    values, newest = {}, None
-    for bench, corners, names in RUNS:
-        for corner in corners:
-            log = run_log(runs, bench, corner)
-            found = read_values(log)
-            missing = [name for name in names if name not in found]
-            if missing:
-                raise TableError(f"{log}: no {', '.join(missing)}")
-            values[bench, corner] = found
-            stamp = log.stat().st_mtime
-            newest = stamp if newest is None else max(newest, stamp)
-    return values, newest
-
-
-def revision(root=spice.ROOT):
-    """Short hash of HEAD, marked when spice/ or shaper/ differ from it."""
-    def git(*arguments):
-        result = subprocess.run(["git", *arguments], cwd=root, capture_output=True, text=True)
-        if result.returncode != 0:
-            raise TableError(f"git {' '.join(arguments)}: {result.stderr.strip()}")
-        return result.stdout.strip()
-
-    commit = git("rev-parse", "--short", "HEAD")
-    return commit + ("+changes" if git("status", "--porcelain", "--", "spice", "shaper") else "")
+def collect(folder, level=True):
+    """Each run of the tables, by bench and corner, with every figure that they need."""
+    return {(name, corner): runs.load_run(folder, name, corner, names)
+              for name, corners, names in RUNS + ((LEVEL_RUN,) if level else ()) for corner in corners}
 
 
 def fixed(value, digits):
@@ -333,16 +303,17 @@ def fixed(value, digits):
     return text.lstrip("-") if float(text) == 0 else text
 
 
-def table_text(values, newest, commit):
-    from .datasheet import titled
+def stamp_text(time):
+    return f"{time:%Y-%m-%d %H:%M} UTC"
 
-    def row(label, bench, name, digits):
-        return [label] + [fixed(values[bench, corner][name], digits) for corner in CORNERS]
 
-    stamp = datetime.fromtimestamp(newest, timezone.utc).strftime("%Y-%m-%d %H:%M")
-    lines = [f".. Generated by {COMMAND} from the runs of {CONFIG} at {stamp} UTC, commit {commit}.", ""]
-    codes = [str(int(values["power_up", corner]["code"])) for corner in CORNERS]
-    lines += titled("Settling of the amplitude at OUT to within 1% of its final value", ["Figure", *CORNERS], [
+def settling_lines(loaded, commit):
+    def row(label, name, figure, digits):
+        return [label] + [fixed(loaded[name, corner].figures[figure], digits) for corner in CORNERS]
+
+    settling = [run for run in loaded.values() if run.bench != "thd_level"]
+    codes = [str(int(loaded["power_up", corner].figures["code"])) for corner in CORNERS]
+    lines = titled("Settling of the amplitude at OUT to within 1% of its final value", ["Figure", *CORNERS], [
         row("code step 0 to 31 (us)", "code_step", "settle_up_us", 1),
         row("code step 31 to 0 (us)", "code_step", "settle_down_us", 1),
         row("power-up from the start of the ramp (us)", "power_up", "settle_us", 1),
@@ -360,50 +331,50 @@ def table_text(values, newest, commit):
         row("length of the run, step 31 to 0 (us)", "code_step", "run_down_us", 0),
         row("length of the run, power-up (us)", "power_up", "run_us", 0),
     ])
+    return lines + ["", f"Settling figures from the runs of {CONFIG} at {stamp_text(runs.newest(settling))} on commit "
+                        f"{commit}, with the mcc simulated from its extracted layout."]
 
-    level = values["thd_level", "tt"]
-    lines += [""] + titled(f"THD against the level at OUT, tt, code {int(level['code'])}",
-                           ["Level (mVpp)", "Reached (mVpp)", "THD (%)", "Tone at IN (uA peak)"], [
+
+def level_lines(run, commit):
+    level = run.figures
+    lines = titled(f"THD against the level at OUT, tt, code {int(level['code'])}",
+                   ["Level (mVpp)", "Reached (mVpp)", "THD (%)", "Tone at IN (uA peak)"], [
         [str(target), fixed(level[f"out_{target}_mvpp"], 1), fixed(level[f"thd_{target}_pct"], 3),
          fixed(level[f"drive_{target}_ua"], 3)] for target in LEVELS_MVPP])
-    lines += ["", f"Figures from the runs of {CONFIG} at {stamp} UTC on commit {commit}, with the mcc simulated from "
-              "its extracted layout."]
+    return lines + ["", f"THD figures from the thd_level run of {CONFIG} at {stamp_text(run.finished)} on commit {commit}, "
+                        "with the mcc simulated from its extracted layout."]
+
+
+def kept_level_lines(path):
+    """The THD table of an earlier table file, kept as it stands with its own line naming its run."""
+    path = Path(path)
+    if not path.is_file():
+        raise runs.RunError(f"{path}: no such file to keep the THD table from")
+    lines = path.read_text().splitlines()
+    start = next((index for index, line in enumerate(lines) if line.startswith(LEVEL_TITLE)), None)
+    if start is None or not any(line.startswith(("THD figures", "Figures from")) for line in lines[start:]):
+        raise runs.RunError(f"{path}: no THD table with the line that names its run")
+    return lines[start:]
+
+
+def table_text(loaded, commit, kept=None):
+    """Both tables; KEPT, the lines of an earlier THD table, stands in for the thd_level run."""
+    lines = [generated_line(COMMAND, f"the runs of {CONFIG}", runs.newest(loaded.values()), commit), ""]
+    lines += settling_lines(loaded, commit) + [""]
+    lines += kept if kept is not None else level_lines(loaded["thd_level", "tt"], commit)
     return "\n".join(lines) + "\n"
 
 
-def write_table(runs, out):
-    values, newest = collect(runs)
-    text = table_text(values, newest, revision())
+def write_table(folder, out, keep_level=False):
+    kept = kept_level_lines(out) if keep_level else None
+    text = table_text(collect(folder, level=not keep_level), commit_label(("spice", "shaper")), kept)
     Path(out).write_text(text)
-    print(f"wrote {out}", file=sys.stderr)
-
-
-def number_text(value):
-    return str(value) if isinstance(value, int) else f"{value:.10g}"
+    return text
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m shaper.transients",
-                                     description="Transient benches for integration, and their datasheet table.")
-    parser.add_argument("name", choices=sorted(BENCHES) + ["table"])
-    parser.add_argument("--benches", default=str(spice.ROOT / "benches"), help="folder of the bench decks")
-    parser.add_argument("--runs", default=str(spice.ROOT / "build" / "signoff"), help="folder of the run folders (table)")
-    parser.add_argument("--out", default=str(spice.ROOT / "doc" / "interface_transients.rst"), help="table file (table)")
-    arguments = parser.parse_args(argv)
-
-    try:
-        if arguments.name == "table":
-            write_table(Path(arguments.runs), Path(arguments.out))
-            return 0
-        setting = Setting.from_environment(arguments.benches)
-        found = BENCHES[arguments.name](setting)
-    except (ValueError, RuntimeError, OSError) as error:
-        print(f"{arguments.name}: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in found.items():
-        print(f"{name} = {number_text(value)}")
-    return 0
+    return bench.main(argv, BENCHES, "python3 -m shaper.transients", "Transient benches for integration.",
+                      bench.Table(write_table, TABLE, (("keep_level", "keep the THD table of the file and read no thd_level run"),)))
 
 
 if __name__ == "__main__":

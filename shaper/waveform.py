@@ -16,20 +16,26 @@ class Distortion(NamedTuple):
     fundamental: float
 
 
-def _window(time, value, f0, periods, harmonics):
-    """The last whole periods, resampled onto a uniform grid that spans them exactly."""
+def checked_record(time, value):
+    """TIME and VALUE as arrays, refused unless finite, of equal length and on a strictly ascending time."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.ndim != 1 or value.shape != time.shape:
         raise WaveformError("time and value must be one-dimensional and of equal length")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
         raise WaveformError("non-finite time or value")
+    if len(time) < 4 or np.any(np.diff(time) <= 0):
+        raise WaveformError("time is not strictly ascending")
+    return time, value
+
+
+def _window(time, value, f0, periods, harmonics):
+    """The last whole periods, resampled onto a uniform grid that spans them exactly."""
+    time, value = checked_record(time, value)
     if not (f0 > 0 and periods >= 1 and harmonics >= 1):
         raise WaveformError("f0, periods and harmonics must be positive")
     if periods != int(periods):
         raise WaveformError(f"periods = {periods} is not a whole number")
-    if len(time) < 4 or np.any(np.diff(time) <= 0):
-        raise WaveformError("time is not strictly ascending")
 
     span = periods / f0
     start = time[-1] - span

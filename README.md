@@ -205,13 +205,12 @@ The tools signoff (the project's sign-off), ngspice 45, the IHP SG13G2 kit under
 | `make gds` | draws the mcc core into build/gds/mcc.gds |
 | `make rules` | LU.b and the wide-line spacing rules on that GDS |
 | `make layout-png` | renders doc/mcc-layout.png from that GDS with the pin names and a scale bar, and writes the core's size and pin table into doc/interface_layout.rst |
-| `make interface-supply` | the supply current of every block at tt, slow and fast at each corner's trimmed code (bench supply_blocks of benches/interface.toml), tabled into doc/interface_supply.rst |
+| `make interface` | every bench of benches/interface.toml (pins, code_inputs, supply_blocks, code_step and power_up at tt, slow and fast, with thd_level at tt beside them) into build/interface, then doc/interface_pins.rst, doc/interface_supply.rst and doc/interface_transients.rst; INTERFACE_JOBS (default 4) bounds the simulations of the three-corner call, and thd_level adds one |
+| `make interface-quick` | the same without thd_level, keeping the THD table of doc/interface_transients.rst as it stands |
 | `make stage-budget` | the thd bench at tt, slow and fast, each with its table of HD2 and HD3 at OUT by stage (SIGNOFF_FLAGS=--schematic runs the mcc from its schematic) |
 | `make noise-table` | the noise bench at tt, slow and fast, each with every block's share of the input-referred noise at 5 MHz |
-| `make interface-pins` | the pins and code_inputs benches of benches/interface.toml at tt, slow and fast (impedances and levels of IN and OUT, the largest load at OUT, supply rejection, the skirts, the code inputs' levels and current), then doc/interface_pins.rst |
 | `make records` | records too long for sign-off, from the model and the yield bench's saved spread of the last run: 20,000 parts, the trim map at each corner in a mismatch run and a long spectrum, into doc/records.rst |
 | `make datasheet` | the datasheet's tables and plots in doc/ from the last run of signoff/shaper.toml, with a noise spectrum simulated at each corner |
-| `make interface-transients` | the code-step and power-up settling at tt, slow and fast and THD against level at tt (benches/interface.toml), then doc/interface_transients.rst from their runs; TRANSIENT_JOBS (default 4) bounds the simulations at once |
 | `make crossings` | the shortest benches at the crossings of the ranges (benches/crossings.toml), a design check outside sign-off |
 | `make design` | the model's parameter sets at tt, slow, fast and two crossings of MOS against R and C, and the filter as built over them (shaper/design.py) |
 | `make corners` | every bench at the three corners, one after another |
