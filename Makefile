@@ -7,7 +7,9 @@ tt: gds
 	signoff sim signoff/shaper.toml trim --corner tt
 	signoff sim signoff/shaper.toml ac --corner tt
 
-test: pytest rules signoff
+# the sign-off and the integration benches run side by side, both after one drawing of the core
+test: pytest rules
+	$(MAKE) -j2 signoff interface-quick INTERFACE_JOBS=2
 
 pytest:
 	python3 -m pytest -q tests

@@ -16,7 +16,7 @@ The hospitalechoshaper is the receive shaper of one channel of a wearable ultras
          bias (constant-gm) --------------+             |
          vref (0.72 VDD)                        dac <---+--- CODE[4:0]
 
-The mcc follows "Design of mutually coupled circuit employing voltage differencing transconductance amplifiers (VDTAs)" (section 2). Each VDTA has a degenerated gmF pair and a fixed-bias gmS pair whose drain currents pass through a steering quad, which sends a fraction of the drain currents to the X outputs. The DAC sets that fraction through a weak-inversion divider as (22 + code) / (212 - 5 code) at tt, so the centre frequency steps by about 2% at each corner's code. The bias lines reach the mcc through RC filters near 62 kHz (80 kOhm and 32 pF on NB and PB, 320 kOhm and 8 pF on the others), and the port reference VPT comes from a replica of the gmF device on the port, so that it rises where the threshold falls. The TIA's output sits at 0.5 VDD, shifted by a resistor from IN to VDD, and its output stage is class AB. The TIA drives the primary through 417 Ohm and 8.4 pF, and the secondary is tuned below the primary and damped about three times less, which places the trim tones' equal-level point near the centre of the band.
+The mcc follows "Design of mutually coupled circuit employing voltage differencing transconductance amplifiers (VDTAs)" (section 2). Each VDTA has a degenerated gmF pair and a fixed-bias gmS pair whose drain currents pass through a steering quad, which sends a fraction of the drain currents to the X outputs. The DAC sets that fraction through a weak-inversion divider as (22 + code) / (216 - 5 code) at tt, so the centre frequency steps by about 2% at each corner's code. The bias lines reach the mcc through RC filters near 62 kHz (80 kOhm and 32 pF on NB and PB, 320 kOhm and 8 pF on the others), and the port reference VPT comes from a replica of the gmF device on the port, so that it rises where the threshold falls. The TIA's output sits at 0.5 VDD, shifted by a resistor from IN to VDD, and its output stage is class AB. The TIA drives the primary through 417 Ohm and 8.4 pF, and the secondary is tuned below the primary and damped about three times less, which places the trim tones' equal-level point near the centre of the band.
 
 Pins
 ----

@@ -12,13 +12,11 @@ xip3 g3 CODE3 VDD VDD sg13_lv_pmos w=1u l=0.13u
 xin4 g4 CODE4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xip4 g4 CODE4 VDD VDD sg13_lv_pmos w=1u l=0.13u
 
-* unit line into 116 unit fingers, about 0.09 uA each
+* unit line: one PB finger into 123 unit fingers, about 0.09 uA each
 * the units are 4 um long because in weak inversion a 1u/1u finger mismatches by about 10%
-* xuf is 2 um long where the tails are 1 um: its current rises less with the supply, so the steered fraction
-* falls about 4% from 1.08 to 1.32 V and offsets the rise of the gmS pairs' current with the supply
 xpf NU PB VDD VDD sg13_lv_pmos w=8u l=1u
-xnd NU NU VSS VSS sg13_lv_nmos w=2u l=1u
-xuf PU NU VSS VSS sg13_lv_nmos w=2u l=1u
+xnd NU NU VSS VSS sg13_lv_nmos w=16u l=4u ng=4 $ large, so the copy adds under 1% of mismatch
+xuf PU NU VSS VSS sg13_lv_nmos w=16u l=4u ng=4
 xud PU PU VDD VDD sg13_lv_pmos w=123u l=4u ng=123
 
 * numerator dac into the divider's diode: base of 22 units, then 1, 2, 4, 8, 16
@@ -48,22 +46,28 @@ xt3 CA g3 t3 VDD sg13_lv_pmos w=1u l=0.5u
 xt4 CA g4 t4 VDD sg13_lv_pmos w=1u l=0.5u
 
 * weak-inversion divider
-* pair A splits its tail, 20 uA less the denominator dac, so that its diode carries the numerator dac.
-* pair B sees the same gate step on a fixed 10 uA and passes 10 uA * I_NUM / (20 uA - I_DEN).
-* the steered fraction then grows as (22 + code) / (212 - 5 code) at tt, which keeps the centre's step
-* near 2% from fast to slow where a linear fraction gave 4.7% at the fast code.
+* pair A splits its tail, 216 units less the denominator dac, so that its diode carries the numerator dac.
+* pair B sees the same gate step on its own tail of one PB finger and passes I_B (22 + code) / (216 - 5 code).
+* that fraction keeps the centre's step near 2% from fast to slow, where a linear fraction gave 4.7% at the
+* fast code. near its pole the fraction goes as the 2.8th power of the tail's units, so the tail is made of
+* units too, and only I_B from PB over the replica's tail from NB carries the bias lines' ratio.
+* that ratio falls with the supply and offsets the rise of the gmS pairs' current with it.
 * the reference gates sit on PU, one Vsg under VDD like B's output BO, so xaa and xba keep equal drain
 * voltages at every supply; from a fraction of VDD the split of B rose 11% from 1.08 to 1.32 V
 xaa GA GA CA VSS sg13_lv_nmos w=320u l=1u ng=64 $ inversion coefficient near 0.1 at 20 uA
 xab VDD PU CA VSS sg13_lv_nmos w=320u l=1u ng=64
-xat CA NB VSS VSS sg13_lv_nmos w=4u l=1u ng=2
+xct NT PU VDD VDD sg13_lv_pmos w=108u l=4u ng=108 $ half the tail's 216 units
+xnt NT NT VSS VSS sg13_lv_nmos w=16u l=4u ng=4
+xat CA NT VSS VSS sg13_lv_nmos w=32u l=4u ng=8 $ twice xnt
 xba BO GA CB VSS sg13_lv_nmos w=320u l=1u ng=64
 xbb VDD PU CB VSS sg13_lv_nmos w=320u l=1u ng=64
-xbt CB NB VSS VSS sg13_lv_nmos w=2u l=1u
+xpb NL PB VDD VDD sg13_lv_pmos w=8u l=1u
+xnl NL NL VSS VSS sg13_lv_nmos w=16u l=4u ng=4
+xbt CB NL VSS VSS sg13_lv_nmos w=16u l=4u ng=4
 
-* B's output, 3.5 times into the steering replica
-xmd BO BO VDD VDD sg13_lv_pmos w=16u l=1u ng=4
-xmo STX BO VDD VDD sg13_lv_pmos w=56u l=1u ng=14
+* B's output, 3.5 times into the steering replica, 4 um long for matching
+xmd BO BO VDD VDD sg13_lv_pmos w=64u l=4u ng=4
+xmo STX BO VDD VDD sg13_lv_pmos w=224u l=4u ng=14
 
 * steering replica at the quads' density, 1 uA/um: STX - STD passes the divider's output of 30 uA
 xrx STX STX sr VSS sg13_lv_nmos w=30u l=2u ng=6

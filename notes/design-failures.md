@@ -312,3 +312,6 @@ With the pairs' reference gates on a tap of the STD divider at 0.6 VDD, B's outp
 
 ## Unit line fed from NB
 Fed from an NMOS finger on NB, the unit line made the steered fraction nearly flat with the supply (-1.5% from 1.08 to 1.32 V at 0 C), where the older DAC's cells on PB made it fall 7.2% and so offset the rise of the gmS pairs' current with the supply. fc_pvt reached only 4.701 MHz (fast, 85 C, 1.08 V). A 2 um long NMOS feeder gave -4.5% with the supply but a temperature term of its own: slow at 85 C and 1.08 V fell to 4.601 MHz and slow at 0 C and 1.32 V rose to 5.345 MHz. The unit line now takes one 8u/1u finger of PB through an NMOS mirror. At 85 C and 1.08 V the fraction stands 5.3% above its 27 C, 1.2 V value (2.5% before), and fc_pvt is 4.725 to 5.260 MHz over the three corners (ac benches at fast, tt and slow on the extracted core, before the final run).
+
+## Divider's tail from NB, and mismatch at slow
+With pair A's tail on two NB fingers (2u/1u) and pair B's on one, the sign-off run of commit 3cb641c stopped in the headroom_mismatch row: at slow, sample 4 needed a code above 31 (the trim tones still 0.125 dB apart at code 31), and the other samples trimmed at codes 24 to 29 against 27 nominal (tt samples 13 to 19 against 16). Near the pole of (22 + code) / (216 - 5 code) the fraction goes as the 2.8th power of the ratio of unit current to tail current, so the 1u-long mirrors that set that ratio (about 6% of mismatch) spread the slow code over five. The tail is now 216 units of the unit line through a large NMOS mirror, B's tail one PB finger through another, and B's output mirror is 4 um long. A trim run with 20 mismatch samples at slow then gave codes 27 to 29 (sigma 0.64 code) and 5.039 to 5.144 MHz, and the extracted ac benches gave fc_pvt 4.753 to 5.158 MHz over the three corners.
