@@ -22,8 +22,8 @@ VDTA2 = {
 # capacitor arrays as unit side in um and units, coupling legs as width and length in um
 C1 = (41, 5)
 C2 = (41, 2)
-LEG_UP = (4, 27.59)
-LEG_DOWN = (4, 71.38)
+LEG_UP = (4, 26.21)
+LEG_DOWN = (4, 67.81)
 PORTS = ["PORT1", "PORT2", "VPT", "STD", "STX", "PL", "NB", "PB", "VDD", "VSS", "CN1", "CN2", "CPL"]
 
 LAYERS = {

@@ -21,9 +21,10 @@ xc1e CN1 VSS cap_cmim w=41u l=41u
 xc2a CN2 VSS cap_cmim w=41u l=41u
 xc2b CN2 VSS cap_cmim w=41u l=41u
 
-* coupling resistor as its thevenin equivalent: 1.3 kOhm at 0.72 VDD
-* more coupling would widen the band at slow, but the legs alone set the coupling node's pole (pole_ratio)
-xrup VDD CPL VSS rppd w=4u l=27.59u
-xrdn CPL VSS VSS rppd w=4u l=71.38u
+* coupling resistor as its thevenin equivalent: 1.24 kOhm at 0.72 VDD
+* the legs alone set the coupling node's pole (pole_ratio); 1.3 kOhm left it at 9.76 at slow once the trim law
+* placed slow's own centre at 5.07 MHz, and 5% more conductance costs about 1.5% of bandwidth
+xrup VDD CPL VSS rppd w=4u l=26.21u
+xrdn CPL VSS VSS rppd w=4u l=67.81u
 
 .ends mcc
