@@ -315,3 +315,6 @@ Fed from an NMOS finger on NB, the unit line made the steered fraction nearly fl
 
 ## Divider's tail from NB, and mismatch at slow
 With pair A's tail on two NB fingers (2u/1u) and pair B's on one, the sign-off run of commit 3cb641c stopped in the headroom_mismatch row: at slow, sample 4 needed a code above 31 (the trim tones still 0.125 dB apart at code 31), and the other samples trimmed at codes 24 to 29 against 27 nominal (tt samples 13 to 19 against 16). Near the pole of (22 + code) / (216 - 5 code) the fraction goes as the 2.8th power of the ratio of unit current to tail current, so the 1u-long mirrors that set that ratio (about 6% of mismatch) spread the slow code over five. The tail is now 216 units of the unit line through a large NMOS mirror, B's tail one PB finger through another, and B's output mirror is 4 um long. A trim run with 20 mismatch samples at slow then gave codes 27 to 29 (sigma 0.64 code) and 5.039 to 5.144 MHz, and the extracted ac benches gave fc_pvt 4.753 to 5.158 MHz over the three corners.
+
+## pole_ratio at slow after the trim law
+The sign-off run of commit 68d0278 (a clean clone, outside CI) met every row but thd and pole_ratio: 9.76 at slow against 10. The legs' pole is fixed, but the upper -3 dB edge is taken at slow's own 1.08 V and 0 C at its trimmed code, and the divider's supply term (B's tail from PB) lifts the centre there to 5.07 MHz, where the older DAC left it near 4.93 MHz. In the model on that run's parameter sets, 4% more coupling conductance kept every code (the equal-level gmS moved by 0.5%) and cost 1.5% of bandwidth. The legs are now 5% lower in resistance (1.24 kOhm), and the model bench at slow, tt and fast gives pole_ratio 10.31, 10.88 and 11.41 with codes 28, 16 and 2.
