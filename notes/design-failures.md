@@ -318,3 +318,6 @@ With pair A's tail on two NB fingers (2u/1u) and pair B's on one, the sign-off r
 
 ## pole_ratio at slow after the trim law
 The sign-off run of commit 68d0278 (a clean clone, outside CI) met every row but thd and pole_ratio: 9.76 at slow against 10. The legs' pole is fixed, but the upper -3 dB edge is taken at slow's own 1.08 V and 0 C at its trimmed code, and the divider's supply term (B's tail from PB) lifts the centre there to 5.07 MHz, where the older DAC left it near 4.93 MHz. In the model on that run's parameter sets, 4% more coupling conductance kept every code (the equal-level gmS moved by 0.5%) and cost 1.5% of bandwidth. The legs are now 5% lower in resistance (1.24 kOhm), and the model bench at slow, tt and fast gives pole_ratio 10.31, 10.88 and 11.41 with codes 28, 16 and 2.
+
+## fc_trim at slow after the legs
+With the coupling legs at 1.24 kOhm, `bash .ci/run` on a clean clone of commit e4ab592 gave fc_trim 5.1076 MHz at slow (code 28) against 5.1, with 4.9296 at fast and 4.9879 at tt. Slow's equal-level point lies about 1% above the centre and its step is 2.4%, so half a step plus that offset reach the limit. Trim runs at the three corners with 124, 125, 126, 130 and 134 fingers on the unit line's diode gave 5.105, 5.103, 5.100, 5.090 and 5.081 MHz at slow and 4.929 to 4.920 MHz at fast, all at codes 28, 16 and 2. 134 fingers leave slow and fast about 0.4% inside the row. The fault patch for C2 also needed its context renewed after the legs' comment changed.
