@@ -12,13 +12,13 @@ xip3 g3 CODE3 VDD VDD sg13_lv_pmos w=1u l=0.13u
 xin4 g4 CODE4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xip4 g4 CODE4 VDD VDD sg13_lv_pmos w=1u l=0.13u
 
-* unit line: one PB finger into 134 unit fingers, about 0.08 uA each
-* 134 rather than a round count places the slow and fast trim points equally inside fc_trim
+* unit line: one PB finger into 130 unit fingers, about 0.08 uA each
+* 130 rather than a round count keeps the slow trim point inside fc_trim; 134 put the fast corner's operating point at code 28 into the transient fallback
 * the units are 4 um long because in weak inversion a 1u/1u finger mismatches by about 10%
 xpf NU PB VDD VDD sg13_lv_pmos w=8u l=1u
 xnd NU NU VSS VSS sg13_lv_nmos w=16u l=4u ng=4 $ large, so the copy adds under 1% of mismatch
 xuf PU NU VSS VSS sg13_lv_nmos w=16u l=4u ng=4
-xud PU PU VDD VDD sg13_lv_pmos w=134u l=4u ng=134
+xud PU PU VDD VDD sg13_lv_pmos w=130u l=4u ng=130
 
 * numerator dac into the divider's diode: base of 22 units, then 1, 2, 4, 8, 16
 xcb sb PU VDD VDD sg13_lv_pmos w=22u l=4u ng=22

@@ -321,3 +321,6 @@ The sign-off run of commit 68d0278 (a clean clone, outside CI) met every row but
 
 ## fc_trim at slow after the legs
 With the coupling legs at 1.24 kOhm, `bash .ci/run` on a clean clone of commit e4ab592 gave fc_trim 5.1076 MHz at slow (code 28) against 5.1, with 4.9296 at fast and 4.9879 at tt. Slow's equal-level point lies about 1% above the centre and its step is 2.4%, so half a step plus that offset reach the limit. Trim runs at the three corners with 124, 125, 126, 130 and 134 fingers on the unit line's diode gave 5.105, 5.103, 5.100, 5.090 and 5.081 MHz at slow and 4.929 to 4.920 MHz at fast, all at codes 28, 16 and 2. 134 fingers leave slow and fast about 0.4% inside the row. The fault patch for C2 also needed its context renewed after the legs' comment changed.
+
+## Operating point at 134 unit fingers
+`bash .ci/run` on a clean clone of commit 7ca10a5 (134 fingers) failed the monotonic row at fast: -2.39% from code 27 to 28. The schematic map at fast is smooth there (steps 2.02 and 2.13%), but in the extracted run at code 28 gmin and source stepping failed and ngspice's transient fallback left an operating point whose response peaked 4% low. The same run fell back twice more (a headroom mismatch sample at slow and the coupling bench's levels at slow). With 130 fingers the codes benches at fast, slow and tt ran without a fallback (steps 1.94, 2.37 and 1.63% next to codes 2, 28 and 16), and the trim runs give 4.923, 5.090 and 4.978 MHz at fast, slow and tt.
