@@ -132,12 +132,12 @@ The trim code is set once per part at 1.2 V and 27 C.
 
 1. Apply the code on CODE4 to CODE0 and wait at least 40 us before any reading, here and after every later code change. The amplitude at OUT settles to 1% within 27.0 us of a step from code 0 to 31 or back at every corner (Integration, Settling and level), and the rest is margin.
 2. Apply two sine tones of equal input current to IN, one at 4.167 MHz and one at 6.0 MHz, one after the other or together, each small enough that OUT stays well inside its 200 mVpp full scale. The relative level error between the two tones, from the sources to the readout of OUT, must be 0.05 dB or less.
-3. Read the amplitude of OUT at each tone and form the difference D = 20 log10(A(4.167 MHz) / A(6.0 MHz)) in dB. A higher code raises the centre and lowers D. D is zero at the equal-level point, which lies within about 0.5% of 5.0 MHz (first row of the trim error budget), so D is positive while the centre lies below that point and negative above it.
+3. Read the amplitude of OUT at each tone and form the difference D = 20 log10(A(4.167 MHz) / A(6.0 MHz)) in dB. A higher code raises the centre and lowers D. D is zero at the equal-level point, which lies within about 1.5% of 5.0 MHz (first row of the trim error budget), so D is positive while the centre lies below that point and negative above it.
 4. Read D at code 0 and at code 31. If D is exactly zero at code 0, program code 0, and otherwise if it is exactly zero at code 31, program code 31. If D has the same sign at both ends, the part is out of the trim range: stop and report the end with the smaller magnitude of D (code 31 when both are equal), which is code 0 when D is still negative at code 0 and code 31 when it is still positive at code 31. Such a part is rejected.
 5. Bisect: keep the two codes low and high whose differences have opposite signs, starting from 0 and 31, and read D at the middle code (low + high) / 2 rounded down. If D is exactly zero there, program that code. Otherwise the middle code replaces low when its D has the sign of D at low, and replaces high when it does not. Stop when high is low + 1.
 6. Of the two neighbours, program the code with the smaller magnitude of D, and the lower code (low) when both magnitudes are equal (neighbour rule). D is compared as read, without rounding.
 
-A reading that is not a positive, finite amplitude stops the procedure with an error. The search reads 7 codes at most, so with the wait it takes about 7 times 40 us plus the tester's own reading time. shaper/trim.py implements it and reads a tester log of code, A(4.167 MHz) and A(6.0 MHz). The codes to expect are 11 at tt, 25 at slow and 3 at fast (the transistors' corners, code table above), and the model parts of the yield run spread over the codes in the yield table below.
+A reading that is not a positive, finite amplitude stops the procedure with an error. The search reads 7 codes at most, so with the wait it takes about 7 times 40 us plus the tester's own reading time. shaper/trim.py implements it and reads a tester log of code, A(4.167 MHz) and A(6.0 MHz). The codes to expect are 16 at tt, 28 at slow and 2 at fast (the transistors' corners, code table above), and the model parts of the yield run spread over the codes in the yield table below.
 
 Noise
 -----

@@ -97,8 +97,8 @@ The first whole circuit was read as netlists and run results: its sign-off run, 
    * - 14
      - The trim step next to the fast corner's code was 4.9%, so half a step alone exceeded the 2% limit. The range needed is about 3.2 times from fast to slow, of which R and C alone take 2.7, while a linear DAC with steps of 3% or less holds 2.8.
      - high
-     - The unit fingers were checked against the reference (they track an eighth of an 8 um finger within 2% at every corner), so narrow-width effects are not the MOS share. The base is 6 units, which trims every corner inside the map (codes 11, 23 and 3), with steps of 2.28, 1.46 and 4.58% next to the trimmed code. A 3% step at the fast code needs a trim law steeper than linear. Open.
-     - trim_step row (the larger step next to the trimmed code); fc_trim at every corner; the codes bench's map; listed on signoff/pending
+     - The unit fingers were checked against the reference, so narrow-width effects are not the MOS share. The DAC now drives a weak-inversion divider whose output, (22 + code) / (216 - 5 code) of a PB finger's current, sets the steering replica, so the steered fraction grows steeper than linear and the centre's step stays near 2% over the map. Every corner trims inside it (codes 16, 28 and 2) with steps of 1.63, 2.37 and 1.94% next to the trimmed code, and 1.91 to 2.40% at the four crossings.
+     - trim_step row (the larger step next to the trimmed code), met at tt, slow and fast; fc_trim at every corner; the codes bench's map; the crossings in notes/crossings.md
    * - 15
      - The equal-level trim point sits 2.3 to 3.4% below 5.0 MHz (interpolated between the codes next to the crossing), and neither the RF CF tilt pole nor a high-pass at the buffer re-centres it.
      - high
@@ -247,7 +247,7 @@ The whole built circuit was read as netlists and run results: its sign-off run o
    * - 38
      - With a 0.5% offset and 0.3% of tester error the step must be 2.4% or less, and the square-root trim law gives 4.58% at the fast code.
      - high
-     - The offset budget is 0.2% and the step 3% or less at every corner's code. The law that makes f linear in the code is left to the next piece of work, and trim_step stays on the pending list.
+     - The step is 3% or less at every corner's code: the divider's law gives 1.63, 2.37 and 1.94% at tt, slow and fast. The offset budget of 0.2% is not met: the equal-level point lies -0.7, +1.5 and -1.3% from 5.0 MHz (trim error budget of the datasheet), so fc_trim holds with about 0.4% to spare at slow and fast.
      - fc_trim and trim_step rows; trim_yield
    * - 39
      - An output taken from the secondary capacitor's current weights each harmonic by its order, doubling HD2 and tripling HD3 at OUT.
@@ -283,7 +283,7 @@ The circuit as signed off was read as netlists and runs: its sign-off run on a c
      - Raising k through gmF alone pushes the fast corner off the DAC map. Raising k from 0.266 to 0.40 at fast through gmF with C1 and C2 fixed needs tau 1.58 times larger to hold the centre, so gmS falls to 0.63 and the DAC current to 0.56 of the present, 5.1 units against a base of 6. The search then stops at code 0 with the tones 7% high, and tt's code falls from 11 to about 5.5, where the step is 3.5%. The model's continuous gmS does not show this.
      - high
      - C1 and C2 rise with tau (about 1.4 times), so that gmS, the DAC map and the codes stay. The model run that sets k shows every corner's code and its step.
-     - every corner's code and the trim_step row; the trim search at fast. Built with C1 and C2 1.2 times larger, which held the codes at 10, 28 and 2; trim_step 4.71% at fast stays open (sign-off run of commit 1d5e410)
+     - every corner's code and the trim_step row; the trim search at fast. Built with C1 and C2 1.2 times larger, which held the codes at 10, 28 and 2 (sign-off run of commit 1d5e410); with the divider's trim law the codes are 16, 28 and 2 and trim_step is met
    * - 43
      - Steering quad at a gm/Id of 25 per volt at 85 C. The weak-inversion ceiling 1/(n kT/q) is 24.9 per volt for n = 1.3 and 23.1 for n = 1.4 at 85 C, so the quad cannot reach it there. At 27 C it would need about three times the present width, which adds about 130 fF on CN2 against 40 fF of cap_ratio margin at fast (about 8 instead of 11).
      - high

@@ -1,4 +1,5 @@
 import argparse
+from concurrent.futures import ThreadPoolExecutor
 import math
 import os
 import re
@@ -502,17 +503,22 @@ def bench_yield(setting):
     folder.mkdir(parents=True, exist_ok=True)
 
     # every process point at the reference code, then its gmS stages at every code
-    points, reference_levels = {}, None
-    for point, changes in montecarlo.POINTS.items():
+    # the points are independent runs, so they go side by side, one ngspice thread each
+    def process_point(point, changes):
         header = folder / f"{point}.spice"
         header.write_text(montecarlo.derived_header(typical, **changes))
         place = replace(setting, header=header, folder=folder / point)
         values, _, levels = model_parameters(place, MID_CODE, nominal=True)
-        reference_levels = reference_levels or levels
         text = blocks.code_sweep_deck(setting.netlist, levels, spice.ROOT, codes, NOMINAL_VDD)
         found = place.run_generated(text, "codes", nominal=True)
         table = [blocks.at_code(values, found, code, MID_CODE) for code in codes]
-        points[point] = np.array([[row[name] for name in names] for row in table])
+        return np.array([[row[name] for name in names] for row in table]), levels
+
+    workers = int(os.environ.get("SHAPER_YIELD_WORKERS", len(montecarlo.POINTS)))
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        runs = {point: pool.submit(process_point, point, changes) for point, changes in montecarlo.POINTS.items()}
+        points = {point: run.result()[0] for point, run in runs.items()}
+    reference_levels = runs[next(iter(montecarlo.POINTS))].result()[1]
 
     # mismatch of gmS1, gmS2, C1 and C2 from 20 samples
     samples = []

@@ -35,7 +35,7 @@ Each block is one hand-written subcircuit in spice/. The leaf cells bias, vref, 
 | tia | two-stage Miller opamp (300 uA input pair, class AB output of a PMOS common-source device and an NMOS sink whose gate follows the first stage through 2 pF) with RF 80 kOhm and CF 0.25 pF, RF CF pole near 8 MHz, and 101.8 kOhm from IN to VDD, whose current through RF holds the output at 0.5 VDD |
 | mcc | VDTA1 and VDTA2 (gmF devices 0.5 um long, steering quads 2 um long), C1 (five 41 um cmim units, about 12.6 pF) and C2 (two units), coupling resistor of 1.3 kOhm made as rppd legs to the rails at 0.72 VDD |
 | lines | 320 kOhm of rppd and 8 pF of cmim on each of PL, STX, STD and VPT before the mcc, and 80 kOhm with 32 pF on NB and PB, the same pole at a quarter of the impedance in the band |
-| dac | code inverters, a unit line of about 0.08 uA per finger from one PB finger, a numerator DAC (base of 22 units, then 1, 2, 4, 8 and 16) and a denominator DAC (5, 10, 20, 40 and 80 units), a weak-inversion divider (pair A on a tail of 216 units less the denominator DAC, pair B on one PB finger) whose output goes 3.5 times into a steering replica on a 30 uA tail, load replica for PL, divider for STD (0.835 VDD), and VPT from a replica of the gmF device on ZP, which sets it near 0.65 VDD at tt and slow and 0.67 VDD at fast |
+| dac | code inverters, a unit line of about 0.08 uA per finger (one PB finger into 130), a numerator DAC (base of 22 units, then 1, 2, 4, 8 and 16) and a denominator DAC (5, 10, 20, 40 and 80 units), a weak-inversion divider (pair A on a tail of 216 units less the denominator DAC, pair B on one PB finger) whose output goes 3.5 times into a steering replica on a 30 uA tail, load replica for PL, divider for STD (0.835 VDD), and VPT from a replica of the gmF device on ZP, which sets it near 0.65 VDD at tt and slow and 0.67 VDD at fast |
 | buffer | NMOS source follower in an isolated p-well, AC-coupled through Cc of 3 pF, biased through Rg of 400 kOhm by a cascoded replica loop that holds OUT at 0.5 VDD |
 | shaper | drive of 417 Ohm and 8.4 pF from the TIA into PORT1, Cp 3.6 pF with 5.3 kOhm legs to 0.65 VDD, Cs 11 pF with 21.7 kOhm legs to 0.35 VDD |
 
@@ -51,7 +51,7 @@ The TIA drives PORT1 through 417 Ohm and 8.4 pF, so the current into the primary
 
 The gate lines reach the mcc through the cell lines, so the noise of the bias core and the DAC's replicas is filtered near 62 kHz. NB and PB feed the tails and loads whose drains and sources swing, so they have 80 kOhm and 32 pF instead of 320 kOhm and 8 pF, which keeps the pole and cuts their impedance in the band to a quarter. The opamp (in the TIA) and the dac take the raw NB and PB, the buffer takes the raw NB, and vref takes neither. RF at 80 kOhm refers every contribution after the TIA to the input through twice the gain.
 
-The trim procedure (shaper/trim.py) reads the output amplitude at 4.167 MHz and 6.0 MHz and binary-searches the code until the two are equal, keeping the neighbour with the smaller difference. When the difference has one sign at codes 0 and 31 it stops with an error that names the end it reached. At 1.2 V and 27 C it picks code 10 at tt, 28 at slow and 2 at fast.
+The trim procedure (shaper/trim.py) reads the output amplitude at 4.167 MHz and 6.0 MHz and binary-searches the code until the two are equal, keeping the neighbour with the smaller difference. When the difference has one sign at codes 0 and 31 it stops with an error that names the end it reached. At 1.2 V and 27 C it picks code 16 at tt, 28 at slow and 2 at fast.
 
 ## Layout
 

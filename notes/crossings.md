@@ -1,6 +1,6 @@
 # Crossings of the ranges
 
-The three sign-off corners leave out some combinations of process, supply and temperature that the specification's ranges allow. The shortest bench of each block was run once at four of them with the benches of `make crossings` (benches/crossings.toml), on the drawn core (mcc extracted, capacitance only) and the schematic of every other cell, at the code that the trim search picks for the crossing's process at 1.2 V and 27 C. The runs were made on 2026-12-25 on commit 68d0278 (the divider trim law, with the coupling legs at 1.3 kOhm; the later commit e4ab592 makes them 1.24 kOhm, which lowers the bandwidth by about 1.5% in the model and was not run at the crossings), with `make crossings` in a clean clone, one bench after another.
+The three sign-off corners leave out some combinations of process, supply and temperature that the specification's ranges allow. The shortest bench of each block was run once at four of them with the benches of `make crossings` (benches/crossings.toml), on the drawn core (mcc extracted, capacitance only) and the schematic of every other cell, at the code that the trim search picks for the crossing's process at 1.2 V and 27 C. The runs were made on 2026-12-25 on commit 68d0278 (the divider trim law with the coupling legs at 1.3 kOhm and 123 fingers on the unit line). The later commits e4ab592 and 3965c21 make the legs 1.24 kOhm, which lowers the bandwidth by about 1.5% in the model, and the unit line 130 fingers, which moves no corner's code. Neither was run at the crossings, with `make crossings` in a clean clone, one bench after another.
 
 | Crossing | MOS | R and C | Supply | Temperature |
 |---|---|---|---|---|
