@@ -132,7 +132,7 @@ The trim code is set once per part at 1.2 V and 27 C.
 
 1. Apply the code on CODE4 to CODE0 and wait at least 40 us before any reading, here and after every later code change. The amplitude at OUT settles to 1% within 27.0 us of a step from code 0 to 31 or back at every corner (Integration, Settling and level), and the rest is margin.
 2. Apply two sine tones of equal input current to IN, one at 4.167 MHz and one at 6.0 MHz, one after the other or together, each small enough that OUT stays well inside its 200 mVpp full scale. The relative level error between the two tones, from the sources to the readout of OUT, must be 0.05 dB or less.
-3. Read the amplitude of OUT at each tone and form the difference D = 20 log10(A(4.167 MHz) / A(6.0 MHz)) in dB. A higher code raises the centre and lowers D. D is zero at the equal-level point, which lies within about 1.5% of 5.0 MHz (first row of the trim error budget), so D is positive while the centre lies below that point and negative above it.
+3. Read the amplitude of OUT at each tone and form the difference D = 20 log10(A(4.167 MHz) / A(6.0 MHz)) in dB. A higher code raises the centre and lowers D. D is zero at the equal-level point, which lies within about 1.7% of 5.0 MHz (first row of the trim error budget), so D is positive while the centre lies below that point and negative above it.
 4. Read D at code 0 and at code 31. If D is exactly zero at code 0, program code 0, and otherwise if it is exactly zero at code 31, program code 31. If D has the same sign at both ends, the part is out of the trim range: stop and report the end with the smaller magnitude of D (code 31 when both are equal), which is code 0 when D is still negative at code 0 and code 31 when it is still positive at code 31. Such a part is rejected.
 5. Bisect: keep the two codes low and high whose differences have opposite signs, starting from 0 and 31, and read D at the middle code (low + high) / 2 rounded down. If D is exactly zero there, program that code. Otherwise the middle code replaces low when its D has the sign of D at low, and replaces high when it does not. Stop when high is low + 1.
 6. Of the two neighbours, program the code with the smaller magnitude of D, and the lower code (low) when both magnitudes are equal (neighbour rule). D is compared as read, without rounding.
@@ -152,7 +152,7 @@ Supply current
 Trim error budget
 -----------------
 
-The trimmed centre frequency departs from 5.0 MHz for three reasons. The figures are from the sign-off run of 2026-12-24 15:21 UTC, the run of the tables above (transistors, the trim and codes benches).
+The trimmed centre frequency departs from 5.0 MHz for three reasons. The figures are from the sign-off run of 2026-12-25 04:13 UTC in `bash .ci/run` on a clean clone of commit 3965c21, the run of the tables above (transistors, the trim and codes benches).
 
 .. list-table:: Trim error budget at the trim point, 1.2 V and 27 C
    :header-rows: 1
@@ -163,23 +163,23 @@ The trimmed centre frequency departs from 5.0 MHz for three reasons. The figures
      - slow
      - fast
    * - equal-level point against 5.0 MHz (centre interpolated between the two codes next to the sign change)
-     - -0.42%
-     - +0.11%
-     - -0.52%
+     - -0.39%
+     - +1.72%
+     - -1.05%
    * - half the step next to the trimmed code (trim_step / 2)
-     - 1.09%
-     - 0.60%
-     - 2.22%
+     - 0.82%
+     - 1.18%
+     - 0.97%
    * - tester error of 0.05 dB, through the slope of D between the two codes next to the sign change
-     - 0.19%
-     - 0.18%
-     - 0.21%
+     - 0.28%
+     - 0.33%
+     - 0.27%
    * - result: fc_trim against 5.0 MHz
-     - -0.50%
-     - -0.26%
-     - +0.42%
+     - -0.45%
+     - +1.80%
+     - -1.54%
 
-The primary is driven through a capacitor and the secondary is tuned below it and damped about three times less, which makes the response close to geometrically symmetric, so the tones level near the centre of the band. The drift with supply and temperature after the trim is the fc_pvt row. The yield run below draws the process spread, the mismatch and the tester error together.
+The primary is driven through a capacitor and the secondary is tuned below it and damped about three times less, which brings the response close to geometric symmetry, but the equal-level point still lies 1.7% above 5.0 MHz at slow and 1.1% below at fast, against the 0.2% that the trim budget allows it. With half a step of about 1% next to each code, fc_trim holds at slow and fast with less than 0.5% to spare. The drift with supply and temperature after the trim is the fc_pvt row. The yield run below draws the process spread, the mismatch and the tester error together.
 
 Trim yield
 ----------

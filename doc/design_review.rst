@@ -97,7 +97,7 @@ The first whole circuit was read as netlists and run results: its sign-off run, 
    * - 14
      - The trim step next to the fast corner's code was 4.9%, so half a step alone exceeded the 2% limit. The range needed is about 3.2 times from fast to slow, of which R and C alone take 2.7, while a linear DAC with steps of 3% or less holds 2.8.
      - high
-     - The unit fingers were checked against the reference, so narrow-width effects are not the MOS share. The DAC now drives a weak-inversion divider whose output, (22 + code) / (216 - 5 code) of a PB finger's current, sets the steering replica, so the steered fraction grows steeper than linear and the centre's step stays near 2% over the map. Every corner trims inside it (codes 16, 28 and 2) with steps of 1.63, 2.37 and 1.94% next to the trimmed code, and 1.91 to 2.40% at the four crossings.
+     - The unit fingers were checked against the reference, so narrow-width effects are not the MOS share. The DAC now drives a weak-inversion divider whose output, (22 + code) / (216 - 5 code) of a PB finger's current, sets the steering replica, so the steered fraction grows steeper than linear and the centre's step stays near 2% over the map. Every corner trims inside it (codes 16, 28 and 2) with steps of 1.63, 2.37 and 1.94% next to the trimmed code (sign-off run of commit 3965c21), and 1.91 to 2.40% at the four crossings (commit 68d0278).
      - trim_step row (the larger step next to the trimmed code), met at tt, slow and fast; fc_trim at every corner; the codes bench's map; the crossings in notes/crossings.md
    * - 15
      - The equal-level trim point sits 2.3 to 3.4% below 5.0 MHz (interpolated between the codes next to the crossing), and neither the RF CF tilt pole nor a high-pass at the buffer re-centres it.
@@ -247,7 +247,7 @@ The whole built circuit was read as netlists and run results: its sign-off run o
    * - 38
      - With a 0.5% offset and 0.3% of tester error the step must be 2.4% or less, and the square-root trim law gives 4.58% at the fast code.
      - high
-     - The step is 3% or less at every corner's code: the divider's law gives 1.63, 2.37 and 1.94% at tt, slow and fast. The offset budget of 0.2% is not met: the equal-level point lies -0.7, +1.5 and -1.3% from 5.0 MHz (trim error budget of the datasheet), so fc_trim holds with about 0.4% to spare at slow and fast.
+     - The step is 3% or less at every corner's code: the divider's law gives 1.63, 2.37 and 1.94% at tt, slow and fast. The offset budget of 0.2% is not met: the equal-level point lies -0.4, +1.7 and -1.1% from 5.0 MHz (trim error budget of the datasheet, sign-off run of commit 3965c21), so fc_trim holds with 0.4% to spare at slow and 0.5% at fast.
      - fc_trim and trim_step rows; trim_yield
    * - 39
      - An output taken from the secondary capacitor's current weights each harmonic by its order, doubling HD2 and tripling HD3 at OUT.

@@ -66,7 +66,7 @@ mcc has three test pins beside its ports (CN1, CN2 and the coupling node CPL), w
 | drc | no errors in the kit's KLayout deck |
 | lvs | match |
 | pex | capacitance only |
-| cap_ratio | tt 15.35, slow 17.65, fast 11.94 (at least 10) |
+| cap_ratio | tt 14.21, slow 16.62, fast 11.69 (at least 10) |
 | own rules | LU.b and the wide-line spacing rules: no violation |
 
 Figures from `signoff run signoff/mcc.toml` and `make rules` in the same run of `bash .ci/run` as the Results below. The fault tests/faults/x_load_on_pb.patch straps the X+ loads to PB and is caught by lvs.
@@ -87,40 +87,40 @@ A gmS stage's steering quad is separated from its pair. The deck reads the drain
 
 ## Results
 
-Figures from `signoff run signoff/shaper.toml` in `bash .ci/run` on a clean clone of commit 1d5e410, run on 2026-12-24 and finished at 23:02 UTC (16 minutes for the whole of .ci/run on 8 cores, 889 s of spec and 42 s of faults in the sign-off). Figures are printed by `python3 -m shaper.results build/signoff/shaper`. Every row is measured at the code the trim procedure picks for that process at 1.2 V and 27 C (tt code 10, slow 28, fast 2). Ranges cover the supply and temperature combinations, the element capacitances or the 20 mismatch samples. Rows that fail are on signoff/pending with their best figures. The stretch rows ripple_tight and trim_yield gate nothing.
+Figures from `signoff run signoff/shaper.toml` in `bash .ci/run` on a clean clone of commit 3965c21, run on 2026-12-25 and finished at 04:13 UTC (28 minutes for the whole of .ci/run on 8 cores, with `make interface-quick` beside the sign-off; 1595 s of spec and 40 s of faults in the sign-off, of which the yield bench alone took 956 s before its process points ran side by side). Figures are printed by `python3 -m shaper.results build/signoff/shaper`. Every row is measured at the code the trim procedure picks for that process at 1.2 V and 27 C (tt code 16, slow 28, fast 2). Ranges cover the supply and temperature combinations, the element capacitances or the 20 mismatch samples. Rows that fail are on signoff/pending with their best figures. The stretch rows ripple_tight and trim_yield gate nothing.
 
 The source column says what was simulated. "Extracted core" means the mcc from its extracted layout (capacitance only) with every other cell from its schematic with junction areas and estimated wire loads. The tool's own values table labels every row "schematic", because the configuration is of kind models, but each run's cells.spice opens with the mcc extracted by Magic.
 
 | Row | Unit | Source | tt | slow | fast | Status |
 |---|---|---|---|---|---|---|
-| fc_trim | MHz | extracted core | 4.93 | 5.089 | 4.967 | pass |
-| fc_pvt | MHz | extracted core | 4.756 to 5.022 | 4.787 to 5.227 | 4.748 to 5.054 | pass |
-| bw | MHz | extracted core | 3.361 | 3.22 | 3.424 | pass |
-| bw_mismatch | MHz | extracted core | 3.312 to 3.478 | - | - | pass |
+| fc_trim | MHz | extracted core | 4.978 | 5.09 | 4.923 | pass |
+| fc_pvt | MHz | extracted core | 4.838 to 5.053 | 4.892 to 5.16 | 4.76 to 5.005 | pass |
+| bw | MHz | extracted core | 3.348 | 3.218 | 3.412 | pass |
+| bw_mismatch | MHz | extracted core | 3.291 to 3.386 | - | - | pass |
 | ripple | dB | extracted core | 0 | 0 | 0 | pass |
 | ripple_mismatch | dB | extracted core | 0 | - | - | pass |
-| zt | dBohm | extracted core | 91.72 | 93.73 | 89.5 | pass |
-| noise | pA/rtHz | extracted core | 1.958 | 1.54 | 2.728 | pass |
-| thd | % | extracted core | 1.004 | 1.224 | 1.325 | fail |
-| supply | mA | extracted core | 2.275 | - | - | pass |
-| trim_span |  | extracted core | 1.822 | 1.858 | 1.802 | pass |
-| monotonic | % | extracted core | 0.8603 | 0.8689 | 0.7435 | pass |
-| monotonic_mismatch | % | extracted core | 0.8132 to 0.894 | - | - | pass |
-| headroom | mV | extracted core | - | 24.39 | - | pass |
-| cap_ratio |  | port deck of the model bench, extracted core | 15.68 | 17.08 | 13.97 | pass |
-| pole_ratio |  | port deck of the model bench, extracted core | 10.45 | 10.01 | 10.93 | pass |
-| model_fc | % | model against extracted core | 0.08684 | 0.06618 | 0.1033 | pass |
-| function_tt | dBohm | extracted core | 91.54 | - | - | pass |
-| function | dBohm | extracted core | 91.54 | 93.38 | 89.29 | pass |
+| zt | dBohm | extracted core | 91.69 | 93.79 | 89.46 | pass |
+| noise | pA/rtHz | extracted core | 1.978 | 1.551 | 2.757 | pass |
+| thd | % | extracted core | 1.011 | 1.29 | 1.33 | fail |
+| supply | mA | extracted core | 2.32 | - | - | pass |
+| trim_span |  | extracted core | 1.758 | 1.813 | 1.725 | pass |
+| monotonic | % | extracted core | 1.588 | 1.667 | 1.512 | pass |
+| monotonic_mismatch | % | extracted core | 1.444 to 1.628 | - | - | pass |
+| headroom | mV | extracted core | - | 21.53 | - | pass |
+| cap_ratio |  | port deck of the model bench, extracted core | 14.21 | 15.73 | 12.76 | pass |
+| pole_ratio |  | port deck of the model bench, extracted core | 10.9 | 10.33 | 11.42 | pass |
+| model_fc | % | model against extracted core | 0.06371 | 0.1168 | 0.1193 | pass |
+| function_tt | dBohm | extracted core | 91.48 | - | - | pass |
+| function | dBohm | extracted core | 91.48 | 93.19 | 89.24 | pass |
 | stability | deg | schematic | 63.87 to 64.59 | 63.19 to 69.88 | 61.06 to 65.74 | pass |
-| startup | us | extracted core | 0 to 4.589 | 0 to 9.526 | 0 to 2.623 | pass |
-| out_dc |  | extracted core | 0.4993 | 0.498 | 0.4991 | pass |
+| startup | us | extracted core | 0 to 4.528 | 0 to 9.613 | 0 to 2.549 | pass |
+| out_dc |  | extracted core | 0.5019 | 0.507 | 0.4999 | pass |
 | stability_element | deg | schematic | 57.5 to 71.08 | 56.41 to 69.88 | 58.23 to 72.34 | pass |
-| trim_step | % | extracted core | 2.113 | 0.9704 | 4.714 | fail |
-| headroom_mismatch | mV | extracted core | - | 11.65 to 31.83 | - | pass |
-| coupling_symmetry |  | model of the extracted core | 0.8966 | 0.9244 | 0.9182 | pass |
+| trim_step | % | extracted core | 1.632 | 2.369 | 1.939 | pass |
+| headroom_mismatch | mV | extracted core | - | 4.996 to 28.78 | - | pass |
+| coupling_symmetry |  | model of the extracted core | 0.8968 | 0.9237 | 0.9127 | pass |
 | ripple_tight | dB | extracted core | 0 | 0 | 0 | stretch, met |
-| trim_yield | % | model | 99.9 | - | - | stretch, met |
+| trim_yield | % | model | 99.4 | - | - | stretch, met |
 
 model_fc compares the model's centre with the transistors' at each corner's trimmed code (model bench), and coupling_symmetry is the model's M12 / M21 at mid-scale code (coupling bench). cap_ratio and pole_ratio are not transient or ac runs of the shaper. They come from the model bench's port deck, which drives the extracted mcc's CN1, CN2 and CPL in turn at the corner's code with every other node held, and the locked cap_ratio of the drawn core alone is in the Layout section. The model's own figures are in doc/datasheet.rst.
 
@@ -128,71 +128,71 @@ The headroom bench names the device that sets each margin (headroom_devices.txt 
 
 | Corner, code | Margin (mV) | Device |
 |---|---|---|
-| slow, 28 | 24.39 | VDTA2's gmS pair device on PORT2 (xv2.xmsa) |
-| tt, 10 | 8.32 | VDTA2's X+ steering device (xv2.xmxb) |
-| fast, 2 | -25.24 | VDTA2's gmS pair device on PORT2 (xv2.xmsa) |
+| slow, 28 | 21.53 | VDTA2's X+ steering device (xv2.xmxb) |
+| tt, 16 | 7.13 | VDTA2's X+ steering device (xv2.xmxb) |
+| fast, 2 | -25.01 | VDTA2's gmS pair device on PORT2 (xv2.xmsa) |
 
 The model bench prints the loaded Q of each tank, k and kQ (model.tank_q), and the VDTAs' own conductances against their nodes (gmS at a C node, w0 C at a port).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| qp | 1.149 | 1.346 | 0.982 |
-| qs | 3.293 | 4.124 | 2.748 |
-| k | 0.452 | 0.446 | 0.440 |
-| kq | 0.880 | 1.050 | 0.722 |
-| loss_cn1_pct | 12.0 | 7.6 | 14.4 |
-| loss_cn2_pct | 18.0 | 10.7 | 21.8 |
-| loss_port1_pct | 38.0 | 27.2 | 54.4 |
+| qp | 1.152 | 1.363 | 0.983 |
+| qs | 3.298 | 4.210 | 2.743 |
+| k | 0.445 | 0.438 | 0.433 |
+| kq | 0.867 | 1.049 | 0.711 |
+| loss_cn1_pct | 12.0 | 7.2 | 14.4 |
+| loss_cn2_pct | 18.0 | 10.2 | 21.8 |
+| loss_port1_pct | 38.0 | 27.2 | 54.3 |
 | loss_port2_pct | 15.5 | 11.7 | 21.6 |
 
-For 200 mVpp at OUT the TIA swings 364, 301 and 454 mVpp at tt, slow and fast, with 0.063, 0.075 and 0.084% THD at its own output (thd bench, tia_vpp_mv and tia_thd_pct).
+For 200 mVpp at OUT the TIA swings 365, 297 and 457 mVpp at tt, slow and fast, with 0.059, 0.072 and 0.082% THD at its own output (thd bench, tia_vpp_mv and tia_thd_pct).
 
 The thd bench also finds where the distortion is made (the stage budget above). Every figure is in % of OUT's fundamental, from the same run.
 
 | Figure (%) | tt | slow | fast | Budget |
 |---|---|---|---|---|
-| share_tia_pct | 0.026 | 0.026 | 0.032 | |
-| share_gmf1_pct | 0.090 | 0.052 | 0.239 | |
-| share_gms1_pct | 0.221 | 0.149 | 0.422 | |
-| share_gmf2_pct | 0.333 | 0.723 | 0.304 | |
-| share_gms2_pct | 0.544 | 0.497 | 0.824 | |
-| share_buffer_pct | 0.045 | 0.066 | 0.036 | |
-| share_quad1_pct | 0.268 | 0.129 | 0.486 | 0.1 |
-| share_quad2_pct | 0.608 | 0.515 | 0.831 | 0.1 |
-| hd2_sum_pct | 1.234 | 1.451 | 1.822 | 0.6 |
-| hd3_sum_pct | 0.229 | 0.391 | 0.265 | 0.5 |
-| hd2_phasor_pct | 0.963 | 1.294 | 1.098 | |
-| hd3_phasor_pct | 0.103 | 0.218 | 0.119 | |
-| out_hd2_pct | 1.002 | 1.208 | 1.322 | |
-| out_hd3_pct | 0.068 | 0.192 | 0.083 | |
+| share_tia_pct | 0.027 | 0.027 | 0.032 |  |
+| share_gmf1_pct | 0.090 | 0.053 | 0.237 |  |
+| share_gms1_pct | 0.216 | 0.142 | 0.419 |  |
+| share_gmf2_pct | 0.335 | 0.742 | 0.304 |  |
+| share_gms2_pct | 0.547 | 0.530 | 0.831 |  |
+| share_buffer_pct | 0.043 | 0.062 | 0.035 |  |
+| share_quad1_pct | 0.261 | 0.129 | 0.484 | 0.1 |
+| share_quad2_pct | 0.611 | 0.572 | 0.839 | 0.1 |
+| hd2_sum_pct | 1.232 | 1.498 | 1.822 | 0.6 |
+| hd3_sum_pct | 0.228 | 0.386 | 0.264 | 0.5 |
+| hd2_phasor_pct | 0.980 | 1.360 | 1.111 |  |
+| hd3_phasor_pct | 0.105 | 0.208 | 0.126 |  |
+| out_hd2_pct | 1.008 | 1.277 | 1.327 |  |
+| out_hd3_pct | 0.070 | 0.182 | 0.088 |  |
 
-port1_over_port2 is 0.652, 0.512 and 0.797 at tt, slow and fast, so the primary now swings less than the secondary at every corner. The phasor sums of HD2 come within 4% of OUT's own at tt and 7% at slow, and 17% under it at fast, where VDTA2's gmS pair device on PORT2 leaves saturation at the peaks. HD3 is within its budget at every corner. The second harmonic of the gmS stages, and of VDTA2's quad above all, keeps THD over 1%: the quads are 1.3 to 8 times over their 0.1% share, and the design notes ("Distortion of the mcc at full scale") give the mechanism and the trials.
+port1_over_port2 is 0.645, 0.481 and 0.796 at tt, slow and fast, so the primary now swings less than the secondary at every corner. The phasor sums of HD2 come within 4% of OUT's own at tt and 7% at slow, and 17% under it at fast, where VDTA2's gmS pair device on PORT2 leaves saturation at the peaks. HD3 is within its budget at every corner. The second harmonic of the gmS stages, and of VDTA2's quad above all, keeps THD over 1%: the quads are 1.3 to 8 times over their 0.1% share, and the design notes ("Distortion of the mcc at full scale") give the mechanism and the trials.
 
 Input-referred noise at 5 MHz by block, from the contributions that the noise bench of the same run wrote, tabled by `python3 -m shaper.noise` with `--netlist` and the run's cells.spice, which finds each extracted device's schematic device by its model and nets (make noise-table prints the same tables from a new run). The ZN loads of both VDTAs share their nets (CPL, PB and VDD), so they form one block.
 
-| Block | tt, code 10 | slow, code 28 | fast, code 2 |
+| Block | tt, code 16 | slow, code 28 | fast, code 2 |
 |---|---|---|---|
-| VDTA2 | 1.350 | 0.897 | 2.074 |
+| VDTA2 | 1.378 | 0.916 | 2.110 |
 | opamp | 0.846 | 0.882 | 0.902 |
-| VDTA1 | 0.790 | 0.569 | 1.097 |
+| VDTA1 | 0.788 | 0.564 | 1.095 |
 | RF | 0.455 | 0.415 | 0.521 |
-| VDTA1 or VDTA2 (ZN loads) | 0.416 | 0.308 | 0.586 |
+| VDTA1 or VDTA2 (ZN loads) | 0.417 | 0.311 | 0.586 |
 | level shift | 0.403 | 0.368 | 0.462 |
-| lines | 0.240 | 0.147 | 0.392 |
-| coupling legs | 0.153 | 0.118 | 0.210 |
-| buffer | 0.134 | 0.098 | 0.204 |
+| lines | 0.244 | 0.151 | 0.397 |
+| coupling legs | 0.157 | 0.123 | 0.216 |
+| buffer | 0.134 | 0.097 | 0.205 |
 | damping legs | 0.096 | 0.077 | 0.128 |
-| secondary legs | 0.090 | 0.066 | 0.136 |
+| secondary legs | 0.091 | 0.068 | 0.138 |
 | vref | 0.089 | 0.074 | 0.113 |
-| bias | 0.049 | 0.029 | 0.089 |
+| bias | 0.050 | 0.031 | 0.091 |
 | drive | 0.039 | 0.037 | 0.043 |
-| dac | 0.013 | 0.007 | 0.022 |
-| C1, C2, Cs, Cp, CF | 0.002 or less | 0.001 or less | 0.002 or less |
-| total | 1.958 | 1.540 | 2.728 |
+| dac | 0.014 | 0.008 | 0.023 |
+| C1, C2, Cs, Cp, CF | 0.001 or less | 0.001 or less | 0.002 or less |
+| total | 1.978 | 1.551 | 2.757 |
 
 Phase margin of the TIA loop with a 3, 5 and 8 pF element is 57.5 to 71.1 degrees at tt, 56.4 to 69.9 at slow and 58.2 to 72.3 at fast, with the buffer's replica loop among them (stability bench, stability_element row).
 
-The shortest benches at four crossings of the ranges that the three corners leave out were run on commit eb00602, which differs from the commit above only in documents and the pending list. notes/crossings.md gives the table: the output reaches 200 mVpp at every crossing, THD is 1.28 to 2.82%, and the headroom misses at three of them.
+The shortest benches at four crossings of the ranges that the three corners leave out, with the codes bench, were run on commit 68d0278, which has the coupling legs at 1.3 kOhm and 123 unit fingers where the commit above has 1.24 kOhm and 130. notes/crossings.md gives the table: the output reaches 200 mVpp at every crossing, the step next to each crossing's code is 1.91 to 2.40%, THD is 1.23 to 2.77%, and the headroom misses at three of them.
 
 ## Use
 
