@@ -33,13 +33,13 @@ Each block is one hand-written subcircuit in spice/. The leaf cells bias, vref, 
 | bias | beta-multiplier constant-gm core with rppd R_B, leakage sink and start-up branch; lines NB and PB |
 | vref | rppd divider to 0.72 VDD with 50 pF of cmim |
 | tia | two-stage Miller opamp (300 uA input pair, class AB output of a PMOS common-source device and an NMOS sink whose gate follows the first stage through 2 pF) with RF 80 kOhm and CF 0.25 pF, RF CF pole near 8 MHz, and 101.8 kOhm from IN to VDD, whose current through RF holds the output at 0.5 VDD |
-| mcc | VDTA1 and VDTA2 (gmF devices 0.5 um long, steering quads 2 um long), C1 (five 41 um cmim units, about 12.6 pF) and C2 (two units), coupling resistor of 1.3 kOhm made as rppd legs to the rails at 0.72 VDD |
+| mcc | VDTA1 and VDTA2 (gmF devices 0.5 um long, steering quads 2 um long), C1 (five 41 um cmim units, about 12.6 pF) and C2 (two units), coupling resistor of 1.24 kOhm made as rppd legs to the rails at 0.72 VDD |
 | lines | 320 kOhm of rppd and 8 pF of cmim on each of PL, STX, STD and VPT before the mcc, and 80 kOhm with 32 pF on NB and PB, the same pole at a quarter of the impedance in the band |
 | dac | code inverters, a unit line of about 0.08 uA per finger (one PB finger into 130), a numerator DAC (base of 22 units, then 1, 2, 4, 8 and 16) and a denominator DAC (5, 10, 20, 40 and 80 units), a weak-inversion divider (pair A on a tail of 216 units less the denominator DAC, pair B on one PB finger) whose output goes 3.5 times into a steering replica on a 30 uA tail, load replica for PL, divider for STD (0.835 VDD), and VPT from a replica of the gmF device on ZP, which sets it near 0.65 VDD at tt and slow and 0.67 VDD at fast |
 | buffer | NMOS source follower in an isolated p-well, AC-coupled through Cc of 3 pF, biased through Rg of 400 kOhm by a cascoded replica loop that holds OUT at 0.5 VDD |
 | shaper | drive of 417 Ohm and 8.4 pF from the TIA into PORT1, Cp 3.6 pF with 5.3 kOhm legs to 0.65 VDD, Cs 11 pF with 21.7 kOhm legs to 0.35 VDD |
 
-The supply bench gives 2.275 mA for the whole macro at tt.
+The supply bench gives 2.320 mA for the whole macro at tt.
 
 The mcc follows the mutually coupled circuit of "Design of mutually coupled circuit employing voltage differencing transconductance amplifiers (VDTAs)" (section 2). Each VDTA has a degenerated gmF pair with split tails and a fixed-bias gmS pair whose drain currents pass through a steering quad. The quad sends a fraction of each drain current to the X outputs, set by STX against STD. In the DAC a weak-inversion divider makes that fraction grow as (22 + code) / (216 - 5 code) at tt, steeper than linear in the code, so the centre frequency rises by a step near 2% at every corner's code (a fraction linear in the DAC current gave 4.7% at the fast corner's code, because the centre goes as about the 0.34 power of the fraction). The gmS pairs compare ZP with the port reference VPT, and the quad compares STX with STD. The DAC's replica steering pair sets STX and its load replica sets the X load line PL. X- of both VDTAs goes to VDD. VDTA2's gmF tails carry about 132 uA per side at tt, because its ZP output takes one side of the pair alone and the second harmonic follows the modulation of that side.
 
