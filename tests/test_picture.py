@@ -68,7 +68,7 @@ def test_a_missing_or_garbled_gds_fails(tmp_path, cases):
     with pytest.raises(picture.LayoutError, match="no such file"):
         picture.read_facts(tmp_path / "none.gds", PORTS)
     with pytest.raises(picture.LayoutError):
-        picture.read_facts(cases / "placement" / "garbled.gds", PORTS)
+        picture.read_facts(cases / "placement" / "garbled_layout.txt", PORTS)
 
 
 def test_schematic_ports_of_the_mcc():
